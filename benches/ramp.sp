@@ -1,0 +1,60 @@
+* ductrim ramp: VREF settling after a supply ramp of tramp
+* ----------------------------------------------------------------------------
+* ramp.sp: settling after a supply ramp, start-up current
+* ----------------------------------------------------------------------------
+.option method=gear reltol=1e-4 itl1=500 gminsteps=200
+
+* ----------------------------------------------------------------------------
+* supply, trim pins and load
+* ----------------------------------------------------------------------------
+Vsupply   supply   0          pwl(0 0 {tramp} {vdd})
+Rsupply   supply   vdd        10
+Vstartup  vdd      vdd_start  0
+Vtramp    ramp_s   0          {tramp}
+Rtramp    ramp_s   0          1meg
+Rcode0    trim0    0          10k
+Rcode1    trim1    0          10k
+Rcode2    trim2    0          10k
+Rcode3    trim3    0          10k
+Rcode4    trim4    vdd        10k
+Cload     vref     0          5p
+
+* ----------------------------------------------------------------------------
+* the top level, opened so that the start-up supply is measured
+* ----------------------------------------------------------------------------
+Xcore     vdd       0 vref va vb sense trim0 trim1 trim2 trim3 trim4  bgr_core
+Xamp      vdd       0 va vb vref                                      bgr_amp
+Xstartup  vdd_start 0 vref sense                                      bgr_startup
+Cwvref    vref      0 50f
+
+.control
+save v(vref) i(vstartup) v(ramp_s)
+tran 0.5u 2.2m
+let ramp_time = v(ramp_s)[0]
+let settled_from = ramp_time + 100u
+let last_from = 2.1m
+meas tran vref_final avg v(vref)      from=2.19m to=2.2m
+meas tran vref_last  avg v(vref)      from=2.09m to=2.1m
+meas tran vref_high  max v(vref)      from=$&settled_from to=2.2m
+meas tran vref_low   min v(vref)      from=$&settled_from to=2.2m
+meas tran istart     avg i(vstartup)  from=2.15m to=2.2m
+let moved = abs(vref_final - vref_last)
+let startup_ua = abs(istart) * 1e6
+let error_high = abs(vref_high - vref_final)
+let error_low = abs(vref_final - vref_low)
+let settle_mv = error_high * 1e3
+if error_low > error_high
+  let settle_mv = error_low * 1e3
+end
+echo "startup_ua = $&startup_ua"
+
+* The 1 ms ramp runs to 2.1 ms, tramp plus 1.1 ms, and the 10 us ramp further.
+* A dead, unsettled or still-injecting reference gives no figure.
+if vref_final > 1.1 and vref_final < 1.3 and moved < 0.2m and startup_ua < 1
+  echo "vref_v = $&vref_final"
+  echo "settle_err_mv = $&settle_mv"
+else
+  echo "dead_or_unsettled_vref_v = $&vref_final"
+end
+.endc
+.end

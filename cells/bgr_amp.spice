@@ -1,0 +1,103 @@
+* ----------------------------------------------------------------------------
+* bgr_amp.spice: two-stage Miller error amplifier
+* ----------------------------------------------------------------------------
+* Sizes from the gm/ID tables of ductrim.gmid (typical corner, VDS 0.6 V).
+* Currents are the typical-corner values with VREF at 1.2 V.
+*
+* The bias current is drawn from out, so the amplifier rests in a zero-current
+* state until a start-up lifts out. Every current, XP7 included, then scales
+* with VREF, and this local loop has a gain above one at DC. The open-loop DC
+* gain therefore changes sign while the outer loop, broken at out, still
+* crosses over with margin. Judge the margin at crossover with the bias loop
+* closed, and keep the start-up injecting until the core conducts.
+
+* ----------------------------------------------------------------------------
+* typical-corner results
+* ----------------------------------------------------------------------------
+* Testbench: 3.3 V through 10 Ohm, inp from 0.9 V through 10 kOhm, inn tapped
+* at one tenth of a 120 kOhm divider from out to 0.867 V, out loaded by
+* 180 kOhm and 5 pF (9.4 uA in all).
+*   VREF settled                        1.196 V
+*   loop gain at DC (Tian probe)        66.6 dB, amplifier gain 86.6 dB
+*   loop crossover, phase margin        242 kHz, 79 deg
+*   supply current                      24.6 uA, 15.2 uA without the load
+*   input offset, 10 samples            0.19 mV sigma, 0.08 mV nominal
+*   start from zero into out            20 uA for 10 us or 5 uA for 50 us
+*                                       starts, 20 uA for 5 us does not
+
+.subckt bgr_amp vdd vss inp inn out
+
+* ----------------------------------------------------------------------------
+* input pair
+* ----------------------------------------------------------------------------
+* Bulk is tied to the tail to keep VSG low for headroom at 2.7 V.
+XP1   left  inn   tail  tail  sg13_hv_pmos  w=200u  l=5u     ; 1000 um2, gm/ID 19 at 2 uA, offset 0.14 mV
+XP2   right inp   tail  tail  sg13_hv_pmos  w=200u  l=5u     ; 1000 um2, gm/ID 19 at 2 uA, offset 0.14 mV
+
+* ----------------------------------------------------------------------------
+* load cascodes
+* ----------------------------------------------------------------------------
+XN1C  left  vcas  sleft  vss  sg13_hv_nmos  w=20u   l=2u     ; gm/ID 18, low VDS for the output swing
+XN2C  right vcas  sright vss  sg13_hv_nmos  w=20u   l=2u     ; gm/ID 18, output resistance for gain
+
+* ----------------------------------------------------------------------------
+* stacked load
+* ----------------------------------------------------------------------------
+* Three L = 10 um devices in series make one 9 x 30 um device at gm/ID 5, so
+* the load adds about 0.17 mV of offset. The gates hang on the cascode drain
+* (low-voltage cascode mirror).
+XN1A  sleft  left  ln1   vss  sg13_hv_nmos  w=9u    l=10u    ; stack top, gm/ID 5
+XN1B  ln1    left  ln2   vss  sg13_hv_nmos  w=9u    l=10u    ; stack middle
+XN1D  ln2    left  vss   vss  sg13_hv_nmos  w=9u    l=10u    ; stack bottom
+XN2A  sright left  rn1   vss  sg13_hv_nmos  w=9u    l=10u    ; stack top, gm/ID 5
+XN2B  rn1    left  rn2   vss  sg13_hv_nmos  w=9u    l=10u    ; stack middle
+XN2D  rn2    left  vss   vss  sg13_hv_nmos  w=9u    l=10u    ; stack bottom
+
+* ----------------------------------------------------------------------------
+* second stage
+* ----------------------------------------------------------------------------
+XN6   out   right vss   vss   sg13_hv_nmos  w=20u   l=2u     ; gm/ID 12 at 7 uA, VGS 0.68 V sets cascode VDS
+XP7   out   pbias vdd   vdd   sg13_hv_pmos  w=80u   l=2u     ; 8 x bias, 18.6 uA: 9.4 load, 2 bias, 7 stage
+
+* ----------------------------------------------------------------------------
+* compensation
+* ----------------------------------------------------------------------------
+XRZ   right  zero  vss  rppd  w=0.5u  l=48u  b=0             ; 25 kOhm, zero near the output pole
+XCC   zero   out        cap_cmim  w=40.8u  l=40.8u           ; 2.5 pF, loop crossover near 240 kHz
+
+* ----------------------------------------------------------------------------
+* bias from VREF
+* ----------------------------------------------------------------------------
+* About 2 uA flow from out through eleven 25 kOhm units into XNB. The tap three
+* units down holds the load cascodes, so the load VDS tracks VREF minus a VGS.
+XRB1  out   rb1   vss   rppd  w=0.5u  l=48u  b=0             ; unit, 25 kOhm
+XRB2  rb1   rb2   vss   rppd  w=0.5u  l=48u  b=0             ; unit
+XRB3  rb2   vcas  vss   rppd  w=0.5u  l=48u  b=0             ; unit, cascode tap
+XRB4  vcas  rb4   vss   rppd  w=0.5u  l=48u  b=0             ; unit
+XRB5  rb4   rb5   vss   rppd  w=0.5u  l=48u  b=0             ; unit
+XRB6  rb5   rb6   vss   rppd  w=0.5u  l=48u  b=0             ; unit
+XRB7  rb6   rb7   vss   rppd  w=0.5u  l=48u  b=0             ; unit
+XRB8  rb7   rb8   vss   rppd  w=0.5u  l=48u  b=0             ; unit
+XRB9  rb8   rb9   vss   rppd  w=0.5u  l=48u  b=0             ; unit
+XRB10 rb9   rb10  vss   rppd  w=0.5u  l=48u  b=0             ; unit
+XRB11 rb10  nbias vss   rppd  w=0.5u  l=48u  b=0             ; unit
+XNB   nbias nbias vss   vss   sg13_hv_nmos  w=10u   l=2u     ; diode, gm/ID 15 at 2 uA
+XNT   pbias nbias vss   vss   sg13_hv_nmos  w=10u   l=2u     ; 1:1 turn to the PMOS side
+XPB   pbias pbias vdd   vdd   sg13_hv_pmos  w=10u   l=2u     ; diode, gm/ID 10 at 2 uA
+XP5   tail  pbias vdd   vdd   sg13_hv_pmos  w=20u   l=2u     ; 2 x bias, 4 uA tail
+
+* ----------------------------------------------------------------------------
+* wire capacitance
+* ----------------------------------------------------------------------------
+CWTAIL  tail   vss  20f                                      ; pair sources, wide pair
+CWLEFT  left   vss  15f                                      ; mirror gate net, long
+CWRIGHT right  vss  15f                                      ; first-stage output
+CWSL    sleft  vss   5f                                      ; cascode source
+CWSR    sright vss   5f                                      ; cascode source
+CWVCAS  vcas   vss  10f                                      ; cascode gates
+CWZERO  zero   vss   5f                                      ; nulling resistor to Cc
+CWOUT   out    vss  30f                                      ; output to core
+CWNB    nbias  vss  10f                                      ; NMOS bias gates
+CWPB    pbias  vss  15f                                      ; PMOS bias gates, to XP7
+
+.ends bgr_amp
