@@ -3,7 +3,7 @@
 * function.sp: whole reference from power-up at code 16
 * ----------------------------------------------------------------------------
 .include $ROOT/cells/ductrim.spice
-.option method=gear reltol=1e-4 itl1=500 gminsteps=200
+.option method=gear reltol=1e-4 rshunt=1e15
 
 * ----------------------------------------------------------------------------
 * supply, trim pins and load

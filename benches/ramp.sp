@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 * ramp.sp: settling after a supply ramp, start-up current
 * ----------------------------------------------------------------------------
-.option method=gear reltol=1e-4 itl1=500 gminsteps=200
+.option method=gear reltol=1e-4 rshunt=1e15
 
 * ----------------------------------------------------------------------------
 * supply, trim pins and load

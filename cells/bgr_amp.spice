@@ -12,18 +12,14 @@
 * closed, and keep the start-up injecting until the core conducts.
 
 * ----------------------------------------------------------------------------
-* typical-corner results
+* results in the whole reference
 * ----------------------------------------------------------------------------
-* Testbench: 3.3 V through 10 Ohm, inp from 0.9 V through 10 kOhm, inn tapped
-* at one tenth of a 120 kOhm divider from out to 0.867 V, out loaded by
-* 180 kOhm and 5 pF (9.4 uA in all).
-*   VREF settled                        1.196 V
-*   loop gain at DC (Tian probe)        66.6 dB, amplifier gain 86.6 dB
-*   loop crossover, phase margin        242 kHz, 79 deg
-*   supply current                      24.6 uA, 15.2 uA without the load
-*   input offset, 10 samples            0.19 mV sigma, 0.08 mV nominal
-*   start from zero into out            20 uA for 10 us or 5 uA for 50 us
-*                                       starts, 20 uA for 5 us does not
+* Schematic, signoff run of the benches loop and amp, worst of codes 0, 16, 31:
+*   corner        DC loop gain   crossover     phase margin
+*   typical       71.1 dB        133-145 kHz   85.1 deg
+*   slow_cold     75.2 dB        123-137 kHz   84.1 deg
+*   fast_hot      63.0 dB        136-144 kHz   86.8 deg
+* Offset at VREF 2.94 mV sigma over 20 samples (typical), offset gain 14.3.
 
 .subckt bgr_amp vdd vss inp inn out
 
@@ -43,15 +39,17 @@ XN2C  right vcas  sright vss  sg13_hv_nmos  w=20u   l=2u     ; gm/ID 18, output 
 * ----------------------------------------------------------------------------
 * stacked load
 * ----------------------------------------------------------------------------
-* Three L = 10 um devices in series make one 9 x 30 um device at gm/ID 5, so
-* the load adds about 0.17 mV of offset. The gates hang on the cascode drain
-* (low-voltage cascode mirror).
-XN1A  sleft  left  ln1   vss  sg13_hv_nmos  w=9u    l=10u    ; stack top, gm/ID 5
-XN1B  ln1    left  ln2   vss  sg13_hv_nmos  w=9u    l=10u    ; stack middle
-XN1D  ln2    left  vss   vss  sg13_hv_nmos  w=9u    l=10u    ; stack bottom
-XN2A  sright left  rn1   vss  sg13_hv_nmos  w=9u    l=10u    ; stack top, gm/ID 5
-XN2B  rn1    left  rn2   vss  sg13_hv_nmos  w=9u    l=10u    ; stack middle
-XN2D  rn2    left  vss   vss  sg13_hv_nmos  w=9u    l=10u    ; stack bottom
+* Three L = 10 um devices in series make one 36 x 30 um device near gm/ID 9.
+* The first cut at 9 x 30 um (gm/ID 5) needed 0.96 V of gate drive and
+* left the input pair in triode at fast_hot, code 0 (va near 0.5 V). The
+* larger area keeps the load's share of the offset near 0.1 mV by hand. The gates hang
+* on the cascode drain (low-voltage cascode mirror).
+XN1A  sleft  left  ln1   vss  sg13_hv_nmos  w=36u   l=10u    ; stack top, gm/ID 9, VGS 0.76 V
+XN1B  ln1    left  ln2   vss  sg13_hv_nmos  w=36u   l=10u    ; stack middle
+XN1D  ln2    left  vss   vss  sg13_hv_nmos  w=36u   l=10u    ; stack bottom
+XN2A  sright left  rn1   vss  sg13_hv_nmos  w=36u   l=10u    ; stack top, gm/ID 9, VGS 0.76 V
+XN2B  rn1    left  rn2   vss  sg13_hv_nmos  w=36u   l=10u    ; stack middle
+XN2D  rn2    left  vss   vss  sg13_hv_nmos  w=36u   l=10u    ; stack bottom
 
 * ----------------------------------------------------------------------------
 * second stage

@@ -8,13 +8,14 @@
 * (13.9 kOhm). Every ratioed resistor is a string of repeated units,
 * because rppd mismatch is drawn per instance.
 *
-* Simulated, typical corner, loop closed by an ideal amplifier:
-*   VREF at 27 C             1.1238 V, 1.2013 V, 1.2741 V at codes 0, 16, 31
-*   step                     4.85 mV
-*   slope at 42.5 C          -268, +1.2, +254 uV/K at codes 0, 16, 31
-*   zero-slope code          15.9, from the slopes at codes 0 and 31
-*   code 16 at 27 C          V(T) 0.821 V, va = vb = 0.721 V, 2.50 uA a branch
-*   gate Ron at slow_cold    0.9 % of its segment, every bit
+* Whole reference, typical corner, schematic (signoff run of the benches
+* codes, psrr and target):
+*   VREF at 27 C             1.1236 V, 1.2012 V, 1.2739 V at codes 0, 16, 31
+*   step                     4.84 mV least, every code
+*   TC at 42.5 C             -241 ppm/C at code 0, +198 ppm/C at code 31
+*   zero-slope code          16.05, production target 1.20142 V
+*   code 16 at 27 C          V(T) 0.82 V, va = vb = 0.72 V, 2.50 uA a branch
+*   gate Ron at slow_cold    0.9 % of its segment, every bit (core alone)
 
 * ----------------------------------------------------------------------------
 * output divider, A = 1 + Ra/Rb

@@ -88,7 +88,9 @@ specification would fail, and minor where only a margin shrinks.
      - minor
      - DC loop gain of at least 65 dB at every corner, from cascodes in the
        first stage.
-     - loop bench prints dc_gain_db
+     - loop bench prints dc_gain_db: 71.1 dB at typical, 75.2 dB at
+       slow_cold and 63.0 dB at fast_hot, short of 65 dB there (listed in
+       signoff/pending)
    * - R-9
      - At 3 % Ron, a sample 11 codes from the typical code drifts about
        5 ppm/C.
@@ -111,7 +113,7 @@ specification would fail, and minor where only a margin shrinks.
      - serious
      - The project's own row holds the fractional target code between 13.5
        and 17.5, which leaves at least 60 mV on each side at 4.6 mV a step.
-     - target bench, row target_code
+     - target bench, row target_code (16.05 on the schematic)
 
 2. Found sound
 --------------

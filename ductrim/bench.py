@@ -7,11 +7,11 @@ and the cells of this tree.
 
     python3 -m ductrim.bench codes|trim|target|psrr|loop|amp [--write]
 
-Every DC and AC run starts from a transient power-up. Newton, gmin and source
-stepping do not find this self-biased loop from scratch, and the transient
-operating point of ngspice fails at random, so the node voltages at the end of
-a power-up are handed to the analysis as .nodeset, and Newton then tracks each
-sweep from that point.
+Settled DC values come from transient power-ups, because Newton does not find
+this self-biased loop from scratch, the transient operating point of ngspice
+fails at random, and DC sweeps drift by up to 0.5 mV within their tolerance.
+The AC benches hand the node voltages at the end of a power-up to the
+operating point as .nodeset.
 """
 import argparse
 import os
@@ -24,16 +24,23 @@ import numpy as np
 
 from . import measure, spice, trim
 
-CELLS        = ["bgr_core", "bgr_amp", "bgr_startup"]
-TARGET_FILE  = spice.ROOT / "target" / "production_target.toml"
-WINDOW_V     = (1.10, 1.30)
-NOMINAL_CODE = 16
-LOOP_CODES   = (0, 16, 31)
-SWEEP_STEP   = 2.5
-SPLIT_C      = 27.5
-CODE_TEMPS   = (22.5, 27.0, 32.5, 37.5, 42.5, 47.5, 52.5)
-STATE_TIME   = 400e-6
-OPTIONS      = ".option method=gear reltol=1e-4 rshunt=1e15 itl2=200"
+CELLS         = ["bgr_core", "bgr_amp", "bgr_startup"]
+TARGET_FILE   = spice.ROOT / "target" / "production_target.toml"
+WINDOW_V      = (1.10, 1.30)
+EDGE_WINDOW_V = (1.00, 1.40)
+NOMINAL_CODE  = 16
+LOOP_CODES    = (0, 16, 31)
+CODE_TEMPS    = (22.5, 27.0, 32.5, 42.5, 52.5)
+TEMPERATURES  = tuple(sorted({*range(-40, 121, 10), 125, 27.0, 42.5}))
+STATE_TIME    = 200e-6
+DWELL         = 60e-6
+SAMPLE_STEP   = 10e-6
+SETTLED_V     = 10e-6
+
+# A few mismatch samples stop on "timestep too small" early in the power-up at
+# a 1 us step limit, and run through at 0.2 us, so that is the second try.
+MAX_STEPS     = ("1u", "0.2u")
+OPTIONS       = ".option method=gear reltol=1e-4 rshunt=1e15"
 
 
 class BenchError(RuntimeError):
@@ -90,27 +97,13 @@ Cload_i   vref_i   0       5p
 """, ("vref_v", "vref_i"))
 
 
-def gray(index):
-    return index ^ (index >> 1)
-
-
-def trim_drive(index):
-    """Trim pins from VDD-level drivers through 10 kOhm, decoded from one sweep source.
-
-    The source steps through the codes in Gray order, so that each step of a DC
-    sweep flips one bypass gate. Newton lost track at steps such as 16 to 15,
-    where all five gates flip at once.
-    """
-    lines = [f"Vcode codeval 0 {index}"]
+def trim_drive(code):
+    """Trim pins through 10 kOhm from VDD-level drivers held at one code."""
+    lines = []
     for bit in range(5):
-        binary = [f"(floor((v(codeval) + 0.5) / {2 ** place}) - 2 * floor((v(codeval) + 0.5) / {2 ** (place + 1)}))"
-                  for place in (bit, bit + 1)]
-        lines.append(f"Bcode{bit} code{bit} 0 V = {{vdd}} * abs({binary[0]} - {binary[1]})")
+        lines.append(f"Vcode{bit} code{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}")
         lines.append(f"Rcode{bit} code{bit} trim{bit} 10k")
     return "\n".join(lines) + "\n"
-
-
-INDEX_OF = {gray(index): index for index in range(32)}
 
 
 # ----------------------------------------------------------------------------
@@ -132,7 +125,7 @@ class Setup:
             self.source  = "typical corner, no mismatch"
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def deck(self, title, circuit, control, index, supply, nodeset=None, options=OPTIONS):
+    def deck(self, title, circuit, control, code, supply, nodeset=None, options=OPTIONS, drive=None):
         return "\n".join([
             f"* ductrim {title}",
             self.header,
@@ -140,7 +133,7 @@ class Setup:
             f".include {spice.ROOT / 'cells' / 'ductrim.spice'}",
             options,
             *[f".nodeset v({node})={value:.10g}" for node, value in (nodeset or {}).items()],
-            trim_drive(index),
+            drive or trim_drive(code),
             circuit.body.replace("SUPPLY", supply),
             ".control",
             *control,
@@ -149,33 +142,85 @@ class Setup:
             "",
         ])
 
-    def state(self, circuit, index, temperature):
+    def state(self, circuit, code, temperature):
         """Node voltages at the end of a power-up from a 10 us supply ramp."""
         control = ([f"option temp={temperature}"] if temperature is not None else [])
         control += [f"tran 50u {STATE_TIME} 0 0.5u", "set filetype=ascii", "write state.raw"]
         raw = self.folder / "state.raw"
         raw.unlink(missing_ok=True)
-        deck = self.deck("state", circuit, control, index, "pwl(0 0 10u {vdd})", options=OPTIONS + " interp")
+        deck = self.deck("state", circuit, control, code, "pwl(0 0 10u {vdd})", options=OPTIONS + " interp")
         spice.run(deck, self.folder, "state")
         voltages = read_raw_last(raw)
         for node in circuit.probes:
             if voltages.get(node, 0.0) < 0.5:
-                raise BenchError(f"the reference did not start at code {gray(index)}, {temperature} C "
+                raise BenchError(f"the reference did not start at code {code}, {temperature} C "
                                  f"({node} = {voltages.get(node, 0.0):.3f} V)")
         return voltages
 
-    def simulate(self, title, circuit, control, index, temperature=None, outputs=(), supply="{vdd}"):
-        """One analysis from the power-up state at its sweep index and temperature."""
+    def simulate(self, title, circuit, control, code, temperature=None, outputs=(), supply="{vdd}"):
+        """One analysis from the power-up state at its code and temperature."""
         for name in outputs:
             (self.folder / name).unlink(missing_ok=True)
-        nodeset = self.state(circuit, index, temperature)
+        nodeset = self.state(circuit, code, temperature)
         prefix = [f"option temp={temperature}"] if temperature is not None else []
-        deck = self.deck(title, circuit, ["optran 1 0 0 1u 1u 0", *prefix, *control], index, supply, nodeset)
+        deck = self.deck(title, circuit, ["optran 1 0 0 1u 1u 0", *prefix, *control], code, supply, nodeset)
         log = spice.run(deck, self.folder, title)
         for name in outputs:
             if not (self.folder / name).is_file():
                 raise BenchError(f"{title}: ngspice wrote no {name}")
         return log
+
+
+    def settle(self, title, circuit, codes, temperatures, probes=("vref",), alters=()):
+        """Settled node voltages at each code and temperature, from transients.
+
+        Each temperature gets one power-up, held STATE_TIME at the first code,
+        and then DWELL at each further code. Values are read at the end of each
+        hold and must have moved less than SETTLED_V over the SAMPLE_STEP before.
+        """
+        ends = [STATE_TIME + DWELL * index for index in range(len(codes))]
+        for step in MAX_STEPS:
+            control = []
+            for index, temperature in enumerate(temperatures):
+                (self.folder / f"{title}_{index}.txt").unlink(missing_ok=True)
+                control += [f"option temp={temperature}"] if temperature is not None else []
+                control += [*alters, f"tran {SAMPLE_STEP} {ends[-1]} 0 {step}",
+                            f"wrdata {title}_{index}.txt " + " ".join(f"v({probe})" for probe in probes)]
+            deck = self.deck(title, circuit, control, 0, "pwl(0 0 10u {vdd})", options=OPTIONS + " interp",
+                             drive=code_schedule(codes, ends))
+            try:
+                spice.run(deck, self.folder, title)
+                break
+            except spice.SimulationError as error:
+                if "Timestep too small" not in str(error) or step == MAX_STEPS[-1]:
+                    raise
+        found = {}
+        for index, temperature in enumerate(temperatures):
+            table = read_columns(self.folder / f"{title}_{index}.txt", 2 * len(probes))
+            time = table[:, 0]
+            for code, end in zip(codes, ends):
+                rows = [int(np.argmin(np.abs(time - moment))) for moment in (end - SAMPLE_STEP, end)]
+                if any(abs(time[row] - moment) > 1e-9 for row, moment in zip(rows, (end - SAMPLE_STEP, end))):
+                    raise BenchError(f"{title}: no sample at {end * 1e6:.0f} us")
+                before, after = table[rows[0], 1::2], table[rows[1], 1::2]
+                if abs(after[0] - before[0]) > SETTLED_V:
+                    raise BenchError(f"{title}: {probes[0]} still moves {abs(after[0] - before[0]) * 1e6:.1f} uV "
+                                     f"in {SAMPLE_STEP * 1e6:.0f} us at code {code}, {temperature} C")
+                found[temperature, code] = dict(zip(probes, after.tolist()))
+        return found
+
+
+def code_schedule(codes, ends):
+    """Trim pins through 10 kOhm from VDD-level PWL drivers that step through the codes."""
+    lines = []
+    for bit in range(5):
+        levels = ["{vdd}" if code >> bit & 1 else "0" for code in codes]
+        points = ["0 0", f"10u {levels[0]}"]
+        for end, before, after in zip(ends, levels, levels[1:]):
+            points += [f"{end + 1e-6:.7g} {before}", f"{end + 1.2e-6:.7g} {after}"]
+        lines.append(f"Vcode{bit} code{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"Rcode{bit} code{bit} trim{bit} 10k")
+    return "\n".join(lines) + "\n"
 
 
 def read_raw_last(path):
@@ -206,15 +251,27 @@ def read_columns(path, columns):
     return table
 
 
-def read_sweep(path):
-    table = read_columns(path, 2)
-    return trim.Sweep.of(table[:, 0], table[:, 1])
-
-
 def check_alive(vref, what):
     low, high = WINDOW_V
     if not low <= vref <= high:
         raise BenchError(f"VREF {vref:.4f} V at {what} lies outside {low} to {high} V, so no figure is given")
+
+
+def check_codes_alive(vref_by_code, what):
+    """Code 16 inside WINDOW_V; the end codes inside EDGE_WINDOW_V and on either side of it.
+
+    At 125 C code 0 sits near 1.09 V in a working reference, because its TC is
+    about -250 ppm/C, so the end codes get the window widened by the trim span.
+    """
+    check_alive(vref_by_code[NOMINAL_CODE], f"code {NOMINAL_CODE}, {what}")
+    low, high = EDGE_WINDOW_V
+    for code, vref in vref_by_code.items():
+        if not low <= vref <= high:
+            raise BenchError(f"VREF {vref:.4f} V at code {code}, {what}, lies outside {low} to {high} V, "
+                             "so no figure is given")
+    ordered = [vref_by_code[code] for code in sorted(vref_by_code)]
+    if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
+        raise BenchError(f"VREF does not rise with code at {what}, so no figure is given")
 
 
 def echoed(log, name):
@@ -228,32 +285,16 @@ def echoed(log, name):
 # DC sweeps
 # ----------------------------------------------------------------------------
 def code_sweep(setup, temperature, name):
-    """VREF at every code at one temperature, stepped in Gray order."""
-    last = trim.CODE_MAX
-    control = [f"dc vcode {last} {trim.CODE_MIN} -1", f"wrdata {name}.txt v(vref)"]
-    setup.simulate(name, TOP, control, last, temperature, [f"{name}.txt"])
-    table = read_columns(setup.folder / f"{name}.txt", 2)
-    codes = [gray(index) for index in np.rint(table[:, 0]).astype(int).tolist()]
-    if sorted(codes) != list(range(trim.CODE_MIN, trim.CODE_MAX + 1)):
-        raise BenchError(f"{name}: the code sweep did not cover {trim.CODE_MIN} to {trim.CODE_MAX}")
-    return dict(zip(codes, table[:, 1].tolist()))
+    """VREF at every code at one temperature."""
+    codes = list(range(trim.CODE_MIN, trim.CODE_MAX + 1))
+    found = setup.settle(name, TOP, codes, [temperature])
+    return {code: found[temperature, code]["vref"] for code in codes}
 
 
-def temperature_sweep(setup, code, name):
-    """VREF against temperature at one code, in two halves from SPLIT_C."""
-    control = [f"dc temp {SPLIT_C} {trim.T_MAX_C} {SWEEP_STEP}", f"wrdata {name}_hot.txt v(vref)",
-               f"dc temp {SPLIT_C} {trim.T_MIN_C} {-SWEEP_STEP}", f"wrdata {name}_cold.txt v(vref)"]
-    setup.simulate(name, TOP, control, INDEX_OF[code], SPLIT_C, [f"{name}_hot.txt", f"{name}_cold.txt"])
-    hot  = read_sweep(setup.folder / f"{name}_hot.txt")
-    cold = read_sweep(setup.folder / f"{name}_cold.txt")
-    if hot.temperature[0] != SPLIT_C or cold.temperature[-1] != SPLIT_C:
-        raise BenchError(f"{name}: the two halves do not meet at {SPLIT_C} C")
-    if abs(hot.vref[0] - cold.vref[-1]) > 1e-5:
-        raise BenchError(f"{name}: the two halves differ by {abs(hot.vref[0] - cold.vref[-1]) * 1e6:.1f} uV")
-    if hot.temperature[-1] != trim.T_MAX_C or cold.temperature[0] != trim.T_MIN_C:
-        raise BenchError(f"{name}: the sweep did not reach {trim.T_MIN_C} and {trim.T_MAX_C} C")
-    return trim.Sweep.of(np.concatenate([cold.temperature, hot.temperature[1:]]),
-                         np.concatenate([cold.vref, hot.vref[1:]]))
+def temperature_sweeps(setup, codes, name):
+    """VREF against temperature at each code, over the whole range."""
+    found = setup.settle(name, TOP, list(codes), TEMPERATURES)
+    return {code: trim.Sweep.of(TEMPERATURES, [found[t, code]["vref"] for t in TEMPERATURES]) for code in codes}
 
 
 def committed_target():
@@ -269,12 +310,11 @@ def committed_target():
 # benches
 # ----------------------------------------------------------------------------
 def codes_bench(setup):
-    by_temperature = {temperature: code_sweep(setup, temperature, f"codes_{index}")
-                      for index, temperature in enumerate(CODE_TEMPS)}
     codes = list(range(trim.CODE_MIN, trim.CODE_MAX + 1))
-    vref = np.array([by_temperature[trim.ROOM_C][code] for code in codes])
+    found = setup.settle("codes", TOP, codes, CODE_TEMPS)
+    vref = np.array([found[trim.ROOM_C, code]["vref"] for code in codes])
     check_alive(vref[NOMINAL_CODE], f"code {NOMINAL_CODE}, 27 C")
-    tc = np.array([trim.code_tc(trim.Sweep.of(CODE_TEMPS, [by_temperature[t][code] for t in CODE_TEMPS]))
+    tc = np.array([trim.code_tc(trim.Sweep.of(CODE_TEMPS, [found[t, code]["vref"] for t in CODE_TEMPS]))
                    for code in codes])
     return {
         "vref_v":           vref[NOMINAL_CODE],
@@ -291,7 +331,7 @@ def trim_bench(setup):
     check_alive(room[NOMINAL_CODE], f"code {NOMINAL_CODE}, 27 C")
     steps = np.diff([room[code] for code in sorted(room)])
     code, error = trim.nearest_code(room, goal)
-    sweep = temperature_sweep(setup, code, "trimmed")
+    sweep = temperature_sweeps(setup, [code], "trimmed")[code]
     check_alive(sweep.value_at(trim.ROOM_C), f"trimmed code {code}, 27 C")
     return {
         "vref_v":       room[NOMINAL_CODE],
@@ -306,7 +346,7 @@ def trim_bench(setup):
 
 
 def extreme_sweeps(setup):
-    sweeps = {code: temperature_sweep(setup, code, f"extreme_{code}") for code in (trim.CODE_MIN, trim.CODE_MAX)}
+    sweeps = temperature_sweeps(setup, (trim.CODE_MIN, trim.CODE_MAX), "extremes")
     trim.write_sweeps(setup.folder / "extremes.csv", sweeps)
     return sweeps
 
@@ -327,28 +367,26 @@ def psrr_bench(setup):
     for code in LOOP_CODES:
         name = f"psrr_{code}"
         control = ["op", 'echo "vref_op = $&v(vref)"', "ac dec 20 1 1meg", f"wrdata {name}.txt v(vref)"]
-        log = setup.simulate(name, TOP, control, INDEX_OF[code], outputs=[f"{name}.txt"], supply="dc {vdd} ac 1")
-        vref = echoed(log, "vref_op")
-        figures[f"vref_v_code{code}"] = vref
-        check_alive(vref, f"code {code}")
+        log = setup.simulate(name, TOP, control, code, outputs=[f"{name}.txt"], supply="dc {vdd} ac 1")
+        figures[f"vref_v_code{code}"] = echoed(log, "vref_op")
         table = read_columns(setup.folder / f"{name}.txt", 3)
         response = table[:, 1] + 1j * table[:, 2]
         rejection_dc.append(-measure.gain_db_at(table[:, 0], response, 1.0))
         rejection_100k.append(-measure.gain_db_at(table[:, 0], response, 1e5))
+    check_codes_alive({code: figures[f"vref_v_code{code}"] for code in LOOP_CODES}, "the corner's temperature")
     figures["dc_db"] = measure.worst(rejection_dc)
     figures["f100k_db"] = measure.worst(rejection_100k)
     return figures
 
 
 def loop_bench(setup):
-    margins, gains, figures = [], [], {}
+    margins, gains, figures, vref = [], [], {}, {}
     for code in LOOP_CODES:
         name = f"loop_{code}"
         control = ["op", 'echo "vref_op = $&v(vref_v)"', "ac dec 40 0.1 100meg",
                    f"wrdata {name}.txt v(out_v) v(vref_v) i(vprobe_i)"]
-        log = setup.simulate(name, TIAN, control, INDEX_OF[code], outputs=[f"{name}.txt"])
-        vref = echoed(log, "vref_op")
-        check_alive(vref, f"code {code}")
+        log = setup.simulate(name, TIAN, control, code, outputs=[f"{name}.txt"])
+        vref[code] = echoed(log, "vref_op")
         table = read_columns(setup.folder / f"{name}.txt", 9)
         frequency = table[:, 0]
         loop_gain = measure.tian_loop_gain(table[:, 1] + 1j * table[:, 2], table[:, 4] + 1j * table[:, 5],
@@ -358,6 +396,7 @@ def loop_bench(setup):
         figures[f"crossover_khz_code{code}"] = crossover / 1e3
         margins.append(margin)
         gains.append(measure.gain_db_at(frequency, loop_gain, frequency[0]))
+    check_codes_alive(vref, "the corner's temperature")
     figures["pm_deg"] = measure.worst(margins)
     figures["dc_gain_db"] = measure.worst(gains)
     return figures
@@ -369,16 +408,15 @@ def amp_bench(setup):
     The offset gain is taken in the same run by stepping Vprobe, in series with
     the non-inverting input and 0 V otherwise, by 1 mV.
     """
-    control = ["op", 'echo "vref_op = $&v(vref)"', "let input_offset = v(va) - v(vb)",
-               'echo "input_offset = $&input_offset"', "alter vprobe dc = 1m", "op",
-               'echo "vref_stepped = $&v(vref)"']
-    log = setup.simulate("amp", OPEN_AMPLIFIER, control, INDEX_OF[NOMINAL_CODE])
-    vref = echoed(log, "vref_op")
-    check_alive(vref, f"code {NOMINAL_CODE}")
-    offset_gain = (echoed(log, "vref_stepped") - vref) / 1e-3
-    input_offset = echoed(log, "input_offset")
+    probes = ("vref", "va", "vb")
+    plain = setup.settle("amp", OPEN_AMPLIFIER, [NOMINAL_CODE], [None], probes)[None, NOMINAL_CODE]
+    stepped = setup.settle("amp_stepped", OPEN_AMPLIFIER, [NOMINAL_CODE], [None], probes,
+                           alters=["alter vprobe dc = 1m"])[None, NOMINAL_CODE]
+    check_alive(plain["vref"], f"code {NOMINAL_CODE}")
+    offset_gain = (stepped["vref"] - plain["vref"]) / 1e-3
+    input_offset = plain["va"] - plain["vb"]
     return {
-        "vref_v":          vref,
+        "vref_v":          plain["vref"],
         "offset_gain":     offset_gain,
         "input_offset_mv": input_offset * 1e3,
         "vref_offset_mv":  input_offset * offset_gain * 1e3,

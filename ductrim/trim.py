@@ -14,6 +14,7 @@ T_MIN_C       = -40.0
 T_MAX_C       = 125.0
 MIN_POINTS    = 5
 FIT_WINDOW    = 15.0
+EDGE_C        = 1e-6
 
 
 class TrimError(ValueError):
@@ -168,12 +169,16 @@ def nearest_code(vref_by_code, goal):
 
 
 def box_tc(sweep, t_min=T_MIN_C, t_max=T_MAX_C, room=ROOM_C):
-    """Box-method drift in ppm/C: the VREF span over the range, over VREF at room and the range."""
+    """Box-method drift in ppm/C: the VREF span over the range, over VREF at room and the range.
+
+    The sweep must hold points at both ends of the range.
+    """
     t_low, t_high, _ = middle(t_min, t_max)
-    if not sweep.covers(t_low, t_high):
+    inside = (sweep.temperature >= t_low - EDGE_C) & (sweep.temperature <= t_high + EDGE_C)
+    ends = sweep.temperature[inside]
+    if ends.size < 2 or ends[0] > t_low + EDGE_C or ends[-1] < t_high - EDGE_C:
         raise TrimError(f"the sweep does not span {t_low} to {t_high} C")
-    inside = (sweep.temperature >= t_low) & (sweep.temperature <= t_high)
-    values = np.concatenate([sweep.vref[inside], [sweep.value_at(t_low), sweep.value_at(t_high)]])
+    values = sweep.vref[inside]
     return float((values.max() - values.min()) / sweep.value_at(room) / (t_high - t_low) * 1e6)
 
 
