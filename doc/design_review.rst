@@ -88,7 +88,7 @@ specification would fail, and minor where only a margin shrinks.
      - minor
      - DC loop gain of at least 65 dB at every corner, from cascodes in the
        first stage.
-     - loop bench prints dc_gain_db: 71.1 dB at typical, 75.2 dB at
+     - loop bench prints dc_gain_db, on the schematic: 71.1 dB at typical, 75.2 dB at
        slow_cold and 63.0 dB at fast_hot, short of 65 dB there (listed in
        signoff/pending)
    * - R-9

@@ -170,7 +170,6 @@ class Setup:
                 raise BenchError(f"{title}: ngspice wrote no {name}")
         return log
 
-
     def settle(self, title, circuit, codes, temperatures, probes=("vref",), alters=()):
         """Settled node voltages at each code and temperature, from transients.
 
