@@ -34,11 +34,11 @@ no current, LVS drops shorted dummies, and the layout still draws them.
 Newton, gmin stepping and source stepping never found the operating point of
 the closed loop, and the transient operating point of ngspice (optran) failed
 at random with "timestep too small", at any corner and code. Decks that relied
-on it gave no figure. The fix has two parts. A 1 PΩ shunt on every node
-(rshunt=1e15) lets Newton converge in the cold, at a cost under 3 uV on VREF.
-Every DC and AC analysis starts from the node voltages at the end of a 400 us
-transient power-up, handed over as .nodeset, and Newton then tracks the sweep.
-The psrr, loop and amp benches became command benches for that reason.
+on it gave no figure. Two changes made the operating point sound. A 1 PΩ shunt
+on every node (rshunt=1e15) lets Newton converge in the cold, at a cost under
+3 uV on VREF. The AC benches hand the node voltages at the end of a transient
+power-up to the operating point as .nodeset, so the psrr, loop and amp benches
+became command benches.
 
 4. Supply ramp of optran left the supply at zero
 ------------------------------------------------
@@ -62,12 +62,20 @@ detector on vref in series with the one on sense, and the injector is five
 times stronger, so it overrides the starved amplifier. Both ramps then settle
 at slow_cold.
 
-6. Code sweeps lost track at a carry
-------------------------------------
+6. DC sweeps drifted and lost track
+-----------------------------------
 
-A DC sweep of the code at 47.5 C failed at the step from code 16 to 15, where
-all five bypass gates flip at once. The command benches now step the code in
-Gray order, so each step flips one gate.
+DC sweeps started from a power-up state still failed. A code sweep at 47.5 C
+lost track at the step from code 16 to 15, where all five bypass gates flip at
+once, and stepping the code in Gray order cured that. Temperature sweeps then
+lost track near -40 C in some mismatch samples, and the two halves of a sweep
+that met at 27.5 C differed by up to 0.5 mV, each within ngspice's tolerance
+of a high-gain loop. Every settled value now comes from a transient instead,
+one power-up per temperature with the codes stepped by PWL drivers, read where
+VREF moves less than 10 uV in 10 us. The transient's settled value did not
+change with reltol from 1e-4 to 1e-6. A few samples stop on "timestep too
+small" early in the power-up at a 1 us step limit, and those runs are repeated
+at 0.2 us.
 
 7. Amplifier gain collapsed at fast_hot
 ---------------------------------------

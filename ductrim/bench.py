@@ -281,7 +281,7 @@ def echoed(log, name):
 
 
 # ----------------------------------------------------------------------------
-# DC sweeps
+# settled sweeps
 # ----------------------------------------------------------------------------
 def code_sweep(setup, temperature, name):
     """VREF at every code at one temperature."""
