@@ -6,7 +6,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function psrr loop ramp codes trim amp target
 
-.PHONY: characterise target test pytest signoff gmid plots clean
+KLAYOUT ?= klayout
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: characterise target test pytest signoff layout gmid plots crossings trim-large clean
 
 # ---------------------------------------------------------------- main job
 characterise: target
@@ -16,6 +19,15 @@ characterise: target
 
 target:
 	$(PYTHON) -m ductrim.bench target --write
+
+# ---------------------------------------------------------------- layout
+# Rebuilt on every call, so a patched copy of the scripts always takes effect.
+layout:
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd output=build/gds/devices.gds -r layout/devices.py
+	$(PYTHON) layout/bgr_core.py
+	$(SIGNOFF) extract signoff/bgr_core.toml bgr_core
+	$(PYTHON) -m ductrim.extracted
 
 # ---------------------------------------------------------------- tests
 test: pytest signoff
@@ -37,6 +49,13 @@ gmid:
 
 plots:
 	$(PYTHON) -m ductrim.plots
+
+# ---------------------------------------------------------------- records outside CI
+crossings:
+	$(PYTHON) -m ductrim.crossings
+
+trim-large:
+	$(PYTHON) -m ductrim.large
 
 clean:
 	rm -rf build

@@ -5,6 +5,16 @@
 .option method=gear reltol=1e-4 rshunt=1e15
 
 * ----------------------------------------------------------------------------
+* trim code, 16 unless a row sets it
+* ----------------------------------------------------------------------------
+.param code = 16
+.param bit0 = {floor(code / 1)  - 2 * floor(code / 2)}
+.param bit1 = {floor(code / 2)  - 2 * floor(code / 4)}
+.param bit2 = {floor(code / 4)  - 2 * floor(code / 8)}
+.param bit3 = {floor(code / 8)  - 2 * floor(code / 16)}
+.param bit4 = {floor(code / 16) - 2 * floor(code / 32)}
+
+* ----------------------------------------------------------------------------
 * supply, trim pins and load
 * ----------------------------------------------------------------------------
 Vsupply   supply   0          pwl(0 0 {tramp} {vdd})
@@ -12,11 +22,16 @@ Rsupply   supply   vdd        10
 Vstartup  vdd      vdd_start  0
 Vtramp    ramp_s   0          {tramp}
 Rtramp    ramp_s   0          1meg
-Rcode0    trim0    0          10k
-Rcode1    trim1    0          10k
-Rcode2    trim2    0          10k
-Rcode3    trim3    0          10k
-Rcode4    trim4    vdd        10k
+Rup0      trim0    vdd        {10k + 1t * (1 - bit0)}
+Rup1      trim1    vdd        {10k + 1t * (1 - bit1)}
+Rup2      trim2    vdd        {10k + 1t * (1 - bit2)}
+Rup3      trim3    vdd        {10k + 1t * (1 - bit3)}
+Rup4      trim4    vdd        {10k + 1t * (1 - bit4)}
+Rdown0    trim0    0          {10k + 1t * bit0}
+Rdown1    trim1    0          {10k + 1t * bit1}
+Rdown2    trim2    0          {10k + 1t * bit2}
+Rdown3    trim3    0          {10k + 1t * bit3}
+Rdown4    trim4    0          {10k + 1t * bit4}
 Cload     vref     0          5p
 
 * ----------------------------------------------------------------------------

@@ -27,14 +27,14 @@
 * input pair
 * ----------------------------------------------------------------------------
 * Bulk is tied to the tail to keep VSG low for headroom at 2.7 V.
-XP1   left  inn   tail  tail  sg13_hv_pmos  w=200u  l=5u     ; 1000 um2, gm/ID 19 at 2 uA, offset 0.14 mV
-XP2   right inp   tail  tail  sg13_hv_pmos  w=200u  l=5u     ; 1000 um2, gm/ID 19 at 2 uA, offset 0.14 mV
+XP1   left  inn   tail  tail  sg13_hv_pmos  w=200u  l=8u     ; 1000 um2, gm/ID 19 at 2 uA, offset 0.14 mV
+XP2   right inp   tail  tail  sg13_hv_pmos  w=200u  l=8u     ; 1000 um2, gm/ID 19 at 2 uA, offset 0.14 mV
 
 * ----------------------------------------------------------------------------
 * load cascodes
 * ----------------------------------------------------------------------------
-XN1C  left  vcas  sleft  vss  sg13_hv_nmos  w=20u   l=2u     ; gm/ID 18, low VDS for the output swing
-XN2C  right vcas  sright vss  sg13_hv_nmos  w=20u   l=2u     ; gm/ID 18, output resistance for gain
+XN1C  left  vcas  sleft  vss  sg13_hv_nmos  w=20u   l=4u     ; gm/ID 18, low VDS for the output swing
+XN2C  right vcas  sright vss  sg13_hv_nmos  w=20u   l=4u     ; gm/ID 18, output resistance for gain
 
 * ----------------------------------------------------------------------------
 * stacked load
@@ -70,9 +70,9 @@ XCC   zero   out        cap_cmim  w=40.8u  l=40.8u           ; 2.5 pF, loop cros
 * units down holds the load cascodes, so the load VDS tracks VREF minus a VGS.
 XRB1  out   rb1   vss   rppd  w=0.5u  l=48u  b=0             ; unit, 25 kOhm
 XRB2  rb1   rb2   vss   rppd  w=0.5u  l=48u  b=0             ; unit
-XRB3  rb2   vcas  vss   rppd  w=0.5u  l=48u  b=0             ; unit, cascode tap
-XRB4  vcas  rb4   vss   rppd  w=0.5u  l=48u  b=0             ; unit
-XRB5  rb4   rb5   vss   rppd  w=0.5u  l=48u  b=0             ; unit
+XRB3  rb2   rb3   vss   rppd  w=0.5u  l=48u  b=0             ; unit
+XRB4  rb3   vcas  vss   rppd  w=0.5u  l=48u  b=0             ; unit, cascode tap
+XRB5  vcas  rb5   vss   rppd  w=0.5u  l=48u  b=0             ; unit
 XRB6  rb5   rb6   vss   rppd  w=0.5u  l=48u  b=0             ; unit
 XRB7  rb6   rb7   vss   rppd  w=0.5u  l=48u  b=0             ; unit
 XRB8  rb7   rb8   vss   rppd  w=0.5u  l=48u  b=0             ; unit

@@ -304,33 +304,4 @@ XIP4      gn4      trim4    vdd   vdd   sg13_hv_pmos w=2u   l=0.45u
 XJN4      gp4      gn4      vss   vss   sg13_hv_nmos w=1u   l=0.45u
 XJP4      gp4      gn4      vdd   vdd   sg13_hv_pmos w=2u   l=0.45u
 
-* ----------------------------------------------------------------------------
-* wire loads
-* ----------------------------------------------------------------------------
-Cw_vref   vref     vss      20f                                    ; divider top
-Cw_sense  sense    vss      40f                                    ; node T, three strings
-Cw_ra_6   ra_6     vss      20f                                    ; Ra string
-Cw_rb_12  rb_12    vss      60f                                    ; Rb string, longest
-Cw_r1a_24 r1a_24   vss      30f                                    ; R1A string
-Cw_r1b_24 r1b_24   vss      30f                                    ; R1B string
-Cw_va     va       vss      30f                                    ; Q1 top
-Cw_vb     vb       vss      30f                                    ; R2 top
-Cw_r2_13  r2_13    vss      20f                                    ; R2 string
-Cw_q2     q2       vss      30f                                    ; Q2 top, 32 units
-Cw_e      e        vss      100f                                   ; common emitter, whole array
-Cw_s3     s3       vss      20f
-Cw_s2     s2       vss      15f
-Cw_s1     s1       vss      15f
-Cw_s0     s0       vss      15f
-Cw_gn0    gn0      vss      10f                                    ; gate drive
-Cw_gp0    gp0      vss      10f
-Cw_gn1    gn1      vss      10f
-Cw_gp1    gp1      vss      10f
-Cw_gn2    gn2      vss      10f
-Cw_gp2    gp2      vss      10f
-Cw_gn3    gn3      vss      10f
-Cw_gp3    gp3      vss      10f
-Cw_gn4    gn4      vss      10f
-Cw_gp4    gp4      vss      10f
-
 .ends bgr_core

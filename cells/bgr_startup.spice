@@ -37,7 +37,7 @@ XPULL10 pull9 vss  kick   vdd  sg13_hv_pmos  w=0.3u  l=10u
 * its bias from vref and sustains itself only above about VGS + 0.1 V, so the
 * release is set by a weak device on vref, not by sense alone. A release at
 * sense near 0.5 V left a stable state near vref = 0.6 V with the amplifier off.
-XDET    kick  vref  det   vss  sg13_hv_nmos  w=0.3u  l=10u      ; weak, releases near vref 0.95 V (typical)
+XDET    kick  vref  det   vss  sg13_hv_nmos  w=0.5u  l=4u       ; releases at vref 0.59 to 0.92 V over corners and supply
 XSEN    det   sense vss   vss  sg13_hv_nmos  w=10u   l=1u       ; wide, in series only while the core is off
 
 * ----------------------------------------------------------------------------

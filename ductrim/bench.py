@@ -75,6 +75,14 @@ Cwvref    vref     0      50f
 Cload     vref     0      5p
 """, ("vref",))
 
+# A small load step drawn from vref with 100 ns edges, the 5 pF kept.
+LOAD_STEP = Circuit(TOP.body + """\
+Iload    vref    0      pulse(0 LOAD_CURRENT LOAD_AT 100n 100n 1 2)
+""", ("vref",))
+LOAD_CURRENT = 2e-6
+LOAD_AT      = 10e-6
+LOAD_END     = 60e-6
+
 # Two copies of the reference, one for each injection of Tian's probe, which
 # sits in series between bgr_amp out and vref so the amplifier keeps its load.
 TIAN = Circuit("""\
@@ -379,7 +387,7 @@ def psrr_bench(setup):
 
 
 def loop_bench(setup):
-    margins, gains, figures, vref = [], [], {}, {}
+    margins, gains, rings, figures, vref = [], [], [], {}, {}
     for code in LOOP_CODES:
         name = f"loop_{code}"
         control = ["op", 'echo "vref_op = $&v(vref_v)"', "ac dec 40 0.1 100meg",
@@ -393,12 +401,39 @@ def loop_bench(setup):
         crossover, margin = measure.phase_margin(frequency, loop_gain)
         figures[f"pm_deg_code{code}"] = margin
         figures[f"crossover_khz_code{code}"] = crossover / 1e3
+        figures[f"dc_phase_deg_code{code}"] = float(np.degrees(np.angle(loop_gain[0])))
         margins.append(margin)
         gains.append(measure.gain_db_at(frequency, loop_gain, frequency[0]))
+        rings.append(load_step_ringing(setup, code))
+        figures[f"overshoot_pct_code{code}"] = rings[-1]
     check_codes_alive(vref, "the corner's temperature")
     figures["pm_deg"] = measure.worst(margins)
     figures["dc_gain_db"] = measure.worst(gains)
+    figures["overshoot_pct"] = measure.worst(rings, lowest=False)
     return figures
+
+
+def load_step_ringing(setup, code):
+    """Ring of VREF after a load step of LOAD_CURRENT, in percent of its first dip.
+
+    The step follows the power-up in the same transient, because the operating
+    point that a separate transient needs fails at random on this loop.
+    """
+    name = f"step_{code}"
+    step_at = STATE_TIME + LOAD_AT
+    circuit = Circuit(LOAD_STEP.body.replace("LOAD_CURRENT", f"{LOAD_CURRENT:g}")
+                      .replace("LOAD_AT", f"{step_at:g}"), LOAD_STEP.probes)
+    (setup.folder / f"{name}.txt").unlink(missing_ok=True)
+    control = [f"tran 20n {STATE_TIME + LOAD_END:g} 0 0.1u", f"wrdata {name}.txt v(vref)"]
+    deck = setup.deck(name, circuit, control, code, "pwl(0 0 10u {vdd})")
+    spice.run(deck, setup.folder, name)
+    table = read_columns(setup.folder / f"{name}.txt", 2)
+    table = table[table[:, 0] >= STATE_TIME]
+    low, high = WINDOW_V if code == NOMINAL_CODE else EDGE_WINDOW_V
+    if not low <= table[-1, 1] <= high:
+        raise BenchError(f"VREF {table[-1, 1]:.4f} V at code {code} after the load step lies outside "
+                         f"{low} to {high} V, so no figure is given")
+    return round(measure.ringing_pct(table[:, 0], table[:, 1], step_at), 3)
 
 
 def amp_bench(setup):

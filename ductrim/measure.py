@@ -29,27 +29,33 @@ def tian_loop_gain(driver_v, load_v, probe_i):
 def phase_margin(frequency, loop_gain):
     """Crossover frequency and phase margin in degrees of a loop gain.
 
-    The phase is taken into -360 to 0 degrees at the first crossing of 0 dB
-    from above, so a loop whose DC sign is turned by an inner loop reads alike.
+    Every crossing of 0 dB is judged and the one with the least margin is
+    returned, because a resonance past the first crossover (a compensation
+    capacitor too small, say) can lift the loop gain above 0 dB again. The
+    phase at a crossing is taken into -360 to 0 degrees, so a loop whose DC
+    sign is turned by an inner loop reads alike.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if frequency.size < 2 or frequency.shape != loop_gain.shape or np.any(np.diff(frequency) <= 0):
         raise MeasureError("the frequency axis is short or not rising")
     magnitude = 20 * np.log10(np.abs(loop_gain))
-    below = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
-    if below.size == 0:
+    crossings = np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]
+    if crossings.size == 0 or magnitude[0] < 0:
         raise MeasureError("the loop gain never crosses 0 dB from above")
-    index = below[0]
-    low, high = np.log10(frequency[index]), np.log10(frequency[index + 1])
-    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
-    crossover = 10 ** (low + share * (high - low))
     phase = np.unwrap(np.angle(loop_gain))
-    at_crossover = phase[index] + share * (phase[index + 1] - phase[index])
-    degrees = np.degrees(at_crossover) % 360.0
-    if degrees > 0:
-        degrees -= 360.0
-    return crossover, 180.0 + degrees
+    found = []
+    for index in crossings:
+        low, high = np.log10(frequency[index]), np.log10(frequency[index + 1])
+        share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+        crossover = 10 ** (low + share * (high - low))
+        at_crossover = phase[index] + share * (phase[index + 1] - phase[index])
+        degrees = np.degrees(at_crossover) % 360.0
+        if degrees > 0:
+            degrees -= 360.0
+        found.append((180.0 + degrees, crossover))
+    margin, crossover = min(found)
+    return crossover, margin
 
 
 def gain_db_at(frequency, response, at):
@@ -67,3 +73,31 @@ def worst(values, lowest=True):
     if not values or not all(np.isfinite(values)):
         raise MeasureError("no figure, or one that is not a number, to take the worst of")
     return min(values) if lowest else max(values)
+
+
+def ringing_pct(time, value, step_at):
+    """Ring of a step response, in percent: the first swing past the final value
+    against the first excursion from it.
+
+    A load step on a closed loop moves the output away and back; a second-order
+    loop then swings past the settled value by the same share as its step
+    overshoot (13 % at about 55 degrees of margin, none when overdamped).
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 10 or time.shape != value.shape or np.any(np.diff(time) <= 0):
+        raise MeasureError("the step response is short, uneven or not rising in time")
+    if not time[0] < step_at < time[-1]:
+        raise MeasureError(f"the step at {step_at} s lies outside the response")
+    after = time >= step_at
+    tail = time >= time[-1] - 0.1 * (time[-1] - step_at)
+    final = float(np.mean(value[tail]))
+    deviation = value[after] - final
+    first = int(np.argmax(np.abs(deviation)))
+    excursion = deviation[first]
+    if excursion == 0:
+        raise MeasureError("the load step does not move the output")
+    later = deviation[first:]
+    past = later[np.sign(later) == -np.sign(excursion)]
+    swing = float(np.max(np.abs(past))) if past.size else 0.0
+    return 100.0 * swing / abs(excursion)

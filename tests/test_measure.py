@@ -67,12 +67,64 @@ def test_phase_margin_ignores_the_sign_at_dc():
     assert margin_turned == pytest.approx(margin, abs=0.01)
 
 
+def test_phase_margin_takes_the_worst_crossing():
+    frequency = np.logspace(-1, 8, 20000)
+    s = 1j * frequency
+    resonance = 1 / (1 + s / (30 * 2e5) + (s / 2e5) ** 2)
+    loop_gain = two_pole_loop(frequency, 2e3, 10.0, 1e7) * resonance
+    magnitude = np.abs(loop_gain)
+    crossings = np.nonzero(np.diff(np.sign(magnitude - 1)))[0]
+    assert crossings.size == 3
+    phases = [np.degrees(np.angle(loop_gain[index])) % 360 - 360 for index in crossings]
+    expected = min(180 + phase for phase in phases)
+    crossover, margin = measure.phase_margin(frequency, loop_gain)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert margin < 20
+    assert crossover > 1.5e5
+
+
 def test_phase_margin_needs_a_crossing():
     frequency = np.logspace(0, 3, 50)
     with pytest.raises(measure.MeasureError, match="never crosses"):
         measure.phase_margin(frequency, np.full(50, 0.5 + 0j))
     with pytest.raises(measure.MeasureError, match="not rising"):
         measure.phase_margin(frequency[::-1], two_pole_loop(frequency, 100, 1, 10))
+
+
+def decaying_step(damping, frequency=2e5, step_at=10e-6):
+    """VREF after a load step: a damped dip of 1 mV, as on a second-order loop."""
+    time = np.linspace(0, 60e-6, 60001)
+    natural = 2 * np.pi * frequency
+    after = np.clip(time - step_at, 0, None)
+    if damping < 1:
+        ringing = np.sqrt(1 - damping ** 2) * natural
+        response = np.exp(-damping * natural * after) * np.sin(ringing * after)
+    else:
+        response = natural * after * np.exp(-natural * after)
+    return time, 1.2 - 1e-3 * response
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.52, 0.7])
+def test_ringing_of_a_damped_dip(damping):
+    expected = 100 * np.exp(-np.pi * damping / np.sqrt(1 - damping ** 2))
+    time, vref = decaying_step(damping)
+    assert measure.ringing_pct(time, vref, 10e-6) == pytest.approx(expected, rel=0.01)
+    assert measure.ringing_pct(time, 2.4 - vref, 10e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_ringing_of_an_overdamped_dip_is_zero():
+    time, vref = decaying_step(1.0)
+    assert measure.ringing_pct(time, vref, 10e-6) == 0.0
+
+
+def test_ringing_refuses_garbled_input():
+    time, vref = decaying_step(0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.ringing_pct(time, vref, 70e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ringing_pct(time[::-1], vref, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ringing_pct(time, np.full(time.shape, 1.2), 10e-6)
 
 
 def test_gain_at_a_frequency():

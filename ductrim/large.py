@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------------------
+# large.py: large-sample trim run on the extracted core
+# ----------------------------------------------------------------------------
+"""Runs the trim bench over many mismatch samples outside CI and writes
+doc/runs/trim_large.md.
+
+    python3 -m ductrim.large
+
+The seed offset gives draws other than CI's, which takes signoff's first
+samples at its default seed.
+"""
+import os
+import resource
+import subprocess
+import sys
+import time
+from datetime import date
+
+import numpy as np
+
+from .spice import ROOT
+
+RUNS    = (("fast_hot", 300), ("slow_cold", 100))
+SEED    = 7
+RECORD  = ROOT / "doc" / "runs" / "trim_large.md"
+FIGURES = {
+    "tc_ppm":       ("Box-method TC after trim", "ppm/C", "max", 60),
+    "span_up_mv":   ("Trim span up", "mV", "min", 60),
+    "span_down_mv": ("Trim span down", "mV", "min", 60),
+    "step_min_mv":  ("Least step", "mV", "min", 3),
+    "step_max_mv":  ("Largest step", "mV", "max", 6),
+    "err_mv":       ("Trim error", "mV", "max", 5),
+    "trim_code":    ("Trimmed code", "", None, None),
+}
+
+
+class LargeError(RuntimeError):
+    pass
+
+
+def parse(output, corner):
+    """One dictionary of figures for each sample line of the trim bench."""
+    samples, failures = [], []
+    for line in output.splitlines():
+        if not line.startswith(f"trim {corner}") or ": " not in line:
+            continue
+        text = line.split(": ", 1)[1]
+        pairs = [item.split("=", 1) for item in text.split(", ")]
+        if all(len(pair) == 2 for pair in pairs) and all(name in dict(pairs) for name in FIGURES):
+            samples.append({name: float(value) for name, value in pairs if name in FIGURES})
+        else:
+            failures.append(line)
+    return samples, failures
+
+
+def run(corner, count):
+    command = ["signoff", "sim", "signoff/ductrim.toml", "trim", "--corner", corner,
+               "--samples", str(count), "--seed", str(SEED), "-j", str(os.cpu_count() or 2),
+               "--out", f"build/signoff/trim_large_{corner}"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (ROOT / "build" / f"trim_large_{corner}.log").write_text(done.stdout + done.stderr)
+    samples, failures = parse(done.stdout + done.stderr, corner)
+    if not samples:
+        raise LargeError(f"no sample of the trim bench at {corner} gave figures; see build/trim_large_{corner}.log")
+    return samples, failures
+
+
+def table(corner, count, samples, failures):
+    lines = [f"## {corner}", "",
+             f"{len(samples)} of {count} samples gave figures"
+             + (f", and {len(failures)} gave none (listed below)." if failures else "."), "",
+             "| Figure | Limit | Worst | Mean | Sigma | 1 % | 50 % | 99 % |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, (about, unit, kind, limit) in FIGURES.items():
+        values = np.array([sample[name] for sample in samples])
+        worst = values.max() if kind == "max" else values.min()
+        bound = f"{'at most' if kind == 'max' else 'at least'} {limit} {unit}" if kind else ""
+        low, middle, high = np.percentile(values, [1, 50, 99])
+        lines.append(f"| {about} | {bound} | {worst:.3f} | {values.mean():.3f} | {values.std(ddof=1):.3f} | "
+                     f"{low:.3f} | {middle:.3f} | {high:.3f} |")
+    lines.append("")
+    if failures:
+        lines += ["Samples without figures:", ""] + [f"    {line}" for line in failures] + [""]
+    return lines
+
+
+def main():
+    start = time.time()
+    sections, total = [], 0
+    try:
+        for corner, count in RUNS:
+            samples, failures = run(corner, count)
+            sections += table(corner, count, samples, failures)
+            total += len(failures)
+    except LargeError as error:
+        print(f"trim-large: {error}", file=sys.stderr)
+        return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_minutes = (used.ru_utime + used.ru_stime) / 60
+    lines = [
+        "# Large-sample trim run",
+        "",
+        f"Made by `make trim-large` (python3 -m ductrim.large) on {date.today()} with",
+        "`signoff sim signoff/ductrim.toml trim --samples N --seed 7`, on the extracted",
+        "bgr_core and the schematics of bgr_amp and bgr_startup. The seed differs from",
+        "CI's, so these draws are not CI's 20 samples. Each sample is trimmed to the",
+        "committed production target.",
+        "",
+        f"The run took {cpu_minutes:.0f} CPU minutes in {(time.time() - start) / 60:.0f} minutes on "
+        f"{os.cpu_count()} cores.",
+        "",
+        *sections,
+    ]
+    RECORD.parent.mkdir(parents=True, exist_ok=True)
+    RECORD.write_text("\n".join(lines))
+    print(f"trim-large: record in {RECORD.relative_to(ROOT)}, {total} samples without figures")
+    return 1 if total else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

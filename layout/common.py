@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# common.py: layers, vias and device loading for the layout
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import gdstk
+
+ROOT    = Path(__file__).resolve().parent.parent
+DEVICES = ROOT / "build" / "gds" / "devices.gds"
+
+# ----------------------------------------------------------------------------
+# layers (layer, datatype)
+# ----------------------------------------------------------------------------
+ACTIV    = (1, 0)
+GATPOLY  = (5, 0)
+CONT     = (6, 0)
+NWELL    = (31, 0)
+METAL1   = (8, 0)
+VIA1     = (19, 0)
+METAL2   = (10, 0)
+VIA2     = (29, 0)
+METAL3   = (30, 0)
+VIA3     = (49, 0)
+METAL4   = (50, 0)
+EXTBLOCK = (111, 0)
+METALS   = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4}
+VIAS     = {1: VIA1, 2: VIA2, 3: VIA3}
+TEXTS    = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
+
+VIA_SIZE = 0.19
+VIA_PAD  = 0.39          # metal square around one via, 0.1 um enclosure
+GRID     = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    """Rectangle on a (layer, datatype) pair, corners in any order, on the 5 nm grid."""
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    return (x0, y0, x1, y1)
+
+
+def via_stack(cell, x, y, low, high):
+    """Vias centred on (x, y) from metal `low` up to metal `high`, each with its pads."""
+    half_via, half_pad = VIA_SIZE / 2, VIA_PAD / 2
+    for level in range(low, high):
+        rect(cell, VIAS[level], x - half_via, y - half_via, x + half_via, y + half_via)
+    for level in range(low, high + 1):
+        rect(cell, METALS[level], x - half_pad, y - half_pad, x + half_pad, y + half_pad)
+
+
+def label(cell, text, metal, x, y):
+    layer, texttype = TEXTS[metal]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=texttype))
+
+
+def devices():
+    """The kit device cells written by layout/devices.py, by name."""
+    if not DEVICES.is_file():
+        raise SystemExit(f"{DEVICES} is missing: run layout/devices.py in KLayout first")
+    return {cell.name: cell for cell in gdstk.read_gds(str(DEVICES)).cells}

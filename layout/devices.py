@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# devices.py: kit device cells for the bgr_core layout
+# ----------------------------------------------------------------------------
+"""Run in KLayout, one PCell at a time:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+        klayout -zz -rd output=build/gds/devices.gds -r layout/devices.py
+
+Each device of bgr_core becomes one static cell of a fixed name, so the
+gdstk script places the kit's own geometry and draws no device shapes.
+"""
+import os
+
+import pya
+
+KIT_GDS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+
+# ----------------------------------------------------------------------------
+# device list
+# ----------------------------------------------------------------------------
+PCELLS = {
+    "rppd_unit":   ("rppd",    {"w": "1u",    "l": "3.02u", "b": "0"}),
+    "rppd_long":   ("rppd",    {"w": "1u",    "l": "54u",   "b": "0"}),
+    "nmos_gate4":  ("nmosHV",  {"w": "10u",   "l": "0.45u", "ng": "1"}),
+    "pmos_gate4":  ("pmosHV",  {"w": "2.5u",  "l": "0.45u", "ng": "1"}),
+    "nmos_gate3":  ("nmosHV",  {"w": "20u",   "l": "0.45u", "ng": "2"}),
+    "pmos_gate3":  ("pmosHV",  {"w": "5u",    "l": "0.45u", "ng": "2"}),
+    "nmos_gate2":  ("nmosHV",  {"w": "40u",   "l": "0.45u", "ng": "4"}),
+    "pmos_gate2":  ("pmosHV",  {"w": "10u",   "l": "0.45u", "ng": "4"}),
+    "nmos_gate1":  ("nmosHV",  {"w": "80u",   "l": "0.45u", "ng": "8"}),
+    "pmos_gate1":  ("pmosHV",  {"w": "20u",   "l": "0.45u", "ng": "8"}),
+    "nmos_gate0":  ("nmosHV",  {"w": "160u",  "l": "0.45u", "ng": "16"}),
+    "pmos_gate0":  ("pmosHV",  {"w": "40u",   "l": "0.45u", "ng": "16"}),
+    "nmos_drive":  ("nmosHV",  {"w": "1u",    "l": "0.45u", "ng": "1"}),
+    "pmos_drive":  ("pmosHV",  {"w": "2u",    "l": "0.45u", "ng": "1"}),
+    "ptap":        ("ptap1",   {"w": "0.78u", "l": "0.78u"}),
+    "ntap":        ("ntap1",   {"w": "1u",    "l": "1u"}),
+}
+FIXED = {"npn13G2": "npn13G2"}
+
+
+def main():
+    output = globals().get("output", "build/gds/devices.gds")
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("devices")
+
+    for name, (pcell, parameters) in PCELLS.items():
+        variant = layout.create_cell(pcell, "SG13_dev", parameters)
+        if variant is None:
+            raise SystemExit(f"devices: no PCell {pcell} in SG13_dev")
+        static = layout.create_cell(name)
+        static.copy_tree(variant)
+        top.insert(pya.CellInstArray(static.cell_index(), pya.Trans()))
+
+    kit = pya.Layout()
+    kit.read(KIT_GDS)
+    for name, source in FIXED.items():
+        cell = layout.create_cell(name)
+        cell.copy_tree(kit.cell(source))
+        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
+
+    for cell in list(layout.each_cell()):
+        if cell.is_pcell_variant() or cell.is_library_cell():
+            layout.delete_cell(cell.cell_index())
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    layout.write(output)
+
+
+main()
