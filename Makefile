@@ -47,8 +47,9 @@ signoff:
 gmid:
 	$(PYTHON) -m ductrim.gmid
 
-plots:
+plots: layout
 	$(PYTHON) -m ductrim.plots
+	$(KLAYOUT) -zz -rd input=build/gds/bgr_core.gds -rd output=doc/bgr_core_layout.png -r layout/picture.py
 
 # ---------------------------------------------------------------- records outside CI
 crossings:

@@ -64,12 +64,23 @@ end
 echo "startup_ua = $&startup_ua"
 
 * The 1 ms ramp runs to 2.1 ms, tramp plus 1.1 ms, and the 10 us ramp further.
-* A dead, unsettled or still-injecting reference gives no figure.
+* A reference that ends outside 1.10 to 1.30 V has not started, so its error
+* is its distance from that window, never its distance from its own final
+* value. An unsettled or still-injecting reference gives no figure.
+let dead_mv = (1.1 - vref_final) * 1e3
+if vref_final > 1.3
+  let dead_mv = (vref_final - 1.3) * 1e3
+end
 if vref_final > 1.1 and vref_final < 1.3 and moved < 0.2m and startup_ua < 1
   echo "vref_v = $&vref_final"
   echo "settle_err_mv = $&settle_mv"
 else
-  echo "dead_or_unsettled_vref_v = $&vref_final"
+  if vref_final < 1.1 or vref_final > 1.3
+    echo "vref_v = $&vref_final"
+    echo "settle_err_mv = $&dead_mv"
+  else
+    echo "unsettled_vref_v = $&vref_final"
+  end
 end
 .endc
 .end

@@ -27,14 +27,14 @@
 * input pair
 * ----------------------------------------------------------------------------
 * Bulk is tied to the tail to keep VSG low for headroom at 2.7 V.
-XP1   left  inn   tail  tail  sg13_hv_pmos  w=200u  l=8u     ; 1000 um2, gm/ID 19 at 2 uA, offset 0.14 mV
-XP2   right inp   tail  tail  sg13_hv_pmos  w=200u  l=8u     ; 1000 um2, gm/ID 19 at 2 uA, offset 0.14 mV
+XP1   left  inn   tail  tail  sg13_hv_pmos  w=200u  l=8u     ; 1600 um2, long for output resistance, offset 0.11 mV
+XP2   right inp   tail  tail  sg13_hv_pmos  w=200u  l=8u     ; 1600 um2, long for output resistance, offset 0.11 mV
 
 * ----------------------------------------------------------------------------
 * load cascodes
 * ----------------------------------------------------------------------------
-XN1C  left  vcas  sleft  vss  sg13_hv_nmos  w=20u   l=4u     ; gm/ID 18, low VDS for the output swing
-XN2C  right vcas  sright vss  sg13_hv_nmos  w=20u   l=4u     ; gm/ID 18, output resistance for gain
+XN1C  left  vcas  sleft  vss  sg13_hv_nmos  w=20u   l=4u     ; matches XN2C
+XN2C  right vcas  sright vss  sg13_hv_nmos  w=20u   l=4u     ; long for output resistance, 0.23 V across at fast_hot
 
 * ----------------------------------------------------------------------------
 * stacked load
@@ -61,13 +61,15 @@ XP7   out   pbias vdd   vdd   sg13_hv_pmos  w=80u   l=2u     ; 8 x bias, 18.6 uA
 * compensation
 * ----------------------------------------------------------------------------
 XRZ   right  zero  vss  rppd  w=0.5u  l=48u  b=0             ; 25 kOhm, zero near the output pole
-XCC   zero   out        cap_cmim  w=40.8u  l=40.8u           ; 2.5 pF, loop crossover near 240 kHz
+XCC   zero   out        cap_cmim  w=40.8u  l=40.8u           ; 2.5 pF, loop crossover 120 to 150 kHz
 
 * ----------------------------------------------------------------------------
 * bias from VREF
 * ----------------------------------------------------------------------------
-* About 2 uA flow from out through eleven 25 kOhm units into XNB. The tap three
+* About 2 uA flow from out through eleven 25 kOhm units into XNB. The tap four
 * units down holds the load cascodes, so the load VDS tracks VREF minus a VGS.
+* A tap three units down left XN2C 0.18 V against 0.16 V of saturation at
+* fast_hot, code 31, which cost 2 dB of loop gain.
 XRB1  out   rb1   vss   rppd  w=0.5u  l=48u  b=0             ; unit, 25 kOhm
 XRB2  rb1   rb2   vss   rppd  w=0.5u  l=48u  b=0             ; unit
 XRB3  rb2   rb3   vss   rppd  w=0.5u  l=48u  b=0             ; unit

@@ -26,7 +26,11 @@ RECORD  = ROOT / "doc" / "runs" / "crossings.md"
 
 
 def parse(output):
-    """Figures of each bench and corner from the result lines of signoff sim."""
+    """Figures of each bench and corner from the first result line of signoff sim.
+
+    The first line of ramp is the settling row at code 16; later lines of the
+    same corner belong to rows that set other codes or supplies.
+    """
     found = {}
     for line in output.splitlines():
         words = line.split(" ", 2)
@@ -35,9 +39,9 @@ def parse(output):
             text = line.split(": ", 1)[1] if ": " in line else ""
             pairs = [item.split("=", 1) for item in text.split(", ") if "=" in item]
             if pairs and all(len(pair) == 2 for pair in pairs):
-                found[words[0], corner] = ({name.strip(): value.strip() for name, value in pairs}, "")
+                found.setdefault((words[0], corner), ({name.strip(): value.strip() for name, value in pairs}, ""))
             else:
-                found[words[0], corner] = ({}, text.strip())
+                found.setdefault((words[0], corner), ({}, text.strip()))
     return found
 
 

@@ -18,6 +18,7 @@ from datetime import date
 
 import numpy as np
 
+from . import spice
 from .spice import ROOT
 
 RUNS    = (("fast_hot", 300), ("slow_cold", 100))
@@ -38,28 +39,27 @@ class LargeError(RuntimeError):
     pass
 
 
-def parse(output, corner):
-    """One dictionary of figures for each sample line of the trim bench."""
+def collect(folder, corner, count):
+    """Figures of each sample from the command logs that signoff keeps."""
     samples, failures = [], []
-    for line in output.splitlines():
-        if not line.startswith(f"trim {corner}") or ": " not in line:
-            continue
-        text = line.split(": ", 1)[1]
-        pairs = [item.split("=", 1) for item in text.split(", ")]
-        if all(len(pair) == 2 for pair in pairs) and all(name in dict(pairs) for name in FIGURES):
-            samples.append({name: float(value) for name, value in pairs if name in FIGURES})
+    for index in range(1, count + 1):
+        log = folder / "spec" / "trim" / f"{corner}_sample_{index}" / "command.log"
+        found = spice.figures(log.read_text()) if log.is_file() else {}
+        if all(name in found for name in FIGURES):
+            samples.append({name: found[name] for name in FIGURES})
         else:
-            failures.append(line)
+            failures.append(f"sample {index}: " + ("no figures in its log" if log.is_file() else "no log"))
     return samples, failures
 
 
 def run(corner, count):
+    folder = ROOT / "build" / "signoff" / f"trim_large_{corner}"
     command = ["signoff", "sim", "signoff/ductrim.toml", "trim", "--corner", corner,
                "--samples", str(count), "--seed", str(SEED), "-j", str(os.cpu_count() or 2),
-               "--out", f"build/signoff/trim_large_{corner}"]
+               "--out", str(folder.relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (ROOT / "build" / f"trim_large_{corner}.log").write_text(done.stdout + done.stderr)
-    samples, failures = parse(done.stdout + done.stderr, corner)
+    samples, failures = collect(folder, corner, count)
     if not samples:
         raise LargeError(f"no sample of the trim bench at {corner} gave figures; see build/trim_large_{corner}.log")
     return samples, failures
