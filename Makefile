@@ -9,7 +9,7 @@ BENCHES := function psrr loop ramp codes trim amp target
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: characterise target test pytest signoff layout gmid plots crossings trim-large clean
+.PHONY: characterise target test pytest signoff gds layout gmid plots crossings trim-large clean
 
 # ---------------------------------------------------------------- main job
 characterise: target
@@ -17,15 +17,19 @@ characterise: target
 	  $(SIGNOFF) sim signoff/ductrim.toml $$bench --corner typical || exit 1; \
 	done
 
-target:
+target: layout
 	$(PYTHON) -m ductrim.bench target --write
 
 # ---------------------------------------------------------------- layout
 # Rebuilt on every call, so a patched copy of the scripts always takes effect.
-layout:
+# signoff extract refuses a layout that does not match, so a layout fault
+# builds the GDS alone.
+gds:
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd output=build/gds/devices.gds -r layout/devices.py
 	$(PYTHON) layout/bgr_core.py
+
+layout: gds
 	$(SIGNOFF) extract signoff/bgr_core.toml bgr_core
 	$(PYTHON) -m ductrim.extracted
 

@@ -22,6 +22,8 @@ Rsupply   supply   vdd        10
 Vstartup  vdd      vdd_start  0
 Vtramp    ramp_s   0          {tramp}
 Rtramp    ramp_s   0          1meg
+Vcode     code_s   0          {code}
+Rcode     code_s   0          1meg
 Rup0      trim0    vdd        {10k + 1t * (1 - bit0)}
 Rup1      trim1    vdd        {10k + 1t * (1 - bit1)}
 Rup2      trim2    vdd        {10k + 1t * (1 - bit2)}
@@ -43,7 +45,7 @@ Xstartup  vdd_start 0 vref sense                                      bgr_startu
 Cwvref    vref      0 50f
 
 .control
-save v(vref) i(vstartup) v(ramp_s)
+save v(vref) i(vstartup) v(ramp_s) v(code_s)
 tran 0.5u 2.2m
 let ramp_time = v(ramp_s)[0]
 let settled_from = ramp_time + 100u
@@ -64,23 +66,31 @@ end
 echo "startup_ua = $&startup_ua"
 
 * The 1 ms ramp runs to 2.1 ms, tramp plus 1.1 ms, and the 10 us ramp further.
-* A reference that ends outside 1.10 to 1.30 V has not started, so its error
-* is its distance from that window, never its distance from its own final
-* value. An unsettled or still-injecting reference gives no figure.
-let dead_mv = (1.1 - vref_final) * 1e3
-if vref_final > 1.3
-  let dead_mv = (vref_final - 1.3) * 1e3
+* A working reference ends inside 1.10 to 1.30 V at code 16, and inside 1.00
+* to 1.40 V at other codes (code 0 sits near 1.09 V at fast_hot). One that
+* ends outside has not started, so its error is its distance from that
+* window, never its distance from its own final value. An unsettled or
+* still-injecting reference gives no figure.
+let low = 1.0
+let high = 1.4
+if v(code_s)[0] > 15.5 and v(code_s)[0] < 16.5
+  let low = 1.1
+  let high = 1.3
 end
-if vref_final > 1.1 and vref_final < 1.3 and moved < 0.2m and startup_ua < 1
-  echo "vref_v = $&vref_final"
-  echo "settle_err_mv = $&settle_mv"
-else
-  if vref_final < 1.1 or vref_final > 1.3
+let dead_mv = (low - vref_final) * 1e3
+if vref_final > high
+  let dead_mv = (vref_final - high) * 1e3
+end
+if vref_final > low and vref_final < high
+  if moved < 0.2m and startup_ua < 1
     echo "vref_v = $&vref_final"
-    echo "settle_err_mv = $&dead_mv"
+    echo "settle_err_mv = $&settle_mv"
   else
     echo "unsettled_vref_v = $&vref_final"
   end
+else
+  echo "vref_v = $&vref_final"
+  echo "settle_err_mv = $&dead_mv"
 end
 .endc
 .end

@@ -269,6 +269,12 @@ XRT0_1    s0       vss      vss   rppd  w=1u l=3.02u               ; 1 r
 * ----------------------------------------------------------------------------
 * Gate i is closed while trim i is 0. Sized for Ron under 1 % of its
 * segment at slow_cold, where the NMOS carries the current near vss.
+* Only the NMOS halves switch. Node e stays under 0.18 V, so each PMOS half
+* sees at most 0.18 V of gate drive against a threshold of 0.52 to 0.79 V.
+* The PMOS halves stay as transmission-gate halves, and their n-well
+* junctions (bulk at vdd) leak into RT in every simulation. A DC run of the
+* devices alone at fast_hot (125 C, 3.6 V) gave 2.1 nA from XP0's well and
+* about 4 nA from all five, against 5 uA or more in the core.
 XN4       e        gn4      s3    vss   sg13_hv_nmos w=10u  l=0.45u ng=1 ; Ron 0.9 % of segment
 XP4       e        gp4      s3    vdd   sg13_hv_pmos w=2.5u l=0.45u ng=1 ; quarter of the NMOS
 XN3       s3       gn3      s2    vss   sg13_hv_nmos w=20u  l=0.45u ng=2

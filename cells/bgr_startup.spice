@@ -6,11 +6,17 @@
 * are up, XDET and XSEN pull kick to vss and only the pull-up current (about
 * 0.3 uA at 3.3 V) remains. Nothing is latched.
 *
-* Injection into vref forced, sense at 0.7 V, from a DC sweep:
-*   corner      at 0.6 V   at 0.8 V   at 0.9 V   at 1.0 V   supply at 1.2 V
-*   typical     320 uA     103 uA     26 uA      73 nA      0.31 uA
-*   slow_cold   295 uA     96 uA      27 uA      185 nA     0.22 uA
-*   fast_hot    167 uA     19 uA      66 nA      0          0.30 uA
+* Release (injection under 1 uA above the idle current) with vref forced and
+* sense at 0.82 V, from a DC sweep of the cell alone, schematic:
+*   corner      2.7 V      3.6 V      idle at 2.7 V   idle at 3.6 V
+*   typical     0.78 V     0.88 V     0.19 uA         0.37 uA
+*   slow_cold   0.88 V     0.99 V     0.22 uA         0.43 uA
+*   fast_hot    0.63 V     0.73 V     0.16 uA         0.30 uA
+* Every release lies below the 1.0 V that leaves the low codes of a slow
+* sample untouched (VREF at code 0 is 1.146 V at slow_cold). The pull-up
+* current doubles from 2.7 to 3.6 V and moves the release by 0.1 V, so the
+* window between fast start-up at 2.7 V and release below 1.0 V at 3.6 V is
+* narrow at slow_cold.
 
 .subckt bgr_startup vdd vss vref sense
 
@@ -35,9 +41,13 @@ XPULL10 pull9 vss  kick   vdd  sg13_hv_pmos  w=0.3u  l=10u
 * ----------------------------------------------------------------------------
 * Kick falls only when vref is high and the core top is up. The amplifier takes
 * its bias from vref and sustains itself only above about VGS + 0.1 V, so the
-* release is set by a weak device on vref, not by sense alone. A release at
-* sense near 0.5 V left a stable state near vref = 0.6 V with the amplifier off.
-XDET    kick  vref  det   vss  sg13_hv_nmos  w=0.5u  l=4u       ; releases at vref 0.59 to 0.92 V over corners and supply
+* release is set by a device on vref, not by sense alone. A release at sense
+* near 0.5 V left a stable state near vref = 0.6 V with the amplifier off. The
+* detector tracks the NMOS threshold of the amplifier's bias diode. At
+* w=0.3u l=10u it released at 1.13 V at slow_cold and 3.6 V, inside the low
+* codes. At w=0.5u l=4u it released at 0.84 V at slow_cold and 2.7 V, and
+* VREF then took 280 us to settle after a 10 us ramp.
+XDET    kick  vref  det   vss  sg13_hv_nmos  w=0.5u  l=6u       ; releases at vref 0.63 to 0.99 V over corners and supply
 XSEN    det   sense vss   vss  sg13_hv_nmos  w=10u   l=1u       ; wide, in series only while the core is off
 
 * ----------------------------------------------------------------------------

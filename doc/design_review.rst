@@ -72,9 +72,12 @@ specification would fail, and minor where only a margin shrinks.
      - Offset gain near 12.6 and a load at gm/ID 20 put 4.7 to 5.2 mV sigma
        on VREF against 5 mV.
      - serious
-     - The divider brings the offset gain near 10, the NMOS load is stacked
-       long devices at gm/ID near 5, and the design aims at 3.5 mV sigma.
-     - amp bench, 20 samples at three corners
+     - The NMOS load is stacked long devices and the design aims at 3.5 mV
+       sigma. The divider was meant to bring the offset gain near 10, but the
+       amp bench measures 14.2, because Ra carries the core's 2I as well as
+       the current of Rb (VREF = A·V(T) + 2·I·Ra), so it adds PTAT gain.
+       The large input pair (1600 um²) keeps the row with this gain.
+     - amp bench (offset_gain, vref_offset_mv), 20 samples at typical
    * - R-7
      - A model with constant RT misses the drift of the closed switches at
        code 0 by 1.5 to 3 mV at slow_cold.
@@ -115,7 +118,100 @@ specification would fail, and minor where only a margin shrinks.
        and 17.5, which leaves at least 60 mV on each side at 4.6 mV a step.
      - target bench, row target_code (16.05 on the schematic)
 
-2. Found sound
+2. Review of the first circuit
+------------------------------
+
+The landed schematic was reviewed again, cell by cell, with its benches
+rerun. The findings below are each covered by a run or row on the drawn and
+extracted core unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - RV-1
+     - R-6 gave an offset gain near 10. The amp bench measures 14.2 at
+       typical, code 16.
+     - minor
+     - R-6 now gives the measured gain and its reason (Ra carries 2I).
+     - amp bench prints offset_gain (row amp_offset)
+   * - RV-2
+     - Failure note 8 said the bias loop of bgr_amp turns the loop gain's
+       sign at DC, and a margin read on such a loop proves little alone.
+     - minor
+     - The loop bench prints the phase at 0.1 Hz for codes 0, 16 and 31.
+       It stays within a degree of 0 at every corner and code, so the sign
+       never turns and note 8 is corrected. A 2 uA load step with 100 ns
+       edges, the 5 pF kept, prints its ringing beside pm_deg. It reads 0 %
+       at 85 degrees, and 49 % when Cc is a third of its value.
+     - loop bench (pm_deg, dc_phase_deg_code*, overshoot_pct) at three
+       corners; fault compensation_third
+   * - RV-3
+     - DC loop gain 63.0 dB at fast_hot against the 65 dB of R-8.
+     - minor
+     - Longer load cascodes (l=4u), a longer input pair (l=8u) and a lower
+       cascode tap put more gain in the first stage at an unchanged margin.
+     - loop bench dc_gain_db at fast_hot (doc/failures.rst, note 11)
+   * - RV-4
+     - The trim procedure refuses a sweep at 15 C or 20 C steps.
+     - minor
+     - Not changed yet. The procedure still fails clearly on a sparse sweep.
+     - listed in signoff/pending with the model and its procedure work
+   * - RV-5
+     - Twenty fixed seeds do not reach the tail of trimmed TC.
+     - minor
+     - A large-sample trim run on the extracted core, outside CI.
+     - `make trim-large`, doc/runs/trim_large.md
+   * - RV-6
+     - The specification asks for a script of the project's own for LU.b
+       and the wide-line spacing of Metal1 to TopMetal2.
+     - minor
+     - Not written. signoff's drc runs the kit's full deck, which holds
+       both, and the project writes no copy of a check that signoff makes.
+     - drc of signoff/bgr_core.toml; listed in signoff/pending
+   * - RV-7
+     - A model fitted to the curves it is compared with proves nothing.
+     - serious
+     - The model is not built yet. Its fit must come from block runs.
+     - listed in signoff/pending (model, model_agreement)
+   * - RV-8
+     - signoff's extraction writes every npn13G2 with no selft, so the 28
+       dummies return with self-heating on and every terminal at vss.
+     - serious
+     - ductrim.extracted writes the extracted netlist with selft=0 on every
+       npn13G2, and signoff simulates it through the key `extracted` after
+       matching it to the schematic.
+     - every row of signoff/ductrim.toml on the extracted core
+   * - RV-9
+     - bgr_startup released at vref = 1.13 V at slow_cold and 3.6 V, inside
+       the low codes of a slow sample.
+     - serious
+     - A stronger detector releases at 0.63 to 0.99 V over corners and
+       supply, high enough at slow_cold and 2.7 V for the amplifier to
+       start within the settling time.
+     - row settling_code0_high (ramp bench at code 0, slow_cold, 3.6 V)
+   * - RV-10
+     - XN2C had 0.18 V across it against 0.16 V of saturation at fast_hot,
+       code 31.
+     - minor
+     - The cascode gate tap moved one unit down the bias string, which
+       leaves 0.23 V.
+     - loop bench dc_gain_db at fast_hot
+   * - RV-11
+     - The PMOS halves of the trim gates never conduct, because node e is
+       at most 0.18 V.
+     - minor
+     - Kept as transmission-gate halves. The cell says the NMOS halves
+       switch, and their n-well leakage (about 4 nA at 125 C) is in every
+       simulation.
+     - trim bench at fast_hot (row trimmed_tc)
+
+3. Found sound
 --------------
 
 Loop polarity (va to the non-inverting input), port wiring, monotonic VREF and

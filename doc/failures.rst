@@ -85,15 +85,16 @@ right-hand load cascode had only 40 mV across it. The cascode tap was moved one
 unit down the bias string and the second-stage gate voltage was raised (NMOS
 width 60 to 20 um, PMOS width 70 to 80 um).
 
-8. Loop gain changes sign at DC
--------------------------------
+8. Loop gain said to change sign at DC
+--------------------------------------
 
-Every current of bgr_amp scales with VREF, including the second-stage source,
-and this local loop has a gain above one at DC. The loop gain seen at the
-break between bgr_amp out and vref therefore starts near -180 degrees, while
-it still crosses over with margin. The loop bench takes the phase at crossover
-into -360 to 0 degrees before it forms the margin, and its test includes a loop
-whose sign turns at DC.
+This note first said that the bias loop of bgr_amp turns the sign of the loop
+gain at DC. The loop bench now prints the phase of the loop gain at 0.1 Hz
+for codes 0, 16 and 31. In every run of the extracted core it lies between
+-0.1 and -0.4 degrees, so the sign does not turn at any locked corner or
+code, and the claim was wrong. The bench still takes the phase at each
+crossover into -360 to 0 degrees, and a load-step transient (failure 14)
+shows the closed loop stable without relying on the Tian phase.
 
 9. Input pair out of headroom at fast_hot, code 0
 -------------------------------------------------
@@ -105,3 +106,69 @@ tail of the PMOS pair sat at 0.97 V while the load's gate node (left) needed
 with 0.96 V of gate drive. Its width went from 9 to 36 um, which brings it
 near gm/ID 9 and 0.76 V and leaves the pair at least 0.33 V at fast_hot, code
 0. The larger gate area holds the load's share of the offset.
+
+10. Start-up injected into running low codes
+--------------------------------------------
+
+A DC sweep of bgr_startup alone at slow_cold and 3.6 V, with sense at
+0.82 V, released the injection only at vref = 1.13 V. VREF at code 0 is
+1.146 V there, so a slow sample trimmed low was injected into while running.
+The detector XDET was weak (w=0.3u l=10u) and ran in strong inversion, so its
+release followed the pull-up current, which doubles from 2.7 to 3.6 V. A
+detector of w=0.5u l=4u released at 0.59 to 0.92 V, but at slow_cold and
+2.7 V it let go at 0.84 V, where the amplifier's bias from VREF is starved,
+and VREF was still 377 mV low 100 us after a 10 us ramp. The detector is now
+w=0.5u l=6u and releases between 0.63 V (fast_hot, 2.7 V) and 0.99 V
+(slow_cold, 3.6 V). The ramp bench at code 0, slow_cold and 3.6 V is kept as
+the row settling_code0_high.
+
+11. Loop gain short of 65 dB at fast_hot
+----------------------------------------
+
+The loop bench gave 63.0 dB of DC loop gain at fast_hot. The output cascode
+XN2C had 0.18 V across it against 0.16 V of saturation at code 31. Moving
+its gate tap one unit further down the bias string raised that to 0.23 V
+and the gain to 65.0 dB, still short. Doubling the cascode length (l=4u) gave
+65.9 dB and a longer input pair (l=8u) 66.6 dB, each alone, at an unchanged
+margin. Both are now in, so the extra gain comes from the first stage.
+
+12. Extracted coupling capacitors stalled the transients
+--------------------------------------------------------
+
+With the extracted bgr_core a 20 us power-up of the loop bench's circuit
+took 383 s against 7 s without the coupling capacitors, and the loop bench
+did not finish within signoff's 30 minutes at fast_hot. About 1,300 of the
+1,844 coupling capacitors are under 0.1 fF and hold 5 % of the extracted
+capacitance. Leaving them out took the same power-up to 7 s, while moving
+every coupling capacitor to ground took 8.5 s. ductrim.extracted now drops
+coupling capacitors under 0.1 fF and keeps the rest as extracted.
+
+13. Phase margin read on the first crossover only
+-------------------------------------------------
+
+With Cc a third of its value the loop bench read 92 degrees of margin at
+typical, while a load step rang by 49 %. The loop gain fell through 0 dB at
+210 kHz and rose above it again near 1 MHz, where a resonance lifted it by
+5 dB, and the bench judged only the first crossing. It now judges every
+crossing of 0 dB and keeps the least margin, which reads 9.6 degrees for
+that case and agrees with the ringing.
+
+14. Load step after a separate operating point
+----------------------------------------------
+
+The load step first ran as its own transient from the power-up state given
+as .nodeset. Its operating point failed at slow_cold with "timestep too
+small" on node trim0. The step now follows the power-up in the same
+transient, 10 us after the 200 us of settling, with no operating point.
+
+15. Self-heating of the extracted dummies
+-----------------------------------------
+
+signoff's extraction writes each npn13G2 as `npn13g2 nx=1` with no selft,
+so the 28 dummies of the array return at the kit's default selft=1 with
+every terminal at vss. The review of the first circuit saw the loop bench
+stop on "timestep too small" with 28 such instances added to the schematic.
+A 20 us power-up of the extracted core with selft=1 on every unit did not
+stall here, so the case was not reproduced on the drawn core. The benches
+still simulate the extracted netlist with selft=0 on every npn13G2, made by
+ductrim.extracted, so the extracted core and the schematic agree.

@@ -40,7 +40,9 @@ SETTLED_V     = 10e-6
 
 # A few mismatch samples stop on "timestep too small" early in the power-up at
 # a 1 us step limit, and run through at 0.2 us, so that is the second try.
-MAX_STEPS     = ("1u", "0.2u")
+# One sample of the extracted core at fast_hot stopped at both, 2 us into the
+# supply ramp, so the third try ramps the supply over 40 us instead of 10 us.
+TRIES         = (("1u", "10u"), ("0.2u", "10u"), ("0.2u", "40u"))
 OPTIONS       = ".option method=gear reltol=1e-4 rshunt=1e15"
 
 
@@ -189,20 +191,20 @@ class Setup:
         hold and must have moved less than SETTLED_V over the SAMPLE_STEP before.
         """
         ends = [STATE_TIME + DWELL * index for index in range(len(codes))]
-        for step in MAX_STEPS:
+        for step, ramp in TRIES:
             control = []
             for index, temperature in enumerate(temperatures):
                 (self.folder / f"{title}_{index}.txt").unlink(missing_ok=True)
                 control += [f"option temp={temperature}"] if temperature is not None else []
                 control += [*alters, f"tran {SAMPLE_STEP} {ends[-1]} 0 {step}",
                             f"wrdata {title}_{index}.txt " + " ".join(f"v({probe})" for probe in probes)]
-            deck = self.deck(title, circuit, control, 0, "pwl(0 0 10u {vdd})", options=OPTIONS + " interp",
-                             drive=code_schedule(codes, ends))
+            deck = self.deck(title, circuit, control, 0, f"pwl(0 0 {ramp} {{vdd}})", options=OPTIONS + " interp",
+                             drive=code_schedule(codes, ends, ramp))
             try:
                 spice.run(deck, self.folder, title)
                 break
             except spice.SimulationError as error:
-                if "Timestep too small" not in str(error) or step == MAX_STEPS[-1]:
+                if "Timestep too small" not in str(error) or (step, ramp) == TRIES[-1]:
                     raise
         found = {}
         for index, temperature in enumerate(temperatures):
@@ -220,12 +222,12 @@ class Setup:
         return found
 
 
-def code_schedule(codes, ends):
+def code_schedule(codes, ends, ramp="10u"):
     """Trim pins through 10 kOhm from VDD-level PWL drivers that step through the codes."""
     lines = []
     for bit in range(5):
         levels = ["{vdd}" if code >> bit & 1 else "0" for code in codes]
-        points = ["0 0", f"10u {levels[0]}"]
+        points = ["0 0", f"{ramp} {levels[0]}"]
         for end, before, after in zip(ends, levels, levels[1:]):
             points += [f"{end + 1e-6:.7g} {before}", f"{end + 1.2e-6:.7g} {after}"]
         lines.append(f"Vcode{bit} code{bit} 0 pwl({' '.join(points)})")

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
-# plots.py: datasheet curves of the reference from the schematic
+# plots.py: datasheet curves of the reference from the extracted core
 # ----------------------------------------------------------------------------
 """python3 -m ductrim.plots writes doc/vref_temperature.png and doc/vref_code.png
-from typical-corner transients of the schematic, without mismatch."""
+from typical-corner transients with the extracted bgr_core, without mismatch."""
 import matplotlib
 
 matplotlib.use("Agg")
@@ -26,7 +26,7 @@ def temperature_curves(setup):
     axis.axhline(goal * 1e3, color="grey", linestyle=":", label=f"production target {goal:.4f} V at 27 C")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("VREF (mV)")
-    axis.set_title("VREF against temperature, typical corner, schematic", fontsize=10)
+    axis.set_title("VREF against temperature, typical corner, extracted bgr_core", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
     figure.tight_layout()
@@ -40,7 +40,7 @@ def code_curve(setup):
     axis.plot(codes, [room[one] * 1e3 for one in codes], marker="o", markersize=3)
     axis.set_xlabel("trim code")
     axis.set_ylabel("VREF at 27 C (mV)")
-    axis.set_title("Trim characteristic, typical corner, schematic", fontsize=10)
+    axis.set_title("Trim characteristic, typical corner, extracted bgr_core", fontsize=10)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(DOC / "vref_code.png")

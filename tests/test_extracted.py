@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------------
+# test_extracted.py: selft and small couplings of the extracted core
+# ----------------------------------------------------------------------------
+import pytest
+
+from ductrim import crossings, extracted
+
+UNIT = "X{index} q2 q2 e vss npn13g2 nx=1"
+
+
+def netlist(units=64, extra=()):
+    lines = ["* bgr_core, extracted by Magic", ".subckt bgr_core vdd vss vref"]
+    lines += [UNIT.format(index=index) for index in range(units)]
+    lines += ["Cw0 e gn4 2.75e-16", "Cw1 e gp4 4.8e-17", "Cw2 e vss 1e-18", *extra, ".ends bgr_core"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# rewriting
+# ----------------------------------------------------------------------------
+def test_every_unit_gets_selft_off():
+    text, count = extracted.without_self_heating(netlist())
+    assert count == 64
+    assert text.count("npn13g2 nx=1 selft=0") == 64
+
+
+def test_small_couplings_go_and_the_rest_stay():
+    text, _ = extracted.without_self_heating(netlist())
+    assert "Cw0 e gn4 2.75e-16" in text
+    assert "Cw1" not in text
+    assert "Cw2 e vss 1e-18" in text
+
+
+def test_a_unit_that_sets_selft_is_refused():
+    with pytest.raises(extracted.ExtractedError, match="already sets selft"):
+        extracted.without_self_heating(netlist(extra=["X99 a a e vss npn13g2 nx=1 selft=1"]))
+
+
+def test_a_garbled_unit_or_capacitor_is_refused():
+    with pytest.raises(extracted.ExtractedError, match="unknown form"):
+        extracted.without_self_heating(netlist(extra=["X99 a e npn13g2"]))
+    with pytest.raises(extracted.ExtractedError, match="unknown form"):
+        extracted.without_self_heating(netlist(extra=["Cw9 a b tiny"]))
+
+
+def test_a_missing_unit_fails(tmp_path):
+    source = tmp_path / "bgr_core.spice"
+    source.write_text(netlist(units=63))
+    assert extracted.main([str(source), str(tmp_path / "out.spice")]) == 1
+    assert not (tmp_path / "out.spice").exists()
+    assert extracted.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+# ----------------------------------------------------------------------------
+# crossing records
+# ----------------------------------------------------------------------------
+def test_crossing_lines_are_read_first_wins():
+    output = "\n".join([
+        "ramp slow_cold_high tramp=1e-05: vref_v=1.2061, settle_err_mv=0, startup_ua=0.43",
+        "ramp slow_cold_high code=0.0 tramp=1e-05 vdd=3.6: vref_v=1.14, settle_err_mv=0.5, startup_ua=0.4",
+        "loop fast_hot_low: the command of bench loop exited with 1: loop: no crossing",
+        "row settling, met: 0 mV",
+    ])
+    found = crossings.parse(output)
+    assert found["ramp", "slow_cold_high"] == ({"vref_v": "1.2061", "settle_err_mv": "0", "startup_ua": "0.43"}, "")
+    figures, error = found["loop", "fast_hot_low"]
+    assert figures == {} and "exited with 1" in error
+    assert len(found) == 2
