@@ -29,8 +29,10 @@ gds:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd output=build/gds/devices.gds -r layout/devices.py
 	$(PYTHON) layout/bgr_core.py
 
+# The project's netlist is made from signoff's own extraction, so extract
+# with core_netlist empty first; signoff run then judges the project's file.
 layout: gds
-	$(SIGNOFF) extract signoff/bgr_core.toml bgr_core
+	$(SIGNOFF) extract -D core_netlist= signoff/bgr_core.toml bgr_core
 	$(PYTHON) -m ductrim.extracted
 
 # ---------------------------------------------------------------- tests
@@ -60,7 +62,7 @@ crossings:
 	$(PYTHON) -m ductrim.crossings
 
 trim-large:
-	$(PYTHON) -m ductrim.large
+	$(PYTHON) -m ductrim.large $(SAMPLES)
 
 clean:
 	rm -rf build

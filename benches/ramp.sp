@@ -2,7 +2,10 @@
 * ----------------------------------------------------------------------------
 * ramp.sp: settling after a supply ramp, start-up current
 * ----------------------------------------------------------------------------
-.option method=gear reltol=1e-4 rshunt=1e15
+* signoff refuses a log that holds a stopped transient, so this deck cannot
+* try again. Set gmin and abstol below the defaults, since the 10 us ramp at
+* ss, -40 C and 3.6 V stopped 2.5 us in at the defaults.
+.option method=gear reltol=1e-4 rshunt=1e15 gmin=1e-15 abstol=1e-13
 
 * ----------------------------------------------------------------------------
 * trim code, 16 unless a row sets it
@@ -47,6 +50,7 @@ Cwvref    vref      0 50f
 .control
 save v(vref) i(vstartup) v(ramp_s) v(code_s)
 tran 0.5u 2.2m
+let stop_time = time[length(time) - 1]
 let ramp_time = v(ramp_s)[0]
 let settled_from = ramp_time + 100u
 let last_from = 2.1m
@@ -81,6 +85,9 @@ let dead_mv = (low - vref_final) * 1e3
 if vref_final > high
   let dead_mv = (vref_final - high) * 1e3
 end
+if stop_time < 2.19m
+  echo "no figure: the transient stopped at $&stop_time"
+else
 if vref_final > low and vref_final < high
   if moved < 0.2m and startup_ua < 1
     echo "vref_v = $&vref_final"
@@ -91,6 +98,7 @@ if vref_final > low and vref_final < high
 else
   echo "vref_v = $&vref_final"
   echo "settle_err_mv = $&dead_mv"
+end
 end
 .endc
 .end

@@ -6,20 +6,21 @@
 *
 * The bias current is drawn from out, so the amplifier rests in a zero-current
 * state until a start-up lifts out. Every current, XP7 included, then scales
-* with VREF, and this local loop has a gain above one at DC. The open-loop DC
-* gain therefore changes sign while the outer loop, broken at out, still
-* crosses over with margin. Judge the margin at crossover with the bias loop
-* closed, and keep the start-up injecting until the core conducts.
+* with VREF. Keep the start-up injecting until the core conducts. This inner
+* loop does not turn the sign of the outer loop gain, whose phase at 0.1 Hz
+* stays between -0.1 and -0.4 degrees at every corner and code.
 
 * ----------------------------------------------------------------------------
 * results in the whole reference
 * ----------------------------------------------------------------------------
-* Schematic, signoff run of the benches loop and amp, worst of codes 0, 16, 31:
-*   corner        DC loop gain   crossover     phase margin
-*   typical       71.1 dB        133-145 kHz   85.1 deg
-*   slow_cold     75.2 dB        123-137 kHz   84.1 deg
-*   fast_hot      63.0 dB        136-144 kHz   86.8 deg
-* Offset at VREF 2.94 mV sigma over 20 samples (typical), offset gain 14.3.
+* Extracted bgr_core with this schematic, signoff run of the benches loop and
+* amp, worst of codes 0, 16, 31:
+*   corner        DC loop gain   crossover     phase margin   load-step ringing
+*   typical       72.6 dB        109-124 kHz   85.8 deg       0 %
+*   slow_cold     77.0 dB        107-121 kHz   84.5 deg       0 %
+*   fast_hot      66.5 dB        113-127 kHz   87.7 deg       0 %
+* Offset at VREF 3.18 mV sigma over 20 samples (typical), offset gain 13.9 to
+* 14.5.
 
 .subckt bgr_amp vdd vss inp inn out
 
@@ -61,7 +62,7 @@ XP7   out   pbias vdd   vdd   sg13_hv_pmos  w=80u   l=2u     ; 8 x bias, 18.6 uA
 * compensation
 * ----------------------------------------------------------------------------
 XRZ   right  zero  vss  rppd  w=0.5u  l=48u  b=0             ; 25 kOhm, zero near the output pole
-XCC   zero   out        cap_cmim  w=40.8u  l=40.8u           ; 2.5 pF, loop crossover 120 to 150 kHz
+XCC   zero   out        cap_cmim  w=40.8u  l=40.8u           ; 2.5 pF, loop crossover 105 to 130 kHz
 
 * ----------------------------------------------------------------------------
 * bias from VREF

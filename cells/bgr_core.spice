@@ -8,12 +8,13 @@
 * (13.9 kOhm). Every ratioed resistor is a string of repeated units,
 * because rppd mismatch is drawn per instance.
 *
-* Whole reference, typical corner, schematic (signoff run of the benches
-* codes, psrr and target):
-*   VREF at 27 C             1.1236 V, 1.2012 V, 1.2739 V at codes 0, 16, 31
+* Whole reference, typical corner, extracted core (signoff run of the benches
+* codes and target):
+*   VREF at 27 C             1.2012 V at code 16
 *   step                     4.84 mV least, every code
 *   TC at 42.5 C             -241 ppm/C at code 0, +198 ppm/C at code 31
-*   zero-slope code          16.05, production target 1.20142 V
+*   zero-slope code          16.031, production target 1.20137 V
+* Same corner, schematic:
 *   code 16 at 27 C          V(T) 0.82 V, va = vb = 0.72 V, 2.50 uA a branch
 *   gate Ron at slow_cold    0.9 % of its segment, every bit (core alone)
 

@@ -172,3 +172,29 @@ A 20 us power-up of the extracted core with selft=1 on every unit did not
 stall here, so the case was not reproduced on the drawn core. The benches
 still simulate the extracted netlist with selft=0 on every npn13G2, made by
 ductrim.extracted, so the extracted core and the schematic agree.
+
+16. Ramp at ss, -40 C and 3.6 V stopped
+---------------------------------------
+
+`make crossings` ran the ramp bench with a 10 us ramp at ss, -40 C, 3.6 V
+and code 16. The transient stopped 2.5 us into the ramp with "timestep too
+small" on a Q2 unit of the extracted core, and the deck then printed a
+settling error of 1100 mV from its empty measures. signoff refuses a log that
+holds a stopped transient, so the deck cannot simply try again at a smaller
+step. A 0.2 us step limit ran through at 2.4 times the run time, and gmin of
+1e-15 S with abstol of 1e-13 A ran through at the old time, so the ramp deck
+now sets those two options. A transient that stops before its end now gives
+no figure. The case is kept as the row settling_high.
+
+17. One try for the power-up before an AC bench
+-----------------------------------------------
+
+The planted fault compensation_third gave no figure at slow_cold, so signoff
+could not count its row as failed. A copy with Cc tied across Rz did the
+same, although its margin at the other corners was the design's. Both power-
+ups stopped about 3 us into the 10 us ramp on the same Q2 unit. The power-up
+that seeds the loop and psrr benches had a single try, while the settled
+sweeps already had three. It now takes the same three tries. Cc at a third
+then reads 19.4 degrees at slow_cold. Cc across Rz reads 82.4 to 86.3
+degrees over the corners against the design's 84.5 to 87.7, so the nulling
+resistor does little at this crossover.

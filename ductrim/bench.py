@@ -42,6 +42,9 @@ SETTLED_V     = 10e-6
 # a 1 us step limit, and run through at 0.2 us, so that is the second try.
 # One sample of the extracted core at fast_hot stopped at both, 2 us into the
 # supply ramp, so the third try ramps the supply over 40 us instead of 10 us.
+# The power-up before an AC bench takes the same tries, since a loop bench at
+# slow_cold stopped 3 us into its ramp after a change that left the margin as
+# it was.
 TRIES         = (("1u", "10u"), ("0.2u", "10u"), ("0.2u", "40u"))
 OPTIONS       = ".option method=gear reltol=1e-4 rshunt=1e15"
 
@@ -155,14 +158,23 @@ class Setup:
             "",
         ])
 
+    def power_up(self, title, deck_of):
+        """Runs deck_of(step, ramp) at each of TRIES until one runs through."""
+        for step, ramp in TRIES:
+            try:
+                return spice.run(deck_of(step, ramp), self.folder, title)
+            except spice.SimulationError as error:
+                if "Timestep too small" not in str(error) or (step, ramp) == TRIES[-1]:
+                    raise
+
     def state(self, circuit, code, temperature):
-        """Node voltages at the end of a power-up from a 10 us supply ramp."""
-        control = ([f"option temp={temperature}"] if temperature is not None else [])
-        control += [f"tran 50u {STATE_TIME} 0 0.5u", "set filetype=ascii", "write state.raw"]
+        """Node voltages at the end of a power-up."""
+        prefix = [f"option temp={temperature}"] if temperature is not None else []
         raw = self.folder / "state.raw"
         raw.unlink(missing_ok=True)
-        deck = self.deck("state", circuit, control, code, "pwl(0 0 10u {vdd})", options=OPTIONS + " interp")
-        spice.run(deck, self.folder, "state")
+        self.power_up("state", lambda step, ramp: self.deck(
+            "state", circuit, [*prefix, f"tran 50u {STATE_TIME} 0 {step}", "set filetype=ascii", "write state.raw"],
+            code, f"pwl(0 0 {ramp} {{vdd}})", options=OPTIONS + " interp"))
         voltages = read_raw_last(raw)
         for node in circuit.probes:
             if voltages.get(node, 0.0) < 0.5:
@@ -191,21 +203,18 @@ class Setup:
         hold and must have moved less than SETTLED_V over the SAMPLE_STEP before.
         """
         ends = [STATE_TIME + DWELL * index for index in range(len(codes))]
-        for step, ramp in TRIES:
+
+        def deck_of(step, ramp):
             control = []
             for index, temperature in enumerate(temperatures):
                 (self.folder / f"{title}_{index}.txt").unlink(missing_ok=True)
                 control += [f"option temp={temperature}"] if temperature is not None else []
                 control += [*alters, f"tran {SAMPLE_STEP} {ends[-1]} 0 {step}",
                             f"wrdata {title}_{index}.txt " + " ".join(f"v({probe})" for probe in probes)]
-            deck = self.deck(title, circuit, control, 0, f"pwl(0 0 {ramp} {{vdd}})", options=OPTIONS + " interp",
+            return self.deck(title, circuit, control, 0, f"pwl(0 0 {ramp} {{vdd}})", options=OPTIONS + " interp",
                              drive=code_schedule(codes, ends, ramp))
-            try:
-                spice.run(deck, self.folder, title)
-                break
-            except spice.SimulationError as error:
-                if "Timestep too small" not in str(error) or (step, ramp) == TRIES[-1]:
-                    raise
+
+        self.power_up(title, deck_of)
         found = {}
         for index, temperature in enumerate(temperatures):
             table = read_columns(self.folder / f"{title}_{index}.txt", 2 * len(probes))

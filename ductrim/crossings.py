@@ -46,12 +46,17 @@ def parse(output):
 
 
 def main():
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS),
-               "--at", "tramp=1e-5", "-j", str(os.cpu_count() or 2), "--out", "build/signoff/crossings"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    # ramp runs apart, since signoff refuses a tramp for a bench that never uses it
+    output = ""
+    for benches, extra in (([bench for bench in BENCHES if bench != "ramp"], []),
+                           (["ramp"], ["--at", "tramp=1e-5"])):
+        command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(CORNERS), *extra,
+                   "-j", str(os.cpu_count() or 2), "--out", f"build/signoff/crossings_{benches[0]}"]
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        output += done.stdout + done.stderr
     (ROOT / "build").mkdir(exist_ok=True)
-    (ROOT / "build" / "crossings.log").write_text(done.stdout + done.stderr)
-    results = parse(done.stdout + done.stderr)
+    (ROOT / "build" / "crossings.log").write_text(output)
+    results = parse(output)
     lines = [
         "# Crossing corners",
         "",

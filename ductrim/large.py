@@ -4,7 +4,7 @@
 """Runs the trim bench over many mismatch samples outside CI and writes
 doc/runs/trim_large.md.
 
-    python3 -m ductrim.large
+    python3 -m ductrim.large [FAST_HOT_SAMPLES SLOW_COLD_SAMPLES]
 
 The seed offset gives draws other than CI's, which takes signoff's first
 samples at its default seed.
@@ -84,11 +84,19 @@ def table(corner, count, samples, failures):
     return lines
 
 
-def main():
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    runs = RUNS
+    if arguments:
+        if len(arguments) != len(RUNS) or not all(word.isdigit() and int(word) >= 2 for word in arguments):
+            print("trim-large: give one sample count of 2 or more for each of "
+                  + ", ".join(corner for corner, _ in RUNS), file=sys.stderr)
+            return 2
+        runs = tuple((corner, int(word)) for (corner, _), word in zip(RUNS, arguments))
     start = time.time()
     sections, total = [], 0
     try:
-        for corner, count in RUNS:
+        for corner, count in runs:
             samples, failures = run(corner, count)
             sections += table(corner, count, samples, failures)
             total += len(failures)
@@ -107,7 +115,9 @@ def main():
         "committed production target.",
         "",
         f"The run took {cpu_minutes:.0f} CPU minutes in {(time.time() - start) / 60:.0f} minutes on "
-        f"{os.cpu_count()} cores.",
+        f"{os.cpu_count()} cores, {cpu_minutes / max(1, sum(count for _, count in runs)):.1f} CPU minutes a sample.",
+        "Planned: " + ", ".join(f"{count} samples at {corner}" for corner, count in RUNS)
+        + ". Run: " + ", ".join(f"{count} samples at {corner}" for corner, count in runs) + ".",
         "",
         *sections,
     ]

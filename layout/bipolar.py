@@ -215,18 +215,4 @@ def build(devices):
 # stand-alone test cell
 # ----------------------------------------------------------------------------
 if __name__ == "__main__":
-    part, ports = build(common.devices())
-    top = gdstk.Cell("bipolar_test")
-    top.add(gdstk.Reference(part))
-    for net, boxes in ports.items():
-        x0, y0, x1, y1 = boxes[0]
-        common.label(top, net, 3, (x0 + x1) / 2, (y0 + y1) / 2)
-
-    output = common.ROOT / "build" / "parts" / "bipolar" / "bipolar_test.gds"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    library.write_gds(str(output))
-    print(f"{NAME}: {part.bounding_box()[1][0]:.3f} x {part.bounding_box()[1][1]:.3f} um")
-    for net, boxes in ports.items():
-        print(f"  {net:4s} {boxes}")
+    common.write_test(*build(common.devices()), "bipolar")

@@ -63,3 +63,21 @@ def devices():
     if not DEVICES.is_file():
         raise SystemExit(f"{DEVICES} is missing: run layout/devices.py in KLayout first")
     return {cell.name: cell for cell in gdstk.read_gds(str(DEVICES)).cells}
+
+
+def write_test(part, ports, name):
+    """A test top of one part with a label on a pad of each port, for its own DRC and LVS."""
+    top = gdstk.Cell(f"{name}_test")
+    top.add(gdstk.Reference(part))
+    for net, boxes in ports.items():
+        x0, y0, x1, y1 = boxes[0]
+        label(top, net, 3, (x0 + x1) / 2, (y0 + y1) / 2)
+    output = ROOT / "build" / "parts" / name / f"{name}_test.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library()
+    library.add(top, *top.dependencies(True))
+    library.write_gds(str(output))
+    (x0, y0), (x1, y1) = part.bounding_box()
+    print(f"{part.name}: {x1 - x0:.3f} x {y1 - y0:.3f} um, {output.relative_to(ROOT)}")
+    for net, boxes in sorted(ports.items()):
+        print(f"  {net:6s} " + " ".join(f"({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f})" for x0, y0, x1, y1 in boxes))

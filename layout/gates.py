@@ -12,7 +12,6 @@ from common import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, VIA1, VIA2,
                     VIA_SIZE, rect, via_stack)
 
 CELL_NAME = "bgr_core_gates"
-PART_DIR  = common.ROOT / "build" / "parts" / "gates"
 
 # ----------------------------------------------------------------------------
 # device geometry, from the kit cells
@@ -236,21 +235,7 @@ def build(devices):
 
 
 # ----------------------------------------------------------------------------
-# test top
+# stand-alone test cell
 # ----------------------------------------------------------------------------
 if __name__ == "__main__":
-    part, ports = build(common.devices())
-    top = gdstk.Cell("gates_test")
-    top.add(gdstk.Reference(part))
-    for name, boxes in ports.items():
-        x0, y0, x1, y1 = boxes[0]
-        common.label(top, name, 3, (x0 + x1) / 2, (y0 + y1) / 2)
-
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    PART_DIR.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(PART_DIR / "gates_test.gds"))
-    bbox = part.bounding_box()
-    print(f"{CELL_NAME}: {bbox[1][0] - bbox[0][0]:.2f} x {bbox[1][1] - bbox[0][1]:.2f} um")
-    for name, boxes in ports.items():
-        print(f"  {name:6s} {boxes}")
+    common.write_test(*build(common.devices()), "gates")

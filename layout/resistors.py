@@ -370,25 +370,7 @@ def build(devices):
 
 
 # ----------------------------------------------------------------------------
-# test layout
+# stand-alone test cell
 # ----------------------------------------------------------------------------
-def write_test():
-    folder = common.ROOT / "build" / "parts" / "resistors"
-    folder.mkdir(parents=True, exist_ok=True)
-    part, ports = build(common.devices())
-    top = gdstk.Cell("resistors_test")
-    top.add(gdstk.Reference(part))
-    for net, boxes in ports.items():
-        x0, y0, x1, y1 = boxes[0]
-        common.label(top, net, 3, (x0 + x1) / 2, (y0 + y1) / 2)
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    library.write_gds(str(folder / "resistors_test.gds"))
-    for net, boxes in sorted(ports.items()):
-        print(f"{net:6s}", " ".join(f"({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f})"
-                                    for x0, y0, x1, y1 in boxes))
-    print(f"size   {WIDTH:.3f} x {HEIGHT:.3f} um")
-
-
 if __name__ == "__main__":
-    write_test()
+    common.write_test(*build(common.devices()), "resistors")
