@@ -165,7 +165,10 @@ extracted core unless stated.
    * - RV-5
      - Twenty fixed seeds do not reach the tail of trimmed TC.
      - minor
-     - A large-sample trim run on the extracted core, outside CI.
+     - A large-sample trim run on the extracted core, outside CI. Its 300
+       samples at fast_hot and 100 at slow_cold give a worst trimmed TC of
+       25.7 ppm/C, against 25.5 ppm/C in CI's 20, and the README gives the
+       larger as the maximum.
      - `make trim-large`, doc/runs/trim_large.md
    * - RV-6
      - The specification asks for a script of the project's own for LU.b

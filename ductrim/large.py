@@ -11,6 +11,7 @@ samples at its default seed.
 """
 import os
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -40,26 +41,37 @@ class LargeError(RuntimeError):
 
 
 def collect(folder, corner, count):
-    """Figures of each sample from the command logs that signoff keeps."""
+    """Figures of each sample from the command logs that signoff keeps.
+
+    signoff numbers the samples of a seed from its own base (70001 on for
+    seed 7), so the folders are read as found and their count is checked.
+    """
     samples, failures = [], []
-    for index in range(1, count + 1):
-        log = folder / "spec" / "trim" / f"{corner}_sample_{index}" / "command.log"
+    folders = sorted((folder / "spec" / "trim").glob(f"{corner}_sample_*"),
+                     key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(folders) != count:
+        failures.append(f"{len(folders)} sample folders for {count} samples")
+    for sample in folders:
+        log = sample / "command.log"
         found = spice.figures(log.read_text()) if log.is_file() else {}
         if all(name in found for name in FIGURES):
             samples.append({name: found[name] for name in FIGURES})
         else:
-            failures.append(f"sample {index}: " + ("no figures in its log" if log.is_file() else "no log"))
+            failures.append(f"{sample.name}: " + ("no figures in its log" if log.is_file() else "no log"))
     return samples, failures
 
 
 def run(corner, count):
     folder = ROOT / "build" / "signoff" / f"trim_large_{corner}"
+    shutil.rmtree(folder, ignore_errors=True)
     command = ["signoff", "sim", "signoff/ductrim.toml", "trim", "--corner", corner,
                "--samples", str(count), "--seed", str(SEED), "-j", str(os.cpu_count() or 2),
                "--out", str(folder.relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (ROOT / "build" / f"trim_large_{corner}.log").write_text(done.stdout + done.stderr)
     samples, failures = collect(folder, corner, count)
+    if done.returncode != 0:
+        failures.append(f"signoff sim exited {done.returncode}; see build/trim_large_{corner}.log")
     if not samples:
         raise LargeError(f"no sample of the trim bench at {corner} gave figures; see build/trim_large_{corner}.log")
     return samples, failures
@@ -68,19 +80,19 @@ def run(corner, count):
 def table(corner, count, samples, failures):
     lines = [f"## {corner}", "",
              f"{len(samples)} of {count} samples gave figures"
-             + (f", and {len(failures)} gave none (listed below)." if failures else "."), "",
+             + (f", with {len(failures)} failures listed below." if failures else "."), "",
              "| Figure | Limit | Worst | Mean | Sigma | 1 % | 50 % | 99 % |",
              "|---|---|---|---|---|---|---|---|"]
     for name, (about, unit, kind, limit) in FIGURES.items():
         values = np.array([sample[name] for sample in samples])
-        worst = values.max() if kind == "max" else values.min()
+        worst = "" if kind is None else f"{values.max() if kind == 'max' else values.min():.3f}"
         bound = f"{'at most' if kind == 'max' else 'at least'} {limit} {unit}" if kind else ""
         low, middle, high = np.percentile(values, [1, 50, 99])
-        lines.append(f"| {about} | {bound} | {worst:.3f} | {values.mean():.3f} | {values.std(ddof=1):.3f} | "
+        lines.append(f"| {about} | {bound} | {worst} | {values.mean():.3f} | {values.std(ddof=1):.3f} | "
                      f"{low:.3f} | {middle:.3f} | {high:.3f} |")
     lines.append("")
     if failures:
-        lines += ["Samples without figures:", ""] + [f"    {line}" for line in failures] + [""]
+        lines += ["Failures:", ""] + [f"    {line}" for line in failures] + [""]
     return lines
 
 
@@ -123,7 +135,7 @@ def main(argv=None):
     ]
     RECORD.parent.mkdir(parents=True, exist_ok=True)
     RECORD.write_text("\n".join(lines))
-    print(f"trim-large: record in {RECORD.relative_to(ROOT)}, {total} samples without figures")
+    print(f"trim-large: record in {RECORD.relative_to(ROOT)}, {total} failures")
     return 1 if total else 0
 
 

@@ -35,100 +35,221 @@ The blocks below are one SPICE subcircuit each, in `cells/`.
 | Cell | Ports | Contents |
 |---|---|---|
 | ductrim | vdd vss vref trim0 trim1 trim2 trim3 trim4 | top level, the three blocks below |
-| bgr_core | vdd vss vref va vb sense trim0..trim4 | divider Ra/Rb (A = 1.157), R1a = R1b, R2, Q1 and Q2 as separate npn13G2 units, RT of five binary segments with binary-scaled transmission gates and their inverters |
+| bgr_core | vdd vss vref va vb sense trim0..trim4 | divider Ra/Rb (A = 1.157), R1a = R1b, R2, Q1 and Q2 as separate npn13G2 units, RT of five binary segments with binary-scaled transmission gates and their inverters; drawn |
 | bgr_amp | vdd vss inp inn out | PMOS input pair, stacked long NMOS load with low-voltage cascodes, NMOS second stage, 2.5 pF cap_cmim with a nulling rppd, bias taken from out through rppd |
 | bgr_startup | vdd vss vref sense | follower injecting into vref while vref or the core top is low, released through a weak detector on vref in series with one on sense, never latched |
 
 Trim bit i at 1 inserts segment i (2^i r) into RT, so code 31 gives the
-highest VREF and the highest TC. The trim pins are VDD-level inputs.
+highest VREF and the highest TC. The trim pins are VDD-level inputs. The
+common emitter node stays under 0.18 V, so only the NMOS halves of the
+transmission gates conduct. The PMOS halves are kept, and their n-well
+leakage (about 4 nA at 125 C) is part of every simulation.
 
-## 2. Results
+## 2. Layout
 
-The table below was made by `signoff run signoff/ductrim.toml` on the
-schematic (no layout is extracted yet) at the three locked corners: typical
-(tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives and HBT) and
-fast_hot (ff, 3.6 V, 125 C, bcs). Each figure is the worst over the corners
-and mismatch samples that the row asks for.
+bgr_core is drawn by `make layout`, which runs three steps. `layout/devices.py`
+takes the kit's devices from its KLayout PCells (rppd, sg13_hv MOS, ptap1,
+ntap1) and its fixed-cell GDS (npn13G2) into `build/gds/devices.gds`.
+`layout/bgr_core.py` places the three parts below with gdstk and routes
+between them on Metal3 and Metal4. `signoff extract` then writes the
+extracted netlist, and `python3 -m ductrim.extracted` turns it into the one
+that the benches simulate. No GDS or extraction is committed.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| VREF after power-up, code 16 | 1.10 to 1.30 V | 1.1926 V | fast_hot |
-| Supply current | at most 60 uA | 25.1 uA | typical |
-| DC PSRR, worst of codes 0, 16, 31 | at least 50 dB | 68.3 dB | fast_hot |
-| PSRR at 100 kHz (stretch) | at least 30 dB | 45.8 dB | fast_hot |
-| Phase margin into 5 pF, worst of codes 0, 16, 31 | at least 55 deg | 84.1 deg | slow_cold |
-| Settling 100 us after a 10 us or 1 ms supply ramp | at most 2 mV | 0 mV | every corner |
-| Least rise of VREF a code at 27 C | above 0 | 4.82 mV | slow_cold |
-| Least rise of TC a code | above 0 | 12.3 ppm/C | slow_cold |
-| Trim span up, VREF(31) - VREF(16), 20 samples | at least 60 mV | 67.4 mV | slow_cold |
-| Trim span down, VREF(16) - VREF(0), 20 samples | at least 60 mV | 71.9 mV | slow_cold |
-| Trim step, 20 samples | 3 to 6 mV | 4.16 to 5.34 mV | slow_cold, typical |
-| Trim error against the production target, 20 samples | at most 5 mV | 2.39 mV | slow_cold |
-| Box-method TC after trim, 20 samples | at most 60 ppm/C (stretch 35) | 17.9 ppm/C | typical |
-| Amplifier offset at VREF, one sigma of 20 samples | at most 5 mV | 2.94 mV | typical |
-| Production target shift against the committed target | at most 0.5 mV | 0.0004 mV | typical |
-| Zero-slope code of the production target | 13.5 to 17.5 | 16.05 | typical |
+| Part | Script | Contents |
+|---|---|---|
+| bipolar array | layout/bipolar.py | 8 x 8 npn13G2 units at 7.2 x 7.6 um: Q1 as a 2 x 2 block at the centre, Q2 as the 32 units around it, 28 dummies in a ring with every terminal at vss, identical stubs on every active unit, a ptap ring |
+| resistor array | layout/resistors.py | 205 rppd strips at 1.9 um pitch: RT and R2 in the bottom rows, R1a and R1b interdigitated and common-centroid in five rows, Ra's unit strips, then Rb and Ra's long strips, a dummy at both ends of every row, a ptap column through every row |
+| trim gates | layout/gates.py | the five bypass gates, one column a bit with the NMOS above its PMOS and the two drive inverters below, one n-well tied to vdd, the bit pins on the bottom edge |
+
+The core measures about 19,500 um². Its layout is shown below (from
+`make plots`, `layout/picture.py`).
+
+![bgr_core layout](doc/bgr_core_layout.png)
+
+`signoff run signoff/bgr_core.toml` signs the drawn core off on its own. It
+shows zero DRC errors on the kit's full deck, an LVS match, and the core's
+balance voltage (VREF where v(va) = v(vb), an ideal source on vref, code 16)
+of 1.2014 V at typical, 1.2063 V at slow_cold and 1.1931 V at fast_hot on the
+extracted core, against the project's own window of 1.10 to 1.30 V.
+
+The extracted netlist differs from signoff's extraction in two ways, both
+made by `ductrim.extracted`. Every npn13G2 gets selft=0 as in the schematic,
+because signoff writes none and the dummies would return with self-heating
+on. Coupling capacitors under 0.1 fF are left out, about 5 % of the extracted
+capacitance, because they slowed a power-up fifty-fold (doc/failures.rst,
+note 12). signoff matches this netlist against the schematic before it uses
+it.
+
+## 3. Results
+
+The table below was made by `signoff run signoff/ductrim.toml` within
+`.ci/run` on a clean clone on 2026-12-24, at the three locked corners:
+typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives and
+HBT) and fast_hot (ff, 3.6 V, 125 C, bcs). Every run simulates
+the extracted bgr_core and the schematics of bgr_amp and bgr_startup.
+signoff's own table marks these rows "on the schematic", because two of the
+three blocks are schematics. Each figure is the worst over the corners and
+mismatch samples that the row asks for.
+
+| Row | Limit | Worst | Where | Bench, netlist |
+|---|---|---|---|---|
+| function_typical | 1.10 to 1.30 V | 1.2012 V | typical | function, extracted core |
+| function_corners | 1.10 to 1.30 V | 1.1926 V | fast_hot | function, extracted core |
+| supply_current | at most 60 uA | 25.08 uA | typical | function, extracted core |
+| psrr_dc | at least 50 dB | 66.8 dB | fast_hot | psrr, extracted core |
+| psrr_100k (stretch) | at least 30 dB | 44.0 dB | fast_hot | psrr, extracted core |
+| phase_margin | at least 55 deg | 84.5 deg | slow_cold | loop, extracted core |
+| settling | at most 2 mV | 0.004 mV | slow_cold, 10 us ramp | ramp, extracted core |
+| settling_code0_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 0 | ramp, extracted core |
+| settling_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 16 | ramp, extracted core |
+| vref_monotonic | at least 0.001 mV | 4.82 mV | slow_cold | codes, extracted core |
+| tc_monotonic | at least 0.001 ppm/C | 12.34 ppm/C | slow_cold | codes, extracted core |
+| trim_span_up | at least 60 mV | 67.4 mV | slow_cold, sample 20 | trim, extracted core |
+| trim_span_down | at least 60 mV | 72.0 mV | slow_cold, sample 20 | trim, extracted core |
+| trim_step_min | at least 3 mV | 4.33 mV | slow_cold, sample 8 | trim, extracted core |
+| trim_step_max | at most 6 mV | 5.38 mV | typical, sample 14 | trim, extracted core |
+| trim_error | at most 5 mV | 2.40 mV | slow_cold, sample 12 | trim, extracted core |
+| trimmed_tc | at most 60 ppm/C | 25.5 ppm/C | typical, sample 4 | trim, extracted core |
+| trimmed_tc_stretch | at most 35 ppm/C | 25.5 ppm/C | typical, sample 4 | trim, extracted core |
+| amp_offset | at most 5 mV sigma | 3.18 mV | typical, 20 samples | amp, extracted core |
+| target_shift | at most 0.5 mV | 0.0003 mV | typical | target, extracted core |
+| target_code | 13.5 to 17.5 | 16.031 | typical | target, extracted core |
+| model_agreement | at most 1.5 mV | no figure | | model, not built |
 
 The model agreement row has no figure yet, because the Verilog-A model is not
 built. Every open item stands in `signoff/pending`.
 
 The production target, from `make target` on the typical corner without
-mismatch, is 1.20142 V at 27 C at the fractional code 16.05
-(`target/production_target.toml`).
+mismatch and the extracted core, is 1.201368 V at 27 C at the fractional
+code 16.031 (`target/production_target.toml`). On the schematic it was
+1.201420 V at code 16.048, so the drawn core moved the target by -0.052 mV.
 
 The two curves below were made by `make plots` from typical-corner transients
-of the schematic without mismatch.
+with the extracted bgr_core, without mismatch.
 
 ![VREF against temperature](doc/vref_temperature.png)
 
 ![VREF against code](doc/vref_code.png)
 
-## 3. Use
+## 4. Use
 
-Two commands cover the work. The first runs the main job, the typical-corner
-characterisation of every bench and the production target:
+Three commands cover the work. The first draws and extracts the core, the
+second runs the main job (the typical-corner characterisation of every bench
+and the production target), and the third passes the tests (pytest on the
+trim procedure, the measurements and the extraction fix-up, and `signoff run`
+on every configuration in `signoff/`):
 
+    make layout
     make characterise
-
-The second passes the tests, pytest on the trim procedure and the measurement
-code, and `signoff run` on every configuration in `signoff/`:
-
     make test
 
-`signoff` is the project's sign-off tool and is needed for both. Only a last
-line of `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has met
-every row but those listed in `signoff/pending`.
+`signoff` is the project's sign-off tool and is needed for all of them. Only
+a last line of `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN`
+has met every row but those listed in `signoff/pending`.
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-`signoff`, GNU make and Python 3.11 with the packages in `requirements.txt`.
-`.ci/run` installs what is missing and runs `make test`.
+KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with the packages
+in `requirements.txt`. `.ci/run` installs what is missing, runs `make layout`
+and then `make test`. On a clean clone with an empty HOME it took 15 minutes
+40 seconds on 8 cores (98 CPU minutes), on 2026-12-24.
 
-## 4. Verification
+## 5. Verification
 
 Each locked row has one bench. The transient benches `function` and `ramp` are
-plain ngspice decks in `benches/`. The others are commands of
-`python3 -m ductrim.bench`, because ngspice finds no operating point of this
-self-biased loop from scratch: settled DC values come from transient
-power-ups, and the AC benches start their operating point from the node
-voltages of a power-up.
+plain ngspice decks in `benches/`, and so is `balance`, the core's own bench.
+The others are commands of `python3 -m ductrim.bench`, because ngspice finds
+no operating point of this self-biased loop from scratch: settled DC values
+come from transient power-ups, and the AC benches start their operating point
+from the node voltages of a power-up.
 
 | Bench | Prints | Rows |
 |---|---|---|
 | function | vref_v, idd_ua | function_typical, function_corners, supply_current |
 | psrr | dc_db, f100k_db (worst of codes 0, 16, 31) | psrr_dc, psrr_100k |
-| loop | pm_deg, dc_gain_db (Tian probe between bgr_amp out and vref) | phase_margin |
-| ramp | settle_err_mv, startup_ua | settling |
+| loop | pm_deg, dc_gain_db, dc_phase_deg_code*, overshoot_pct (Tian probe between bgr_amp out and vref, 2 uA load step) | phase_margin |
+| ramp | settle_err_mv, startup_ua | settling, settling_code0_high, settling_high |
 | codes | vref_step_min_mv, tc_step_min_ppm | vref_monotonic, tc_monotonic |
-| trim | span_up_mv, span_down_mv, step_min_mv, step_max_mv, err_mv, tc_ppm | trim_*, trimmed_tc |
-| amp | vref_offset_mv | amp_offset |
+| trim | span_up_mv, span_down_mv, step_min_mv, step_max_mv, err_mv, tc_ppm, trim_code | trim_*, trimmed_tc |
+| amp | vref_offset_mv, offset_gain | amp_offset |
 | target | shift_mv, code | target_shift, target_code |
+| balance (bgr_core.toml) | vref_v | core_balance |
 
-A bench gives no figure from a dead or unsettled reference. VREF at code 16
-must lie inside 1.10 to 1.30 V. At codes 0 and 31 the window is 1.00 to 1.40 V
-with VREF rising with code, because code 0 sits near 1.09 V at 125 C in a
-working reference. A transient must move less than 0.2 mV over its last
-100 us (10 uV over 10 us in the command benches), and the ramp bench also
-needs the start-up current under 1 uA at the end.
+A bench gives no figure from an unsettled reference. VREF at code 16 must lie
+inside 1.10 to 1.30 V. At codes 0 and 31 the window is 1.00 to 1.40 V with
+VREF rising with code, because code 0 sits near 1.09 V at 125 C in a working
+reference. A transient must move less than 0.2 mV over its last 100 us (10 uV
+over 10 us in the command benches), and the ramp bench also needs the
+start-up current under 1 uA at the end. A ramp that ends outside its window
+has not started, so the ramp bench prints its distance from the window as the
+settling error.
 
-The design review of the plan and the failures met during design are kept in
-`doc/design_review.rst` and `doc/failures.rst`.
+The loop bench judges every crossing of 0 dB and keeps the least margin. It
+also prints the loop gain's phase at 0.1 Hz, which stays within half a degree
+of zero at every corner and code, and the ringing of VREF after a 2 uA load
+step with 100 ns edges into the 5 pF load. A second-order loop of 55 degrees
+rings by about 13 %. The ringing reads 0 % at every corner and code, in line
+with margins of 84 degrees and more.
+
+Three planted faults, each a patch in `tests/cases/faults/` applied to a copy
+of the project, must turn a passing item into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_injector_cut | the start-up injector's source wired to a stub net | settling, both ramps |
+| compensation_third | Cc drawn at a third of its area (0.83 pF) | phase_margin |
+| q2_unit_open | the emitter stub of one Q2 unit not drawn | lvs of bgr_core |
+
+The design review of the plan and of the first circuit, and the failures met
+during design, are kept in `doc/design_review.rst` and `doc/failures.rst`.
+
+## 6. Records outside CI
+
+Two make targets run longer sweeps and write their records under `doc/runs/`,
+failures included.
+
+| Target | Record | Contents |
+|---|---|---|
+| `make crossings` | doc/runs/crossings.md | function, ramp (10 us), loop, psrr and amp at slow_cold with 3.6 V, fast_hot with 2.7 V, and typical transistors with the slow and with the fast passives |
+| `make trim-large` | doc/runs/trim_large.md | the trim bench on the extracted core over many samples at fast_hot and slow_cold, seeds other than CI's |
+
+The first crossings run stopped on the 10 us ramp at slow_cold_high
+(doc/failures.rst, note 16). The record is of the run after the fix, in which
+every bench gave its figures at every crossing, and the case is kept as the
+row settling_high.
+
+The large-sample run drew 300 samples at fast_hot and 100 at slow_cold at
+seed 7, on the extracted core, and every sample gave its figures. It took 523
+CPU minutes in 67 minutes on 8 cores. The table below gives its worst figures
+over both corners against the rows of section 3.
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| trimmed TC | at most 60 ppm/C (stretch 35) | 25.7 ppm/C | slow_cold |
+| trim span up | at least 60 mV | 67.6 mV | fast_hot |
+| trim span down | at least 60 mV | 72.4 mV | fast_hot |
+| least step | at least 3 mV | 4.08 mV | fast_hot |
+| largest step | at most 6 mV | 5.88 mV | fast_hot |
+| trim error | at most 5 mV | 2.58 mV | fast_hot |
+
+The maximum trimmed TC that Ductrim gives is 25.7 ppm/C, from this run,
+because CI's 20 samples do not reach the tail. The largest step of 5.88 mV
+lies closest to its limit. The trimmed code runs from 9 to 26 at fast_hot
+and from 9 to 21 at slow_cold.
+
+## 7. Not built
+
+These parts are not built yet, and each stands in `signoff/pending`:
+
+- the Verilog-A model, its row model_agreement, its planted fault and
+  `make spread`,
+- the trim procedure's fit for a test floor's sparse sweep,
+- the datasheet,
+- the layouts of bgr_amp and bgr_startup, which are simulated from their
+  schematics with estimated wire loads,
+- the specification's script of the project's own for LU.b and the wide-line
+  spacing of Metal1 to TopMetal2. signoff's drc runs the kit's full deck,
+  which holds both rules, and the project writes no copy of a check that
+  signoff makes.
+
+Second-order curvature correction with a two-temperature trim is later work
+beyond this specification, so it has no row in `signoff/pending`.
