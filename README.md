@@ -151,7 +151,7 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
 KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with the packages
 in `requirements.txt`. `.ci/run` installs what is missing, runs `make layout`
 and then `make test`. On a clean clone with an empty HOME it took 15 minutes
-40 seconds on 8 cores (98 CPU minutes), on 2026-12-24.
+41 seconds on 8 cores (98 CPU minutes), on 2026-12-24.
 
 ## 5. Verification
 
@@ -233,8 +233,8 @@ over both corners against the rows of section 3.
 
 The maximum trimmed TC that Ductrim gives is 25.7 ppm/C, from this run,
 because CI's 20 samples do not reach the tail. The largest step of 5.88 mV
-lies closest to its limit. The trimmed code runs from 9 to 26 at fast_hot
-and from 9 to 21 at slow_cold.
+lies closest to its limit. The trimmed code spans 11 to 24 at fast_hot and
+9 to 20 at slow_cold between its 1 % and 99 % points.
 
 ## 7. Not built
 
