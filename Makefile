@@ -4,15 +4,15 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function psrr loop ramp codes trim amp target
+BENCHES := function psrr loop ramp codes trim amp target model
 
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: characterise target test pytest signoff gds layout gmid plots crossings trim-large clean
+.PHONY: characterise target test pytest signoff gds layout model gmid plots spread crossings trim-large clean
 
 # ---------------------------------------------------------------- main job
-characterise: target
+characterise: target model
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/ductrim.toml $$bench --corner typical || exit 1; \
 	done
@@ -35,13 +35,22 @@ layout: gds
 	$(SIGNOFF) extract -D core_netlist= signoff/bgr_core.toml bgr_core
 	$(PYTHON) -m ductrim.extracted
 
+# ---------------------------------------------------------------- model
+OPENVAF ?= openvaf
+
+model: build/ductrim.osdi
+
+build/ductrim.osdi: models/ductrim.va
+	@mkdir -p build
+	$(OPENVAF) $< -o $@
+
 # ---------------------------------------------------------------- tests
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
@@ -63,6 +72,9 @@ crossings:
 
 trim-large:
 	$(PYTHON) -m ductrim.large $(SAMPLES)
+
+spread: layout model
+	$(PYTHON) -m ductrim.spread
 
 clean:
 	rm -rf build

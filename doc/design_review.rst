@@ -160,8 +160,14 @@ extracted core unless stated.
    * - RV-4
      - The trim procedure refuses a sweep at 15 C or 20 C steps.
      - minor
-     - Not changed yet. The procedure still fails clearly on a sparse sweep.
-     - listed in signoff/pending with the model and its procedure work
+     - Where fewer than three points lie within 15 C of 42.5 C or 27 C,
+       the procedure fits one cubic to the whole sweep. It needs at least
+       five points from -40 to 125 C and no gap over 60 C, and says which is
+       missing otherwise. Dense grids keep the local quadratic and its exact
+       answer.
+     - tests/test_trim.py: parabolas, a cubic and a bandgap curve on 20 C
+       and 15 C grids and five points, both orders of the range, a sweep
+       too short and one too sparse
    * - RV-5
      - Twenty fixed seeds do not reach the tail of trimmed TC.
      - minor
@@ -180,8 +186,12 @@ extracted core unless stated.
    * - RV-7
      - A model fitted to the curves it is compared with proves nothing.
      - serious
-     - The model is not built yet. Its fit must come from block runs.
-     - listed in signoff/pending (model, model_agreement)
+     - The bench `model` fits every parameter of models/ductrim.va from
+       runs of the blocks alone at its corner: an npn13G2 unit at two
+       currents, one strip of each rppd size, each closed gate, the core
+       with a source on vref for the offset gain, and bgr_amp in a fixture.
+       The whole reference is simulated only for the comparison.
+     - row model_agreement at every corner; fault trim_bits_swapped
    * - RV-8
      - signoff's extraction writes every npn13G2 with no selft, so the 28
        dummies return with self-heating on and every terminal at vss.

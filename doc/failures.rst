@@ -198,3 +198,26 @@ sweeps already had three. It now takes the same three tries. Cc at a third
 then reads 19.4 degrees at slow_cold. Cc across Rz reads 82.4 to 86.3
 degrees over the corners against the design's 84.5 to 87.7, so the nulling
 resistor does little at this crossover.
+
+18. Model with a constant emission coefficient
+----------------------------------------------
+
+The first fit of models/ductrim.va took dVBE as nf (kT/q) ln 8 with one nf,
+and missed the whole reference by 10.4 mV at typical (125 C, code 31). The
+block run of one npn13G2 unit at two currents in the ratio 8 shows the
+quotient dVBE / (kT/q ln 8) rising from 1.012 at -40 C to 1.041 at 125 C, so
+the kit's HBT does not hold a constant emission coefficient at these
+currents. The model now takes nf (1 + nf_tc1 dT), both fitted from that run,
+and agrees within 0.17 mV at typical.
+
+19. A model fault that the layout script could not draw
+-------------------------------------------------------
+
+The first planted fault for the model gave the MSB segment 15 strips in the
+schematic and the layout script. With an odd strip count the RT string ends
+on the other side of the row, so every tap from s3 down changes ends. The
+tap drops of layout/resistors.py assume the bottom ends, and three tries at
+rewiring them in the patch left s3 to s0 shorted in LVS. The fault
+trim_bits_swapped (drivers of bits 3 and 4 swapped in both) stands instead.
+It keeps LVS matched and puts the model 52 mV from the reference at code 16
+at typical.

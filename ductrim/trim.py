@@ -14,6 +14,9 @@ T_MIN_C       = -40.0
 T_MAX_C       = 125.0
 MIN_POINTS    = 5
 FIT_WINDOW    = 15.0
+LOCAL_POINTS  = 3
+WHOLE_DEGREE  = 3
+MAX_GAP_C     = 60.0
 EDGE_C        = 1e-6
 
 
@@ -51,19 +54,56 @@ class Sweep:
     def covers(self, low, high):
         return self.temperature[0] <= low and self.temperature[-1] >= high
 
+    def near(self, temperature):
+        return np.abs(self.temperature - temperature) <= FIT_WINDOW
+
     def local_fit(self, temperature):
         """Quadratic through the points within the window, in T - temperature."""
-        near = np.abs(self.temperature - temperature) <= FIT_WINDOW
-        if np.count_nonzero(near) < 3 or not self.covers(temperature, temperature):
+        near = self.near(temperature)
+        if np.count_nonzero(near) < LOCAL_POINTS or not self.covers(temperature, temperature):
             raise TrimError(f"too few points near {temperature} C")
         return np.polyfit(self.temperature[near] - temperature, self.vref[near], 2)
 
+    def whole_fit(self, low=T_MIN_C, high=T_MAX_C):
+        """Least-squares cubic over the whole sweep, scaled to its span."""
+        low, high = sorted((float(low), float(high)))
+        first, last = self.temperature[0], self.temperature[-1]
+        if not self.covers(low, high):
+            raise TrimError(f"a whole-range fit needs a sweep from {low:g} to {high:g} C, "
+                            f"this one spans {first:g} to {last:g} C")
+
+        # Refuse a gap over MAX_GAP_C, because nothing holds the cubic inside it.
+        # With gaps up to 60 C, every five-point sweep of a first-order bandgap
+        # still puts the zero-slope code within about 0.01 code of the truth.
+        gaps = np.diff(self.temperature)
+        widest = int(np.argmax(gaps))
+        if gaps[widest] > MAX_GAP_C:
+            raise TrimError(f"a whole-range fit allows no gap over {MAX_GAP_C:g} C, this sweep "
+                            f"jumps from {self.temperature[widest]:g} to {self.temperature[widest + 1]:g} C")
+        return np.polynomial.Polynomial.fit(self.temperature, self.vref, WHOLE_DEGREE)
+
+    def fit_at(self, temperature, low=T_MIN_C, high=T_MAX_C):
+        """VREF and dVREF/dT at one temperature, locally where the sweep is dense enough."""
+        if not self.covers(temperature, temperature):
+            raise TrimError(f"{temperature:g} C lies outside the sweep, which spans "
+                            f"{self.temperature[0]:g} to {self.temperature[-1]:g} C")
+        if np.count_nonzero(self.near(temperature)) >= LOCAL_POINTS:
+            coefficients = self.local_fit(temperature)
+            return float(coefficients[2]), float(coefficients[1])
+
+        try:
+            curve = self.whole_fit(low, high)
+        except TrimError as error:
+            raise TrimError(f"too few points within {FIT_WINDOW:g} C of {temperature:g} C "
+                            f"for a local fit, and {error}") from None
+        return float(curve(temperature)), float(curve.deriv()(temperature))
+
     def value_at(self, temperature):
-        return float(self.local_fit(temperature)[2])
+        return self.fit_at(temperature)[0]
 
     def slope_at(self, temperature):
         """dVREF/dT in V/C."""
-        return float(self.local_fit(temperature)[1])
+        return self.fit_at(temperature)[1]
 
 
 def read_sweeps(path):
@@ -130,6 +170,8 @@ def target(sweeps, t_min=T_MIN_C, t_max=T_MAX_C, room=ROOM_C, low=CODE_MIN, high
 
     The slopes at the two extreme codes are interpolated linearly in code,
     as is VREF at room temperature, because the trim is a PTAT term linear in code.
+    A sweep too sparse for a local quadratic at mid-range or at room temperature
+    is fitted there with one cubic over the whole sweep.
     """
     for code in (low, high):
         if code not in sweeps:
@@ -138,8 +180,8 @@ def target(sweeps, t_min=T_MIN_C, t_max=T_MAX_C, room=ROOM_C, low=CODE_MIN, high
     for code in (low, high):
         if not sweeps[code].covers(t_low, t_high):
             raise TrimError(f"the sweep at code {code} does not span {t_low} to {t_high} C")
-    slope_low  = sweeps[low].slope_at(t_middle)
-    slope_high = sweeps[high].slope_at(t_middle)
+    slope_low  = sweeps[low].fit_at(t_middle, t_low, t_high)[1]
+    slope_high = sweeps[high].fit_at(t_middle, t_low, t_high)[1]
     if slope_low == 0 and slope_high == 0:
         raise TrimError("both slopes are zero")
     if slope_low * slope_high > 0:
@@ -148,8 +190,8 @@ def target(sweeps, t_min=T_MIN_C, t_max=T_MAX_C, room=ROOM_C, low=CODE_MIN, high
     code = low + (high - low) * (0 - slope_low) / (slope_high - slope_low)
     if not low <= code <= high:
         raise TrimError(f"the zero-slope code {code:.2f} lies outside {low} to {high}")
-    v_low  = sweeps[low].value_at(room)
-    v_high = sweeps[high].value_at(room)
+    v_low  = sweeps[low].fit_at(room, t_low, t_high)[0]
+    v_high = sweeps[high].fit_at(room, t_low, t_high)[0]
     vref = v_low + (v_high - v_low) * (code - low) / (high - low)
     return Target(code, vref, slope_low, slope_high, t_middle)
 
@@ -179,10 +221,10 @@ def box_tc(sweep, t_min=T_MIN_C, t_max=T_MAX_C, room=ROOM_C):
     if ends.size < 2 or ends[0] > t_low + EDGE_C or ends[-1] < t_high - EDGE_C:
         raise TrimError(f"the sweep does not span {t_low} to {t_high} C")
     values = sweep.vref[inside]
-    return float((values.max() - values.min()) / sweep.value_at(room) / (t_high - t_low) * 1e6)
+    return float((values.max() - values.min()) / sweep.fit_at(room, t_low, t_high)[0] / (t_high - t_low) * 1e6)
 
 
 def code_tc(sweep, t_min=T_MIN_C, t_max=T_MAX_C, room=ROOM_C):
     """TC of one code in ppm/C: slope at mid-range over VREF at room temperature."""
-    _, _, t_middle = middle(t_min, t_max)
-    return sweep.slope_at(t_middle) / sweep.value_at(room) * 1e6
+    t_low, t_high, t_middle = middle(t_min, t_max)
+    return sweep.fit_at(t_middle, t_low, t_high)[1] / sweep.fit_at(room, t_low, t_high)[0] * 1e6

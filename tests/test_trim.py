@@ -118,3 +118,119 @@ def test_code_tc_sign():
     assert low < 0 < high
     vref_room = 1.14 + 2.48e-3 - 0.216225e-3
     assert low == pytest.approx(-160e-6 / vref_room * 1e6, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# sparse sweeps
+# ----------------------------------------------------------------------------
+GRID_20C    = np.array([-40.0, -20.0, 0.0, 20.0, 40.0, 60.0, 80.0, 100.0, 120.0, 125.0])
+GRID_15C    = np.arange(-40.0, 125.1, 15.0)
+FLOOR_5     = np.array([-40.0, 0.0, 42.5, 85.0, 125.0])
+BENCH_GRID  = np.array(sorted({*np.arange(-40.0, 120.1, 10.0), 125.0, 27.0, 42.5}))
+CODE_TEMPS  = np.array([22.5, 27.0, 32.5, 42.5, 52.5])
+
+# first-order bandgap
+K_Q         = 8.617333e-5
+KELVIN      = 273.15
+VG0         = 1.17
+VBE_ROOM    = 0.75
+ETA         = 4.0
+TRIM_STEP   = 16.9e-6
+TRUE_CODE   = 16.3
+
+# A cubic over -40 to 125 C misses the fourth- and higher-order part of the
+# T ln(T) term, about 1e-3 code and 10 uV on these grids, so the bars sit higher.
+CODE_BAR    = 5e-3
+VREF_BAR    = 30e-6
+
+
+def bandgap(temperature, code):
+    """VBE with its T ln(T) term, plus a PTAT term linear in code."""
+    kelvin = np.asarray(temperature, dtype=float) + KELVIN
+    room   = trim.ROOM_C + KELVIN
+    middle = 42.5 + KELVIN
+    vbe = VG0 - (VG0 - VBE_ROOM) * kelvin / room - (ETA - 1) * K_Q * kelvin * np.log(kelvin / room)
+    flat = (VG0 - VBE_ROOM) / room + (ETA - 1) * K_Q * (np.log(middle / room) + 1)
+    return vbe + (flat + TRIM_STEP * (code - TRUE_CODE)) * kelvin
+
+
+def bandgap_sweeps(temperature):
+    return {code: trim.Sweep.of(temperature, bandgap(temperature, code)) for code in (0, 31)}
+
+
+def local_target(found):
+    """The procedure as the local quadratic alone gives it.
+
+    The arithmetic follows target() step by step, so the results compare exactly.
+    """
+    slope_low  = float(found[0].local_fit(42.5)[1])
+    slope_high = float(found[31].local_fit(42.5)[1])
+    code = 0 + (31 - 0) * (0 - slope_low) / (slope_high - slope_low)
+    v_low  = float(found[0].local_fit(trim.ROOM_C)[2])
+    v_high = float(found[31].local_fit(trim.ROOM_C)[2])
+    return code, v_low + (v_high - v_low) * (code - 0) / (31 - 0), slope_low, slope_high
+
+
+@pytest.mark.parametrize("name, code, vref", [
+    ("grid_parabola_16", 16.0, 1.218183775),
+    ("grid_parabola_7",   7.0, 1.201935725),
+    ("grid_cubic_16",    16.0, 1.218183775 - 1e-9 * 15.5 ** 3),
+])
+def test_target_of_a_sparse_polynomial(name, code, vref):
+    found = trim.target(sweeps(name))
+    assert found.code == pytest.approx(code, abs=1e-4)
+    assert found.vref_v == pytest.approx(vref, abs=1e-7)
+
+
+@pytest.mark.parametrize("temperature", [GRID_20C, GRID_15C, FLOOR_5], ids=["20C", "15C", "floor_5"])
+def test_target_of_a_sparse_bandgap(temperature):
+    found = trim.target(bandgap_sweeps(temperature))
+    assert found.code == pytest.approx(TRUE_CODE, abs=CODE_BAR)
+    assert found.vref_v == pytest.approx(float(bandgap(trim.ROOM_C, TRUE_CODE)), abs=VREF_BAR)
+
+
+def test_sparse_range_in_either_order():
+    forward  = trim.target(sweeps("grid_parabola_16"), t_min=-40, t_max=125)
+    backward = trim.target(sweeps("grid_parabola_16"), t_min=125, t_max=-40)
+    assert forward == backward
+
+
+def test_sparse_points_in_any_order():
+    order = np.array([7, 2, 9, 0, 5, 3, 8, 1, 6, 4])
+    shuffled = {code: trim.Sweep.of(GRID_20C[order], bandgap(GRID_20C[order], code)) for code in (0, 31)}
+    assert trim.target(shuffled) == trim.target(bandgap_sweeps(GRID_20C))
+
+
+# ----------------------------------------------------------------------------
+# dense sweeps keep the local quadratic
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("found", [sweeps("parabola_16"), bandgap_sweeps(BENCH_GRID)],
+                         ids=["parabola_16", "bench_grid"])
+def test_dense_target_is_the_local_fit(found):
+    target = trim.target(found)
+    code, vref, slope_low, slope_high = local_target(found)
+    assert (target.code, target.vref_v) == (code, vref)
+    assert (target.slope_low, target.slope_high) == (slope_low, slope_high)
+
+
+def test_code_tc_of_a_short_dense_sweep_is_the_local_fit():
+    sweep = trim.Sweep.of(CODE_TEMPS, bandgap(CODE_TEMPS, 10))
+    expected = sweep.local_fit(42.5)[1] / sweep.local_fit(trim.ROOM_C)[2] * 1e6
+    assert trim.code_tc(sweep) == float(expected)
+
+
+# ----------------------------------------------------------------------------
+# sparse refusals
+# ----------------------------------------------------------------------------
+def test_sparse_sweep_short_of_the_range_fails():
+    with pytest.raises(trim.TrimError, match="does not span -40.0 to 125.0 C"):
+        trim.target(sweeps("sparse_short"))
+    with pytest.raises(trim.TrimError, match="needs a sweep from -40 to 125 C, this one spans -40 to 100 C"):
+        sweeps("sparse_short")[0].slope_at(42.5)
+
+
+def test_too_sparse_sweep_fails():
+    with pytest.raises(trim.TrimError, match="at least 5 points, got 4"):
+        sweeps("sparse_four")
+    with pytest.raises(trim.TrimError, match="no gap over 60 C, this sweep jumps from 20 to 125 C"):
+        trim.target(sweeps("sparse_gap"))

@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_bench.py: alive checks and raw state of the command benches
+# test_runner.py: alive checks and raw state of the runner
 # ----------------------------------------------------------------------------
 import pytest
 
-from ductrim import bench
+from ductrim import runner
 
 
 @pytest.mark.parametrize("vref", [
@@ -11,7 +11,7 @@ from ductrim import bench
     {31: 1.290, 16: 1.193, 0: 1.088},
 ])
 def test_live_end_codes_pass(vref):
-    bench.check_codes_alive(vref, "fast_hot")
+    runner.check_codes_alive(vref, "fast_hot")
 
 
 @pytest.mark.parametrize("vref, message", [
@@ -21,8 +21,8 @@ def test_live_end_codes_pass(vref):
     ({31: 1.100, 16: 1.190, 0: 1.120}, "does not rise"),
 ])
 def test_dead_or_stuck_codes_fail(vref, message):
-    with pytest.raises(bench.BenchError, match=message):
-        bench.check_codes_alive(vref, "fast_hot")
+    with pytest.raises(runner.BenchError, match=message):
+        runner.check_codes_alive(vref, "fast_hot")
 
 
 def test_raw_state_last_point(tmp_path):
@@ -31,14 +31,14 @@ def test_raw_state_last_point(tmp_path):
         "Title: t\nNo. Variables: 4\nNo. Points: 2\nVariables:\n"
         "\t0\ttime\ttime\n\t1\tv(vref)\tvoltage\n\t2\tv(x1.q#base)\tvoltage\n\t3\ti(vsupply)\tcurrent\n"
         "Values:\n 0\t1e-6\n\t1.0\n\t0.5\n\t-1e-5\n\n 1\t2e-6\n\t1.2\n\t0.7\n\t-2e-5\n")
-    assert bench.read_raw_last(raw) == {"vref": 1.2}
+    assert runner.read_raw_last(raw) == {"vref": 1.2}
 
 
 def test_raw_state_cut_short(tmp_path):
     raw = tmp_path / "state.raw"
     raw.write_text("Title: t\nNo. Variables: 2\nNo. Points: 1\nVariables:\n"
                    "\t0\ttime\ttime\n\t1\tv(vref)\tvoltage\nValues:\n 0\t1e-6\n")
-    with pytest.raises(bench.BenchError, match="cut short"):
-        bench.read_raw_last(raw)
-    with pytest.raises(bench.BenchError, match="cannot read"):
-        bench.read_raw_last(tmp_path / "missing.raw")
+    with pytest.raises(runner.BenchError, match="cut short"):
+        runner.read_raw_last(raw)
+    with pytest.raises(runner.BenchError, match="cannot read"):
+        runner.read_raw_last(tmp_path / "missing.raw")

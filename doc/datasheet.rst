@@ -1,0 +1,525 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst: Ductrim trimmed 1.2 V bandgap reference
+.. ----------------------------------------------------------------------------
+
+Ductrim: trimmed 1.2 V bandgap reference on IHP SG13G2
+=======================================================
+
+1. Features
+-----------
+
+- 1.2 V reference from a 2.7 to 3.6 V supply, -40 to 125 C
+- One trim at 27 C with a 5-bit code, to a production target extracted from
+  the circuit itself
+- Trimmed box-method drift at most 25.7 ppm/C over 400 large-sample draws of
+  the extracted core, against a limit of 60 ppm/C
+- Trim span at least 67 mV up and 72 mV down from code 16, in steps of 4.1 to
+  5.9 mV
+- 25.1 uA supply current at typical
+- DC PSRR at least 66.8 dB, 44.0 dB at 100 kHz
+- Stable into 5 pF with at least 84.5 degrees of phase margin
+- Level-sensitive start-up for supply ramps of 10 us to 1 ms
+- Verilog-A model fitted from block runs, within 0.22 mV of the transistors
+
+2. Description
+--------------
+
+Ductrim is a first-order Kuijk bandgap with npn13G2 transistors at 1:8 and
+rppd resistors. A two-stage Miller amplifier holds the two branch tops equal,
+and an rppd divider inside the loop lifts the core's flat-point voltage to
+1.2 V at VREF. The PTAT term is trimmed by a 5-bit binary resistor RT at the
+common emitter, whose segments are bypassed by transmission gates. Trim bit
+i at 1 inserts segment i (2^i units), so VREF and its temperature coefficient
+both rise with code.
+
+A first-order bandgap drifts least only when it is trimmed to one voltage at
+room temperature. Ductrim's production target is the VREF at 27 C of the
+fractional code whose slope is zero at 42.5 C, taken from sweeps at codes 0
+and 31 of the typical extracted core. It is 1.201368 V (code 16.031). Each
+part is then trimmed at 27 C to the code nearest this voltage.
+
+The block diagram below shows the three cells and their nets.
+
+::
+
+            vdd ──────────┬───────────────┬───────────────────┐
+                    ┌─────┴─────┐   ┌─────┴─────┐             │
+                    │bgr_startup│──►│  bgr_amp  │──┬── VREF ──┴──► 5 pF
+                    └─────┬─────┘   │ two-stage │  │
+                          │ sense   │ Miller    │  │
+                          │         └──▲─────▲──┘  │
+                          │      inp=va│     │inn=vb
+                    ┌─────┴────────────┴─────┴─────┴──────────┐
+                    │ bgr_core: Ra, Rb, R1a, R1b, R2,          │
+         trim0..4 ─►│ Q1 = 4 units, Q2 = 32 units,             │
+                    │ RT at the common emitter, 5 TG segments  │
+                    └──────────────────┬──────────────────────┘
+                                      vss
+
+The core is drawn (about 19,500 um²) and signed off on its own with zero DRC
+errors and an LVS match. bgr_amp and bgr_startup are schematics with
+estimated wire loads.
+
+.. image:: bgr_core_layout.png
+
+3. Pins
+-------
+
+The IP has eight pins, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd
+     - supply
+     - 2.7 to 3.6 V
+   * - vss
+     - ground
+     - ground and substrate
+   * - vref
+     - output
+     - reference, for a load of 5 pF
+   * - trim0 to trim4
+     - input
+     - trim code, VDD-level static logic, bit 4 the MSB. A bit at 1
+       inserts its RT segment.
+
+4. Operating conditions
+-----------------------
+
+Ductrim is characterised only inside the recommended conditions below, at
+the three corners of section 5 and at the four crossings of section 11.
+Absolute maximum ratings are those of the kit's 3.3 V thick-oxide devices
+(sg13_hv), since every transistor is one. No stress beyond the recommended
+range was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage
+     - 2.7
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Load capacitance on vref
+     -
+     - 5
+     -
+     - pF
+   * - Supply ramp time
+     - 0.01
+     -
+     - 1
+     - ms
+   * - Trim input high level
+     - vdd
+     -
+     -
+     -
+
+5. Electrical characteristics
+-----------------------------
+
+The figures below come from the runs named in the last column. They hold at
+the three locked corners, typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V,
+-40 C, wcs passives and HBT) and fast_hot (ff, 3.6 V, 125 C, bcs). Minimum
+and maximum are over corners and, where stated, mismatch samples. Typical is
+the typical corner, or the median of its samples.
+
+The sources are:
+
+- [S] `signoff run signoff/ductrim.toml` within `.ci/run` on a clean clone
+  on 2026-12-24, extracted bgr_core with the schematics of bgr_amp and
+  bgr_startup, 20 fixed-seed mismatch samples a corner for the trim rows and
+  the amplifier offset.
+- [V] `signoff sim signoff/ductrim.toml model --corner CORNER`, the model
+  bench at each corner on the extracted core.
+- [L] `make trim-large` (doc/runs/trim_large.md), the trim bench on the
+  extracted core, 300 samples at fast_hot and 100 at slow_cold, seed 7.
+- [C] `signoff run signoff/bgr_core.toml`, the extracted core alone.
+- [M] `make spread` (doc/runs/spread.md), the Verilog-A model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 9 9 9 7 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - VREF
+     - code 16, after power-up
+     - 1.1926
+     - 1.2012
+     - 1.2062
+     - V
+     - [S] extracted
+   * - Production target
+     - 27 C, typical, no mismatch
+     -
+     - 1.201368
+     -
+     - V
+     - [S] target bench, extracted
+   * - Zero-slope code
+     - typical, no mismatch
+     -
+     - 16.031
+     -
+     -
+     - [S] target bench, extracted
+   * - Trimmed VREF error
+     - 27 C, nearest code
+     - 0.004
+     - 1.14
+     - 2.40
+     - mV
+     - [S] 60 samples, extracted
+   * - Trimmed VREF error
+     - 27 C, nearest code
+     - 0.004
+     - 1.23
+     - 2.58
+     - mV
+     - [L] 400 samples, extracted
+   * - Trimmed TC, box method
+     - -40 to 125 C
+     - 5.7
+     - 8.9
+     - 25.5
+     - ppm/C
+     - [S] 60 samples, extracted
+   * - Trimmed TC, box method
+     - -40 to 125 C
+     - 4.9
+     - 8.7
+     - 25.7
+     - ppm/C
+     - [L] 400 samples, extracted
+   * - Trim span up
+     - VREF(31) - VREF(16), 27 C
+     - 67.4
+     - 71.7
+     - 77.5
+     - mV
+     - [S] 60 samples, extracted
+   * - Trim span down
+     - VREF(16) - VREF(0), 27 C
+     - 72.0
+     - 76.6
+     - 82.4
+     - mV
+     - [S] 60 samples, extracted
+   * - Trim step
+     - adjacent codes, 27 C
+     - 4.33
+     -
+     - 5.38
+     - mV
+     - [S] 60 samples, extracted
+   * - Trim step
+     - adjacent codes, 27 C
+     - 4.08
+     -
+     - 5.88
+     - mV
+     - [L] 400 samples, extracted
+   * - TC of code 0 and code 31
+     - slope at 42.5 C, typical
+     - -241
+     -
+     - 198
+     - ppm/C
+     - [S] codes bench, extracted
+   * - Supply current
+     - typical, settled
+     -
+     - 25.08
+     -
+     - uA
+     - [S] extracted
+   * - DC PSRR
+     - codes 0, 16, 31
+     - 66.8
+     - 71.7
+     - 72.6
+     - dB
+     - [S] extracted
+   * - PSRR at 100 kHz
+     - codes 0, 16, 31
+     - 44.0
+     - 47.4
+     - 48.6
+     - dB
+     - [S] extracted
+   * - Phase margin
+     - 5 pF, codes 0, 16, 31
+     - 84.5
+     - 85.8
+     - 87.7
+     - deg
+     - [S] extracted
+   * - Ringing after a 2 uA load step
+     - 100 ns edges, 5 pF
+     -
+     - 0
+     - 0
+     - %
+     - [S] extracted
+   * - Settling error
+     - 100 us after a 10 us or 1 ms ramp
+     - 0
+     - 0
+     - 0.004
+     - mV
+     - [S] extracted
+   * - Amplifier offset at VREF
+     - one sigma, before trim, typical
+     -
+     - 3.18
+     -
+     - mV
+     - [S] 20 samples, extracted
+   * - Core balance voltage
+     - code 16, source on vref
+     - 1.1931
+     - 1.2014
+     - 1.2063
+     - V
+     - [C] extracted core alone
+   * - Model against transistors
+     - -40 to 125 C, codes 0, 16, 31
+     -
+     - 0.17
+     - 0.22
+     - mV
+     - [V] extracted
+
+6. Typical characteristics
+--------------------------
+
+The curves below are made by `make plots` (ductrim/plots.py) from
+simulation runs of the extracted bgr_core with the schematics of bgr_amp and
+bgr_startup. A caption line under each names its run and corners. The
+trimmed curves are CI's 20 mismatch samples a corner, and the histogram
+comes from the large-sample record.
+
+The power-up curves show the slowest case. After a 10 us ramp at slow_cold,
+VREF rests near 0.7 V and comes within 2 mV of its final value about 94 us
+after the end of the ramp, 6 us inside the 100 us of the settling row.
+
+.. image:: trimmed_vref_temperature.png
+
+.. image:: vref_temperature.png
+
+.. image:: vref_code.png
+
+.. image:: loop_gain.png
+
+.. image:: psrr.png
+
+.. image:: power_up.png
+
+.. image:: trimmed_tc_histogram.png
+
+7. Production trim procedure
+----------------------------
+
+The procedure is the same at wafer or final test. The target is committed in
+target/production_target.toml, so no part is swept over temperature.
+
+1. Power the part at 27 C from 3.3 V with vref loaded as in the application,
+   and wait 300 us after the supply has settled.
+2. Measure VREF at every code from 0 to 31, or search the codes, which are
+   monotonic.
+3. Choose the code whose VREF lies nearest 1.201368 V and program it on the
+   trim pins.
+
+Each part then has a trim error of at most half a step plus measurement
+error, 2.58 mV in the worst of 400 large-sample draws.
+
+The target itself is made once per design by `make target`, which sweeps
+codes 0 and 31 from -40 to 125 C on the typical extracted core, finds the
+fractional code whose slope is zero at 42.5 C, and takes VREF at 27 C at
+that code (the magic voltage of the trim article, section Trim target). The
+procedure in ductrim/trim.py also serves a characterisation lot measured on
+a test floor. A sweep of at least five temperatures from -40 to 125 C with
+no gap over 60 C is enough. Where fewer than three points lie within 15 C of
+42.5 C or 27 C, one cubic is fitted to the whole sweep, and a dense sweep
+keeps the local quadratic. On a 20 C grid the cubic misses the zero-slope
+code of a first-order bandgap curve by about 0.001 code (10 uV of target).
+
+8. Verilog-A model
+------------------
+
+models/ductrim.va is a DC and temperature model of VREF, compiled by `make
+model` with OpenVAF to build/ductrim.osdi and loaded in ngspice with
+`pre_osdi`. Its pins are those of the IP, and the trim bits switch at half
+of vdd. It reads as the core's equations:
+
+- the branch currents from dVBE = nf (1 + nf_tc1 dT) (kT/q) ln(8 R1b/R1a)
+  plus a dVBE error input across R2,
+- VBE of Q1 from one unit's VBE(T) at a reference current, with its SiGe
+  curvature term eta (kT/q) ln(T/T0), and the log of the current ratio,
+- RT as its segments in series, each bypassed while its bit is 0 by a gate
+  whose Ron has a value at 27 C and linear and quadratic temperature terms,
+- the divider with its 2 I Ra term,
+- the amplifier's input offset, its measured drift and the line term,
+  entering at the measured offset gain.
+
+The bench `model` (python3 -m ductrim.model) fits every parameter at its
+corner from runs of the blocks alone: one small and one large rppd strip,
+the five closed gates, an npn13G2 unit at Q1's current and an eighth of it,
+the core alone with a source on vref for the offset gain, and bgr_amp in a
+fixture that feeds its output back through the core's gain. The whole
+reference is simulated only to compare. The table below gives the worst
+difference from -40 to 125 C at codes 0, 16 and 31, from `signoff sim
+signoff/ductrim.toml model` on 2026-12-24 on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Worst difference
+     - Where
+     - Limit
+   * - typical
+     - 0.17 mV
+     - 125 C, code 31
+     - 1.5 mV
+   * - slow_cold
+     - 0.22 mV
+     - 125 C, code 31
+     - 1.5 mV
+   * - fast_hot
+     - 0.12 mV
+     - -40 C, code 0
+     - 1.5 mV
+
+The model leaves out the n-well leakage of the gates' PMOS halves (about
+4 nA at 125 C) and the start-up's residual current into vref. `make spread`
+uses it for the large mismatch spread of section 10.
+
+9. Changes from the published Kuijk form
+----------------------------------------
+
+The published core (the calibration paper, section II.A) takes VREF from
+the branch tops through R1 and trims a resistor in the PTAT path. Ductrim
+keeps the Kuijk loop and changes five things.
+
+- **Core centred on its flat point, with an in-loop divider.** The SiGe
+  VBE of npn13G2 drifts least near 1.05 to 1.09 V, not 1.2 V. A core sized
+  for 1.2 V put the zero-slope code near -19. The core is sized for its own
+  flat point, and the divider Ra, Rb (A = 1.157) inside the loop lifts it to
+  1.2 V. The core current drawn from the tap adds the 2 I Ra term.
+- **Trim segment at the common emitter.** RT sits between the common
+  emitter and vss, where node e stays under 0.18 V. Switches near 1.15 V had
+  0.7 V of overdrive, so the supply moved their Ron and DC PSRR fell to
+  43 dB. At the common emitter the NMOS halves have about 2 V of overdrive.
+- **Amplifier biased from VREF.** bgr_amp draws its bias from its own output
+  through rppd, so it needs no bias generator and every current scales with
+  VREF. It rests at zero current until the start-up lifts the output.
+- **Start-up.** A follower injects current into vref while vref or the core
+  top (sense) is low, and a weak detector on both releases it. It is level
+  sensitive and never latched, and it releases below 1.0 V at every corner
+  and supply.
+- **Transmission gates whose NMOS halves alone conduct.** Each bypass gate
+  keeps its PMOS half, but with node e under 0.18 V the PMOS has at most
+  0.18 V of gate drive against a threshold of 0.52 to 0.79 V. The NMOS
+  halves switch, binary-scaled so that Ron is about 1 % of each segment. The
+  PMOS wells' leakage is part of every simulation.
+
+10. Spread of the trim target
+-----------------------------
+
+`make spread` (doc/runs/spread.md) draws 10,000 samples at each corner on
+the Verilog-A model. The sigmas come from mismatch runs of the blocks: 2000
+npn13G2 units (0.100 to 0.102 in ln area), 2000 strips of each rppd size
+(1.0 % small, 0.24 % large) and 200 copies of bgr_amp (229 to 252 uV of
+input offset). The table below gives its spread, every figure from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Own trim target, sigma
+     - 3.27 mV
+     - 3.57 mV
+     - 3.61 mV
+   * - Trimmed code, 0.1 % to 99.9 %
+     - 8 to 26
+     - 7 to 25
+     - 9 to 27
+   * - Trimmed TC, 99.9 %
+     - 32.8 ppm/C
+     - 36.2 ppm/C
+     - 36.9 ppm/C
+   * - Trimmed TC, worst
+     - 37.4 ppm/C
+     - 42.2 ppm/C
+     - 44.7 ppm/C
+   * - Trim error, worst
+     - 2.71 mV
+     - 2.69 mV
+     - 2.73 mV
+
+The model's trim code and trim error agree with CI's 20 samples and with the
+large-sample transistor run. Its trimmed TC is wider (99 % point 29.0
+against 22.3 ppm/C at fast_hot), mostly because it holds each amplifier
+offset constant over temperature, while on transistors the offset drifts in
+proportion to itself and cancels part of the slope that the trim leaves. The
+tail of the model is therefore a pessimistic bound. Every sample stays under
+the 60 ppm/C limit, while the worst 0.1 % at slow_cold and fast_hot lies
+above the 35 ppm/C of the stretch row. A sample takes 1.5 ms of CPU time on
+the model (ngspice and the trim in Python) against 1.3 CPU minutes in the
+transistor trim bench, a ratio of about 50,000.
+
+11. Crossings
+-------------
+
+doc/runs/crossings.md records each block's shortest bench at slow_cold with
+3.6 V, fast_hot with 2.7 V, and typical transistors with slow and with fast
+passives. Every bench gave its figures at every crossing.
+
+12. Not built
+-------------
+
+The items below are not built. Each stands in signoff/pending.
+
+- bgr_amp and bgr_startup are not drawn. They are simulated from their
+  schematics with estimated wire loads.
+- No script of the project's own checks LU.b or the wide-line spacing of
+  Metal1 to TopMetal2. signoff's drc runs the kit's full deck, which holds
+  both rules, and the project writes no copy of a check that signoff makes.
+
+Second-order curvature correction with a two-temperature trim is not built.
+It is later work beyond the present specification.
+
+Ductrim has no logic. Its trim bits are pins, so no logic bench or flow is
+built.
+
+Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. A run
+that ends SIGNOFF OPEN has met every row but those in signoff/pending.

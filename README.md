@@ -114,10 +114,9 @@ mismatch samples that the row asks for.
 | amp_offset | at most 5 mV sigma | 3.18 mV | typical, 20 samples | amp, extracted core |
 | target_shift | at most 0.5 mV | 0.0003 mV | typical | target, extracted core |
 | target_code | 13.5 to 17.5 | 16.031 | typical | target, extracted core |
-| model_agreement | at most 1.5 mV | no figure | | model, not built |
+| model_agreement | at most 1.5 mV | 0.225 mV | slow_cold, 125 C, code 31 | model, extracted core |
 
-The model agreement row has no figure yet, because the Verilog-A model is not
-built. Every open item stands in `signoff/pending`.
+Every open item stands in `signoff/pending`.
 
 The production target, from `make target` on the typical corner without
 mismatch and the extracted core, is 1.201368 V at 27 C at the fractional
@@ -125,7 +124,8 @@ code 16.031 (`target/production_target.toml`). On the schematic it was
 1.201420 V at code 16.048, so the drawn core moved the target by -0.052 mV.
 
 The two curves below were made by `make plots` from typical-corner transients
-with the extracted bgr_core, without mismatch.
+with the extracted bgr_core, without mismatch. The datasheet
+(`doc/datasheet.rst`) holds the other typical characteristics.
 
 ![VREF against temperature](doc/vref_temperature.png)
 
@@ -136,19 +136,24 @@ with the extracted bgr_core, without mismatch.
 Three commands cover the work. The first draws and extracts the core, the
 second runs the main job (the typical-corner characterisation of every bench
 and the production target), and the third passes the tests (pytest on the
-trim procedure, the measurements and the extraction fix-up, and `signoff run`
-on every configuration in `signoff/`):
+trim procedure, the model's fits, the measurements and the extraction fix-up,
+and `signoff run` on every configuration in `signoff/`):
 
     make layout
     make characterise
     make test
+
+`make model` compiles the Verilog-A model `models/ductrim.va` with OpenVAF to
+`build/ductrim.osdi`, and `make test` and `make characterise` call it. The
+datasheet, with the production trim procedure, is `doc/datasheet.rst`, and
+`make plots` remakes its curves.
 
 `signoff` is the project's sign-off tool and is needed for all of them. Only
 a last line of `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN`
 has met every row but those listed in `signoff/pending`.
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with the packages
+OpenVAF, KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with the packages
 in `requirements.txt`. `.ci/run` installs what is missing, runs `make layout`
 and then `make test`. On a clean clone with an empty HOME it took 15 minutes
 41 seconds on 8 cores (98 CPU minutes), on 2026-12-24.
@@ -157,10 +162,20 @@ and then `make test`. On a clean clone with an empty HOME it took 15 minutes
 
 Each locked row has one bench. The transient benches `function` and `ramp` are
 plain ngspice decks in `benches/`, and so is `balance`, the core's own bench.
-The others are commands of `python3 -m ductrim.bench`, because ngspice finds
-no operating point of this self-biased loop from scratch: settled DC values
-come from transient power-ups, and the AC benches start their operating point
-from the node voltages of a power-up.
+The others are commands of `python3 -m ductrim.bench` and, for the model,
+`python3 -m ductrim.model`, because ngspice finds no operating point of this
+self-biased loop from scratch: settled DC values come from transient
+power-ups, and the AC benches start their operating point from the node
+voltages of a power-up. Both run ngspice through `ductrim.runner`, which
+writes the decks around signoff's header and netlist, runs the power-ups and
+reads their output.
+
+The bench `model` fits the parameters of `models/ductrim.va` at its corner
+from runs of the blocks alone (one small and one large rppd strip, the five
+closed gates, an npn13G2 unit at two currents, the core alone with a source
+on vref for the offset gain, and bgr_amp in a fixture). It then runs the
+model and the whole reference from -40 to 125 C at codes 0, 16 and 31 and
+prints the worst difference. The whole reference is never used by the fit.
 
 | Bench | Prints | Rows |
 |---|---|---|
@@ -172,6 +187,7 @@ from the node voltages of a power-up.
 | trim | span_up_mv, span_down_mv, step_min_mv, step_max_mv, err_mv, tc_ppm, trim_code | trim_*, trimmed_tc |
 | amp | vref_offset_mv, offset_gain | amp_offset |
 | target | shift_mv, code | target_shift, target_code |
+| model | err_mv, err_code*_mv, fit_* (the fitted parameters) | model_agreement |
 | balance (bgr_core.toml) | vref_v | core_balance |
 
 A bench gives no figure from an unsettled reference. VREF at code 16 must lie
@@ -190,7 +206,7 @@ step with 100 ns edges into the 5 pF load. A second-order loop of 55 degrees
 rings by about 13 %. The ringing reads 0 % at every corner and code, in line
 with margins of 84 degrees and more.
 
-Three planted faults, each a patch in `tests/cases/faults/` applied to a copy
+Four planted faults, each a patch in `tests/cases/faults/` applied to a copy
 of the project, must turn a passing item into a failing one.
 
 | Fault | Slip | Caught by |
@@ -198,19 +214,21 @@ of the project, must turn a passing item into a failing one.
 | startup_injector_cut | the start-up injector's source wired to a stub net | settling, both ramps |
 | compensation_third | Cc drawn at a third of its area (0.83 pF) | phase_margin |
 | q2_unit_open | the emitter stub of one Q2 unit not drawn | lvs of bgr_core |
+| trim_bits_swapped | the drivers of trim bits 3 and 4 swapped in schematic and layout script alike, so LVS matches | model_agreement |
 
 The design review of the plan and of the first circuit, and the failures met
 during design, are kept in `doc/design_review.rst` and `doc/failures.rst`.
 
 ## 6. Records outside CI
 
-Two make targets run longer sweeps and write their records under `doc/runs/`,
-failures included.
+Three make targets run longer sweeps and write their records under
+`doc/runs/`, failures included.
 
 | Target | Record | Contents |
 |---|---|---|
 | `make crossings` | doc/runs/crossings.md | function, ramp (10 us), loop, psrr and amp at slow_cold with 3.6 V, fast_hot with 2.7 V, and typical transistors with the slow and with the fast passives |
-| `make trim-large` | doc/runs/trim_large.md | the trim bench on the extracted core over many samples at fast_hot and slow_cold, seeds other than CI's |
+| `make trim-large` | doc/runs/trim_large.md, trim_large_samples.csv | the trim bench on the extracted core over many samples at fast_hot and slow_cold, seeds other than CI's |
+| `make spread` | doc/runs/spread.md | 10,000 samples a corner on the Verilog-A model, with sigmas from mismatch runs of the blocks: the spread of the trim target, trimmed code, trimmed TC and trim error, compared with the transistor runs |
 
 The first crossings run stopped on the 10 us ramp at slow_cold_high
 (doc/failures.rst, note 16). The record is of the run after the fix, in which
@@ -238,18 +256,17 @@ lies closest to its limit. The trimmed code spans 11 to 24 at fast_hot and
 
 ## 7. Not built
 
-These parts are not built yet, and each stands in `signoff/pending`:
+These parts are not built, and each stands in `signoff/pending`:
 
-- the Verilog-A model, its row model_agreement, its planted fault and
-  `make spread`,
-- the trim procedure's fit for a test floor's sparse sweep,
-- the datasheet,
 - the layouts of bgr_amp and bgr_startup, which are simulated from their
   schematics with estimated wire loads,
 - the specification's script of the project's own for LU.b and the wide-line
   spacing of Metal1 to TopMetal2. signoff's drc runs the kit's full deck,
   which holds both rules, and the project writes no copy of a check that
   signoff makes.
+
+Ductrim has no logic. Its trim bits are pins driven from outside, so no logic
+bench or flow is built.
 
 Second-order curvature correction with a two-temperature trim is later work
 beyond this specification, so it has no row in `signoff/pending`.
