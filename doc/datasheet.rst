@@ -311,7 +311,7 @@ The sources are:
      - 0.17
      - 0.22
      - mV
-     - [V] extracted
+     - [S] model bench, extracted
 
 6. Typical characteristics
 --------------------------

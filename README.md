@@ -155,8 +155,9 @@ has met every row but those listed in `signoff/pending`.
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
 OpenVAF, KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with the packages
 in `requirements.txt`. `.ci/run` installs what is missing, runs `make layout`
-and then `make test`. On a clean clone with an empty HOME it took 15 minutes
-41 seconds on 8 cores (98 CPU minutes), on 2026-12-24.
+and then `make test`. On a clean clone with an empty HOME it took 16 minutes
+13 seconds on 8 cores (95 CPU minutes), on 2026-12-24. Both configurations
+ended `SIGNOFF PASS` in that run.
 
 ## 5. Verification
 
