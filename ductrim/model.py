@@ -54,15 +54,6 @@ def thermal_voltage(celsius):
 # ----------------------------------------------------------------------------
 # fits
 # ----------------------------------------------------------------------------
-def fit_quadratic(temperature, value):
-    """value = v0 * (1 + tc1 * dT + tc2 * dT^2) about 27 C; returns v0, tc1, tc2 and the worst residual."""
-    temperature, value = _checked(temperature, value, 3)
-    offset = temperature - T0_C
-    tc2, tc1, v0 = np.polyfit(offset, value, 2)
-    residual = np.max(np.abs(np.polyval([tc2, tc1, v0], offset) - value))
-    return float(v0), float(tc1 / v0), float(tc2 / v0), float(residual)
-
-
 def fit_polynomial(temperature, value):
     """value = c0 + c1 * dT + c2 * dT^2 about 27 C; returns c0, c1, c2 and the worst residual."""
     temperature, value = _checked(temperature, value, 3)
@@ -72,14 +63,26 @@ def fit_polynomial(temperature, value):
     return float(c0), float(c1), float(c2), float(residual)
 
 
+def fit_quadratic(temperature, value):
+    """value = v0 * (1 + tc1 * dT + tc2 * dT^2) about 27 C; returns v0, tc1, tc2 and the worst residual."""
+    v0, c1, c2, residual = fit_polynomial(temperature, value)
+    return v0, c1 / v0, c2 / v0, residual
+
+
+def vbe_curve(celsius, vg0, vbe0, eta):
+    """VBE(T) = vg0 - (vg0 - vbe0) T/T0 - eta VT ln(T/T0) of one unit at a fixed current."""
+    kelvin, kelvin0 = np.asarray(celsius, dtype=float) + KELVIN, T0_C + KELVIN
+    return vg0 - (vg0 - vbe0) * kelvin / kelvin0 - eta * thermal_voltage(celsius) * np.log(kelvin / kelvin0)
+
+
 def fit_vbe(temperature, vbe):
-    """VBE(T) = vg0 - (vg0 - vbe0) T/T0 - eta VT ln(T/T0) at a fixed current; linear in vg0, vbe0 and eta."""
+    """vg0, vbe0 and eta of vbe_curve, by least squares since the curve is linear in them."""
     temperature, vbe = _checked(temperature, vbe, 3)
     kelvin, kelvin0 = temperature + KELVIN, T0_C + KELVIN
     columns = np.column_stack([1 - kelvin / kelvin0, kelvin / kelvin0,
                                -thermal_voltage(temperature) * np.log(kelvin / kelvin0)])
     (vg0, vbe0, eta), *_ = np.linalg.lstsq(columns, vbe, rcond=None)
-    residual = np.max(np.abs(columns @ [vg0, vbe0, eta] - vbe))
+    residual = np.max(np.abs(vbe_curve(temperature, vg0, vbe0, eta) - vbe))
     return float(vg0), float(vbe0), float(eta), float(residual)
 
 
@@ -167,6 +170,22 @@ def offset_gain_run(runner):
     return float(1 / slope)
 
 
+def amplifier_fixture(suffix, supply, gain):
+    """One bgr_amp with its output fed back through 1/gain as the core does, inputs at v(cm)."""
+    return [f"Rsupply{suffix} {supply} vdd{suffix} 10",
+            f"Ecm{suffix} inn{suffix} 0 cm 0 1",
+            f"Einp{suffix} inp{suffix} inn{suffix} out{suffix} target {1 / gain:.6g}",
+            f"Xamp{suffix} vdd{suffix} 0 inp{suffix} inn{suffix} out{suffix} bgr_amp",
+            f"Rload{suffix} out{suffix} 0 {LOAD_OHM:g}",
+            f"Cload{suffix} out{suffix} 0 5p",
+            f"Ikick{suffix} 0 out{suffix} pwl(0 0 10u 0 20u 10u 50u 10u 60u 0)"]
+
+
+def common_emitter(parameters):
+    """Node e at code 16 and 27 C, where both branch currents flow through its strips."""
+    return 2 * Q1_UNITS * parameters["iref"] * NOMINAL_CODE * parameters["rs0"]
+
+
 def amplifier_runs(runner, gain, common_mode):
     """Input offset of bgr_amp alone, with its output fed back through 1/gain as the core does.
 
@@ -178,13 +197,7 @@ def amplifier_runs(runner, gain, common_mode):
     lines = []
     for name, supply in (("base", "{vdd}"), ("high", f"{{vdd + {SUPPLY_STEP_V}}}")):
         lines += [f"Vsupply_{name} supply_{name} 0 pwl(0 0 10u {supply})",
-                  f"Rsupply_{name} supply_{name} vdd_{name} 10",
-                  f"Ecm_{name} inn_{name} 0 cm 0 1",
-                  f"Einp_{name} inp_{name} inn_{name} out_{name} target {1 / gain:.6g}",
-                  f"Xamp_{name} vdd_{name} 0 inp_{name} inn_{name} out_{name} bgr_amp",
-                  f"Rload_{name} out_{name} 0 {LOAD_OHM:g}",
-                  f"Cload_{name} out_{name} 0 5p",
-                  f"Ikick_{name} 0 out_{name} pwl(0 0 10u 0 20u 10u 50u 10u 60u 0)"]
+                  *amplifier_fixture(f"_{name}", f"supply_{name}", gain)]
     lines += ["Vtarget target 0 1.2", "Vcm cm 0 0.7"]
     control = []
     for index, temperature in enumerate(AMP_TEMPS):
@@ -244,7 +257,7 @@ def fit(runner):
     parameters["gain"] = gain
 
     # The amplifier's inputs sit near va, a unit VBE above the common emitter.
-    emitter = 2 * branch * 16 * parameters["rs0"]
+    emitter = common_emitter(parameters)
     temperature, offset, line = amplifier_runs(
         runner, gain, lambda celsius: float(np.interp(celsius, temperature, vbe)) + emitter)
     vos0, vos_tc1, vos_tc2, residual = fit_polynomial(temperature, offset)

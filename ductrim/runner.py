@@ -2,8 +2,9 @@
 # runner.py: ngspice runs of the whole reference and its blocks
 # ----------------------------------------------------------------------------
 """Under signoff a run includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works
-in $SIGNOFF_DIR. Run by hand it takes the typical corner, no mismatch, the
-extracted bgr_core of `make layout` and the other cells of this tree.
+in $SIGNOFF_DIR. Run by hand it takes a corner of the locked limits (typical
+unless named), mismatch only for a given seed, the extracted bgr_core of
+`make layout` and the other cells of this tree.
 
 Settled DC values come from transient power-ups, because Newton does not find
 this self-biased loop from scratch, the transient operating point of ngspice

@@ -362,10 +362,7 @@ def device_runs(corner, parameters):
 
 def unit_vbe(parameters, celsius):
     """VBE of one unit at iref from the fitted curve."""
-    kelvin, kelvin0 = celsius + model.KELVIN, model.T0_C + model.KELVIN
-    vg0, vbe0, eta = parameters["vg0"], parameters["vbe0"], parameters["eta"]
-    vt = float(model.thermal_voltage(celsius))
-    return vg0 - (vg0 - vbe0) * kelvin / kelvin0 - eta * vt * math.log(kelvin / kelvin0)
+    return float(model.vbe_curve(celsius, parameters["vg0"], parameters["vbe0"], parameters["eta"]))
 
 
 def amplifier_copies(corner, parameters):
@@ -374,17 +371,10 @@ def amplifier_copies(corner, parameters):
     Every temperature is a power-up of its own in one deck, so a copy keeps
     its draw across the temperatures.
     """
-    gain = parameters["gain"]
-    emitter = 2 * model.Q1_UNITS * parameters["iref"] * 16 * parameters["rs0"]
+    emitter = model.common_emitter(parameters)
     lines = ["Vsupply supply 0 pwl(0 0 10u {vdd})", "Vtarget target 0 1.2", "Vcm cm 0 0.7"]
     for index in range(COPIES):
-        lines += [f"Rsupply{index} supply vdd{index} 10",
-                  f"Ecm{index} inn{index} 0 cm 0 1",
-                  f"Einp{index} inp{index} inn{index} out{index} target {1 / gain:.6g}",
-                  f"Xamp{index} vdd{index} 0 inp{index} inn{index} out{index} bgr_amp",
-                  f"Rload{index} out{index} 0 {model.LOAD_OHM:g}",
-                  f"Cload{index} out{index} 0 5p",
-                  f"Ikick{index} 0 out{index} pwl(0 0 10u 0 20u 10u 50u 10u 60u 0)",
+        lines += [*model.amplifier_fixture(index, "supply", parameters["gain"]),
                   f".save v(inp{index}) v(inn{index}) v(out{index})"]
     control = ["set filetype=binary"]
     for step, celsius in enumerate(AMP_TEMPS):
