@@ -4,12 +4,12 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function psrr loop ramp codes trim amp target model
+BENCHES := function psrr loop ramp hung release powerdown codes trim amp target model
 
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: characterise target test pytest signoff gds layout model gmid plots spread crossings trim-large clean
+.PHONY: characterise target test pytest signoff gds layout model gmid plots spread crossings trim-large startup-samples clean
 
 # ---------------------------------------------------------------- main job
 characterise: target model
@@ -47,7 +47,7 @@ build/ductrim.osdi: models/ductrim.va
 # ---------------------------------------------------------------- tests
 test: pytest signoff
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: model
@@ -72,6 +72,9 @@ crossings:
 
 trim-large:
 	$(PYTHON) -m ductrim.large $(SAMPLES)
+
+startup-samples:
+	$(PYTHON) -m ductrim.samples
 
 spread: layout model
 	$(PYTHON) -m ductrim.spread

@@ -15,7 +15,8 @@ Rcode1   trim1   0      10k
 Rcode2   trim2   0      10k
 Rcode3   trim3   0      10k
 Rcode4   trim4   vdd    10k
-X1       vdd 0 vref trim0 trim1 trim2 trim3 trim4  ductrim
+Ren      en      vdd    10k
+X1       vdd 0 vref en trim0 trim1 trim2 trim3 trim4  ductrim
 Cload    vref    0      5p
 
 .control

@@ -4,8 +4,10 @@
 * ----------------------------------------------------------------------------
 * signoff refuses a log that holds a stopped transient, so this deck cannot
 * try again. Set gmin and abstol below the defaults, since the 10 us ramp at
-* ss, -40 C and 3.6 V stopped 2.5 us in at the defaults.
-.option method=gear reltol=1e-4 rshunt=1e15 gmin=1e-15 abstol=1e-13
+* ss, -40 C and 3.6 V stopped 2.5 us in at the defaults. Set trtol to 1,
+* since 3 of 20 mismatch samples at slow_cold stopped 2 us into the ramp on
+* a Q2 unit at the default of 7.
+.option method=gear reltol=1e-4 rshunt=1e15 gmin=1e-15 abstol=1e-13 trtol=1
 
 * ----------------------------------------------------------------------------
 * trim code, 16 unless a row sets it
@@ -37,15 +39,18 @@ Rdown1    trim1    0          {10k + 1t * bit1}
 Rdown2    trim2    0          {10k + 1t * bit2}
 Rdown3    trim3    0          {10k + 1t * bit3}
 Rdown4    trim4    0          {10k + 1t * bit4}
+Ren       en       vdd        10k
 Cload     vref     0          5p
 
 * ----------------------------------------------------------------------------
 * the top level, opened so that the start-up supply is measured
 * ----------------------------------------------------------------------------
 Xcore     vdd       0 vref va vb sense trim0 trim1 trim2 trim3 trim4  bgr_core
-Xamp      vdd       0 va vb vref                                      bgr_amp
-Xstartup  vdd_start 0 vref sense                                      bgr_startup
+Xamp      vdd       0 va vb vref en hold                              bgr_amp
+Xstartup  vdd_start 0 vref sense en hold                              bgr_startup
 Cwvref    vref      0 50f
+Cwhold    hold      0 20f
+Cwen      en        0 30f
 
 .control
 save v(vref) i(vstartup) v(ramp_s) v(code_s)
@@ -67,7 +72,21 @@ let settle_mv = error_high * 1e3
 if error_low > error_high
   let settle_mv = error_low * 1e3
 end
+let startup_peak_ua = vecmax(abs(i(vstartup))) * 1e6
+let vref_peak = vecmax(v(vref))
 echo "startup_ua = $&startup_ua"
+echo "startup_peak_ua = $&startup_peak_ua"
+echo "vref_peak_v = $&vref_peak"
+
+* Settling time after the end of the ramp, from the last sample more than
+* 2 mV from the final VREF. A slow ramp that VREF follows to within 2 mV
+* before its end reads 0.
+let outside = abs(v(vref) - vref_final) gt 2m
+let last_outside = vecmax(time * outside)
+let settle_us = (last_outside - ramp_time) * 1e6
+if settle_us < 0
+  let settle_us = 0
+end
 
 * The 1 ms ramp runs to 2.1 ms, tramp plus 1.1 ms, and the 10 us ramp further.
 * A working reference ends inside 1.10 to 1.30 V at code 16, and inside 1.00
@@ -92,6 +111,7 @@ if vref_final > low and vref_final < high
   if moved < 0.2m and startup_ua < 1
     echo "vref_v = $&vref_final"
     echo "settle_err_mv = $&settle_mv"
+    echo "settle_us = $&settle_us"
   else
     echo "unsettled_vref_v = $&vref_final"
   end

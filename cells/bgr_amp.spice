@@ -9,6 +9,10 @@
 * with VREF. Keep the start-up injecting until the core conducts. This inner
 * loop does not turn the sign of the outer loop gain, whose phase at 0.1 Hz
 * stays between -0.1 and -0.4 degrees at every corner and code.
+*
+* The first-stage output right is a port, so that the start-up can hold the
+* second stage off while it acts. With en low the bias string is broken, XP5
+* and XP7 are off and out is pulled to vss.
 
 * ----------------------------------------------------------------------------
 * results in the whole reference
@@ -22,7 +26,13 @@
 * Offset at VREF 3.18 mV sigma over 20 samples (typical), offset gain 13.9 to
 * 14.5.
 
-.subckt bgr_amp vdd vss inp inn out
+.subckt bgr_amp vdd vss inp inn out en right
+
+* ----------------------------------------------------------------------------
+* local enable
+* ----------------------------------------------------------------------------
+XENN  enb   en    vss   vss   sg13_hv_nmos  w=1u    l=0.45u
+XENP  enb   en    vdd   vdd   sg13_hv_pmos  w=2u    l=0.45u
 
 * ----------------------------------------------------------------------------
 * input pair
@@ -81,11 +91,19 @@ XRB7  rb6   rb7   vss   rppd  w=0.5u  l=48u  b=0             ; unit
 XRB8  rb7   rb8   vss   rppd  w=0.5u  l=48u  b=0             ; unit
 XRB9  rb8   rb9   vss   rppd  w=0.5u  l=48u  b=0             ; unit
 XRB10 rb9   rb10  vss   rppd  w=0.5u  l=48u  b=0             ; unit
-XRB11 rb10  nbias vss   rppd  w=0.5u  l=48u  b=0             ; unit
+XRB11 rb10  rb11  vss   rppd  w=0.5u  l=48u  b=0             ; unit
+XBS   rb11  en    nbias vss   sg13_hv_nmos  w=2u    l=0.45u  ; breaks the string in power-down, VGS above 2 V while on
 XNB   nbias nbias vss   vss   sg13_hv_nmos  w=10u   l=2u     ; diode, gm/ID 15 at 2 uA
 XNT   pbias nbias vss   vss   sg13_hv_nmos  w=10u   l=2u     ; 1:1 turn to the PMOS side
 XPB   pbias pbias vdd   vdd   sg13_hv_pmos  w=10u   l=2u     ; diode, gm/ID 10 at 2 uA
 XP5   tail  pbias vdd   vdd   sg13_hv_pmos  w=20u   l=2u     ; 2 x bias, 4 uA tail
+
+* ----------------------------------------------------------------------------
+* power-down
+* ----------------------------------------------------------------------------
+XNBD  nbias enb   vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ; mirror off
+XPBU  pbias en    vdd   vdd   sg13_hv_pmos  w=1u    l=0.45u  ; XP5 and XP7 off
+XOUTD out   enb   vss   vss   sg13_hv_nmos  w=2u    l=0.45u  ; 5 pF below 10 mV within 10 us
 
 * ----------------------------------------------------------------------------
 * wire capacitance

@@ -16,7 +16,9 @@
 *   zero-slope code          16.031, production target 1.20137 V
 * Same corner, schematic:
 *   code 16 at 27 C          V(T) 0.82 V, va = vb = 0.72 V, 2.50 uA a branch
-*   gate Ron at slow_cold    0.9 % of its segment, every bit (core alone)
+*   gate Ron                 1.03 % of its segment at typical, 1.13 % at
+*                            slow_cold, source at vss (gate runs of the model
+*                            bench), more with the source at node e
 
 * ----------------------------------------------------------------------------
 * output divider, A = 1 + Ra/Rb
@@ -268,15 +270,16 @@ XRT0_1    s0       vss      vss   rppd  w=1u l=3.02u               ; 1 r
 * ----------------------------------------------------------------------------
 * bypass gates, binary-scaled
 * ----------------------------------------------------------------------------
-* Gate i is closed while trim i is 0. Sized for Ron under 1 % of its
-* segment at slow_cold, where the NMOS carries the current near vss.
+* Gate i is closed while trim i is 0. Sized for Ron near 1 % of its
+* segment, 1.13 % at slow_cold with the source at vss, where the NMOS carries
+* the current near vss.
 * Only the NMOS halves switch. Node e stays under 0.18 V, so each PMOS half
 * sees at most 0.18 V of gate drive against a threshold of 0.52 to 0.79 V.
 * The PMOS halves stay as transmission-gate halves, and their n-well
 * junctions (bulk at vdd) leak into RT in every simulation. A DC run of the
 * devices alone at fast_hot (125 C, 3.6 V) gave 2.1 nA from XP0's well and
 * about 4 nA from all five, against 5 uA or more in the core.
-XN4       e        gn4      s3    vss   sg13_hv_nmos w=10u  l=0.45u ng=1 ; Ron 0.9 % of segment
+XN4       e        gn4      s3    vss   sg13_hv_nmos w=10u  l=0.45u ng=1 ; Ron 1.0 to 1.1 % of segment
 XP4       e        gp4      s3    vdd   sg13_hv_pmos w=2.5u l=0.45u ng=1 ; quarter of the NMOS
 XN3       s3       gn3      s2    vss   sg13_hv_nmos w=20u  l=0.45u ng=2
 XP3       s3       gp3      s2    vdd   sg13_hv_pmos w=5u   l=0.45u ng=2

@@ -18,7 +18,10 @@ Ductrim: trimmed 1.2 V bandgap reference on IHP SG13G2
 - 25.1 uA supply current at typical
 - DC PSRR at least 66.8 dB, 44.0 dB at 100 kHz
 - Stable into 5 pF with at least 84.5 degrees of phase margin
-- Level-sensitive start-up for supply ramps of 10 us to 1 ms
+- Level-sensitive start-up for supply ramps of 10 us to 1 ms, within 2 mV
+  in under 9 us after a 10 us ramp in every one of 20 mismatch samples at
+  slow_cold
+- Power-down pin en, under 10 nA at typical, with vref pulled to vss
 - Verilog-A model fitted from block runs, within 0.22 mV of the transistors
 
 2. Description
@@ -30,7 +33,9 @@ and an rppd divider inside the loop lifts the core's flat-point voltage to
 1.2 V at VREF. The PTAT term is trimmed by a 5-bit binary resistor RT at the
 common emitter, whose segments are bypassed by transmission gates. Trim bit
 i at 1 inserts segment i (2^i units), so VREF and its temperature coefficient
-both rise with code.
+both rise with code. The start-up injects into vref and holds the
+amplifier's second stage off until the core conducts. With en low every
+block is off and vref is pulled to vss.
 
 A first-order bandgap drifts least only when it is trimmed to one voltage at
 room temperature. Ductrim's production target is the VREF at 27 C of the
@@ -42,19 +47,20 @@ The block diagram below shows the three cells and their nets.
 
 ::
 
-            vdd ──────────┬───────────────┬───────────────────┐
-                    ┌─────┴─────┐   ┌─────┴─────┐             │
-                    │bgr_startup│──►│  bgr_amp  │──┬── VREF ──┴──► 5 pF
-                    └─────┬─────┘   │ two-stage │  │
-                          │ sense   │ Miller    │  │
-                          │         └──▲─────▲──┘  │
-                          │      inp=va│     │inn=vb
-                    ┌─────┴────────────┴─────┴─────┴──────────┐
-                    │ bgr_core: Ra, Rb, R1a, R1b, R2,          │
-         trim0..4 ─►│ Q1 = 4 units, Q2 = 32 units,             │
-                    │ RT at the common emitter, 5 TG segments  │
-                    └──────────────────┬──────────────────────┘
-                                      vss
+            vdd ─────┬─────────────────────┐
+                     │                     │
+              ┌──────┴──────┐  hold  ┌─────┴──────┐
+       en ───►│ bgr_startup │◄──────►│  bgr_amp   │◄─── en
+              │             ├───────►│ two-stage  ├──┬─────► VREF, 5 pF
+              └──────┬──────┘  vref  │ Miller     │  │
+                     │ sense         └──▲─────▲───┘  │
+                     │            inp=va│     │inn=vb│
+              ┌──────┴──────────────────┴─────┴──────┴──────┐
+   trim0..4 ─►│ bgr_core: Ra, Rb, R1a, R1b, R2,             │
+              │ Q1 = 4 units, Q2 = 32 units,                │
+              │ RT at the common emitter, 5 TG segments     │
+              └──────────────────────┬──────────────────────┘
+                                    vss
 
 The core is drawn (about 19,500 um²) and signed off on its own with zero DRC
 errors and an LVS match. bgr_amp and bgr_startup are schematics with
@@ -65,7 +71,7 @@ estimated wire loads.
 3. Pins
 -------
 
-The IP has eight pins, listed below.
+The IP has nine pins, listed below.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +88,11 @@ The IP has eight pins, listed below.
      - ground and substrate
    * - vref
      - output
-     - reference, for a load of 5 pF
+     - reference, for a load of 5 pF. Pulled to vss while en is low.
+   * - en
+     - input
+     - enable, VDD-level static logic, 1 = on. Tie to vdd where the
+       power-down mode is not used.
    * - trim0 to trim4
      - input
      - trim code, VDD-level static logic, bit 4 the MSB. A bit at 1
@@ -92,7 +102,7 @@ The IP has eight pins, listed below.
 -----------------------
 
 Ductrim is characterised only inside the recommended conditions below, at
-the three corners of section 5 and at the four crossings of section 11.
+the three corners of section 5 and at the four crossings of section 13.
 Absolute maximum ratings are those of the kit's 3.3 V thick-oxide devices
 (sg13_hv), since every transistor is one. No stress beyond the recommended
 range was simulated.
@@ -126,7 +136,7 @@ range was simulated.
      -
      - 1
      - ms
-   * - Trim input high level
+   * - Trim and en input high level
      - vdd
      -
      -
@@ -141,12 +151,16 @@ the three locked corners, typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V,
 and maximum are over corners and, where stated, mismatch samples. Typical is
 the typical corner, or the median of its samples.
 
-The sources are:
+Every run of the whole reference simulates the extracted bgr_core with the
+schematics of bgr_amp and bgr_startup, which carry estimated wire loads. Such
+figures are labelled "extracted core" below. The amplifier offset, the phase
+margin, the settling and the power-down figures are therefore set by
+schematic blocks on an extracted core. The sources are:
 
 - [S] `signoff run signoff/ductrim.toml` within `.ci/run` on a clean clone
-  on 2026-12-24, extracted bgr_core with the schematics of bgr_amp and
-  bgr_startup, 20 fixed-seed mismatch samples a corner for the trim rows and
-  the amplifier offset.
+  on 2026-12-24, 20 fixed-seed mismatch samples a corner for the trim rows,
+  at typical for the amplifier offset and at slow_cold for the start-up and
+  wake-up samples.
 - [V] `signoff sim signoff/ductrim.toml model --corner CORNER`, the model
   bench at each corner on the extracted core.
 - [L] `make trim-large` (doc/runs/trim_large.md), the trim bench on the
@@ -171,133 +185,189 @@ The sources are:
      - 1.2012
      - 1.2062
      - V
-     - [S] extracted
+     - [S] extracted core
    * - Production target
      - 27 C, typical, no mismatch
      -
      - 1.201368
      -
      - V
-     - [S] target bench, extracted
+     - [S] target bench, extracted core
    * - Zero-slope code
      - typical, no mismatch
      -
      - 16.031
      -
      -
-     - [S] target bench, extracted
+     - [S] target bench, extracted core
    * - Trimmed VREF error
      - 27 C, nearest code
      - 0.004
      - 1.14
      - 2.40
      - mV
-     - [S] 60 samples, extracted
+     - [S] 60 samples, extracted core
    * - Trimmed VREF error
      - 27 C, nearest code
      - 0.004
      - 1.23
      - 2.58
      - mV
-     - [L] 400 samples, extracted
+     - [L] 400 samples, extracted core
    * - Trimmed TC, box method
      - -40 to 125 C
      - 5.7
      - 8.9
      - 25.5
      - ppm/C
-     - [S] 60 samples, extracted
+     - [S] 60 samples, extracted core
    * - Trimmed TC, box method
      - -40 to 125 C
      - 4.9
      - 8.7
      - 25.7
      - ppm/C
-     - [L] 400 samples, extracted
+     - [L] 400 samples, extracted core
    * - Trim span up
      - VREF(31) - VREF(16), 27 C
      - 67.4
      - 71.7
      - 77.5
      - mV
-     - [S] 60 samples, extracted
+     - [S] 60 samples, extracted core
    * - Trim span down
      - VREF(16) - VREF(0), 27 C
      - 72.0
      - 76.6
      - 82.4
      - mV
-     - [S] 60 samples, extracted
+     - [S] 60 samples, extracted core
    * - Trim step
      - adjacent codes, 27 C
      - 4.33
      -
      - 5.38
      - mV
-     - [S] 60 samples, extracted
+     - [S] 60 samples, extracted core
    * - Trim step
      - adjacent codes, 27 C
      - 4.08
      -
      - 5.88
      - mV
-     - [L] 400 samples, extracted
+     - [L] 400 samples, extracted core
    * - TC of code 0 and code 31
      - slope at 42.5 C, typical
      - -241
      -
      - 198
      - ppm/C
-     - [S] codes bench, extracted
+     - [S] codes bench, extracted core
    * - Supply current
      - typical, settled
      -
      - 25.08
      -
      - uA
-     - [S] extracted
+     - [S] extracted core
    * - DC PSRR
      - codes 0, 16, 31
      - 66.8
      - 71.7
      - 72.6
      - dB
-     - [S] extracted
+     - [S] extracted core
    * - PSRR at 100 kHz
      - codes 0, 16, 31
      - 44.0
      - 47.4
      - 48.6
      - dB
-     - [S] extracted
+     - [S] extracted core
    * - Phase margin
      - 5 pF, codes 0, 16, 31
      - 84.5
      - 85.8
      - 87.7
      - deg
-     - [S] extracted
+     - [S] extracted core
    * - Ringing after a 2 uA load step
      - 100 ns edges, 5 pF
      -
      - 0
      - 0
      - %
-     - [S] extracted
+     - [S] extracted core
    * - Settling error
      - 100 us after a 10 us or 1 ms ramp
      - 0
      - 0
      - 0.004
      - mV
-     - [S] extracted
+     - [S] extracted core
+   * - Settling time
+     - to 2 mV after a 10 us ramp, slow_cold
+     - 6.6
+     -
+     - 8.8
+     - us
+     - [S] 20 samples, extracted core
+   * - Settling error
+     - 100 us after release from the degenerate state
+     -
+     - 0
+     - 0
+     - mV
+     - [S] hung bench, extracted core
+   * - Start-up release
+     - vref rising, sense at 0.82 V, 2.7 and 3.6 V
+     - 0.642
+     - 0.786
+     - 0.978
+     - V
+     - [S] start-up alone, schematic
+   * - Start-up supply current
+     - while acting, 10 us and 1 ms ramps
+     -
+     - 14.2
+     - 17.4
+     - uA
+     - [S] extracted core
+   * - Supply current, en low
+     - codes 0 and 31
+     -
+     - 0.04
+     - 8.6
+     - nA
+     - [S] extracted core
+   * - VREF, en low
+     - from 10 us after en falls, 5 pF
+     -
+     - 0.016
+     - 0.016
+     - mV
+     - [S] extracted core
+   * - Wake-up error
+     - 100 us after en rises
+     -
+     - 0
+     - 0
+     - mV
+     - [S] extracted core
+   * - Wake-up error after a 1 us low pulse on en
+     - 100 us after en rises
+     -
+     - 0
+     - 0
+     - mV
+     - [S] extracted core
    * - Amplifier offset at VREF
      - one sigma, before trim, typical
      -
      - 3.18
      -
      - mV
-     - [S] 20 samples, extracted
+     - [S] 20 samples, extracted core
    * - Core balance voltage
      - code 16, source on vref
      - 1.1931
@@ -311,7 +381,7 @@ The sources are:
      - 0.17
      - 0.22
      - mV
-     - [S] model bench, extracted
+     - [S] model bench, extracted core
 
 6. Typical characteristics
 --------------------------
@@ -322,9 +392,8 @@ bgr_startup. A caption line under each names its run and corners. The
 trimmed curves are CI's 20 mismatch samples a corner, and the histogram
 comes from the large-sample record.
 
-The power-up curves show the slowest case. After a 10 us ramp at slow_cold,
-VREF rests near 0.7 V and comes within 2 mV of its final value about 94 us
-after the end of the ramp, 6 us inside the 100 us of the settling row.
+The power-up curves show CI's 20 mismatch samples at slow_cold after a 10 us
+ramp, where the start-up is weakest, and section 7 gives their settling.
 
 .. image:: trimmed_vref_temperature.png
 
@@ -340,7 +409,110 @@ after the end of the ramp, 6 us inside the 100 us of the settling row.
 
 .. image:: trimmed_tc_histogram.png
 
-7. Production trim procedure
+.. image:: power_down.png
+
+7. Start-up
+-----------
+
+bgr_startup acts while vref or the core top (sense) is low. Its weak pull-up
+raises kick, the follower XINJ drives current into vref, and XOVR pulls the
+amplifier's first-stage output (net hold) to vss, which turns the second
+stage off. The loop then cannot hold the core at its degenerate point, where
+va = vb with no dVBE across R2, because the stage that would sink the
+injection is off. A detector on vref in series with one on sense pulls kick
+to vss once both are up. Nothing is latched, so the start-up acts again
+whenever the core stops.
+
+The start-up releases between 0.642 V (fast_hot, 2.7 V) and 0.978 V
+(slow_cold, 3.6 V) of vref, below the lowest running VREF of 1.09 V (code 0
+at fast_hot). Released means an injection under 1 uA above the idle current
+and XOVR sinking under 1 nA. The release bench runs the cell alone with vref
+swept, sense at 0.82 V and hold at 0.7 V, at both supply ends of every
+corner.
+
+The table below gives the settling, from `signoff run` in CI (rows
+settling_samples, settling_samples_aim and hung_start). The settling time is
+taken from the end of the supply ramp to the last moment VREF lies more than
+2 mV from its final value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Case
+     - Corner
+     - Worst time
+     - Limit
+   * - 10 us ramp, 20 mismatch samples
+     - slow_cold
+     - 8.8 us
+     - 100 us (aim 50 us)
+   * - Release from the degenerate state
+     - typical, slow_cold, fast_hot
+     - 6.7 us
+     - 100 us
+
+`make startup-samples` (doc/runs/startup_samples.md) ran the same 20-sample
+ramp at slow_cold with 2.7 V and 3.6 V and with a 1 ms ramp, at typical, and
+at fast_hot with 3.6 V and 2.7 V, and the power-down bench over 20 samples at
+slow_cold. All 140 ramp samples came within 2 mV in at most 8.8 us after
+the ramp, and every wake-up within 6.4 us of en rising.
+
+While XOVR holds the second stage off, XP7 and the injection lift vref above
+its final value. VREF peaks at up to 1.82 V for about 2 us after a 10 us
+ramp (slow_cold, 3.6 V) and near 1.55 V after a 1 ms ramp. The start-up draws
+at most 18 uA while it acts into the 5 pF load. With vref held low from
+outside it sources far more, 749 uA at slow_cold and 3.6 V with vref forced
+to 0.55 V (release bench). The start-up current therefore depends on the
+load on vref, and only 5 pF was simulated.
+
+8. Power-down
+-------------
+
+With en low, bgr_amp breaks its bias string, pulls pbias to vdd so that XP5
+and XP7 carry nothing, and pulls vref to vss through an NMOS. bgr_startup
+cuts its pull-up stack and holds kick at vss, so XINJ and XOVR stay off.
+bgr_core then carries no current, because its current comes from vref. The
+trim pins may stay at any level. Each block makes its own inverted enable
+with a local inverter, so en needs no buffering.
+
+When en rises the start-up acts as at a supply ramp, since vref starts from
+0 V. The table below gives the power-down figures, from the powerdown bench
+in CI. One transient ramps the supply over 10 us, takes en low at 150 us and
+high at 200 us, and pulses it low for 1 us at 400 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Worst
+     - Where
+     - Limit
+   * - Supply current, en low, codes 0 and 31
+     - 0.04 nA
+     - typical
+     - 10 nA
+   * - Supply current, en low, codes 0 and 31
+     - 8.6 nA
+     - fast_hot
+     - 1000 nA
+   * - VREF from 10 us after en falls
+     - 0.016 mV
+     - typical
+     - 10 mV
+   * - VREF error 100 us after en rises
+     - 0 mV
+     - every corner, 20 samples at slow_cold
+     - 2 mV
+   * - VREF error 100 us after a 1 us low pulse
+     - 0 mV
+     - every corner
+     - 2 mV
+
+VREF is back within 2 mV 6 to 8 us after en rises, like a power-up.
+
+9. Production trim procedure
 ----------------------------
 
 The procedure is the same at wafer or final test. The target is committed in
@@ -366,14 +538,20 @@ no gap over 60 C is enough. Where fewer than three points lie within 15 C of
 42.5 C or 27 C, one cubic is fitted to the whole sweep, and a dense sweep
 keeps the local quadratic. On a 20 C grid the cubic misses the zero-slope
 code of a first-order bandgap curve by about 0.001 code (10 uV of target).
+The procedure refuses a fit that misses one of its own readings by more than
+0.2 mV, so one bad reading of a sparse sweep stops it instead of moving the
+target. A local quadratic through exactly three readings cannot show a bad
+one, so a dense sweep is checked only where four or more readings lie
+within 15 C.
 
-8. Verilog-A model
-------------------
+10. Verilog-A model
+-------------------
 
 models/ductrim.va is a DC and temperature model of VREF, compiled by `make
 model` with OpenVAF to build/ductrim.osdi and loaded in ngspice with
-`pre_osdi`. Its pins are those of the IP, and the trim bits switch at half
-of vdd. It reads as the core's equations:
+`pre_osdi`. Its pins are those of the IP, and en and the trim bits switch
+at half of vdd. With en low vref is held at vss. It reads as the core's
+equations:
 
 - the branch currents from dVBE = nf (1 + nf_tc1 dT) (kT/q) ln(8 R1b/R1a)
   plus a dVBE error input across R2,
@@ -417,14 +595,14 @@ signoff/ductrim.toml model` on 2026-12-24 on the extracted core.
 
 The model leaves out the n-well leakage of the gates' PMOS halves (about
 4 nA at 125 C) and the start-up's residual current into vref. `make spread`
-uses it for the large mismatch spread of section 10.
+uses it for the large mismatch spread of section 12.
 
-9. Changes from the published Kuijk form
-----------------------------------------
+11. Changes from the published Kuijk form
+-----------------------------------------
 
 The published core (the calibration paper, section II.A) takes VREF from
 the branch tops through R1 and trims a resistor in the PTAT path. Ductrim
-keeps the Kuijk loop and changes five things.
+keeps the Kuijk loop and changes six things.
 
 - **Core centred on its flat point, with an in-loop divider.** The SiGe
   VBE of npn13G2 drifts least near 1.05 to 1.09 V, not 1.2 V. A core sized
@@ -439,16 +617,20 @@ keeps the Kuijk loop and changes five things.
   through rppd, so it needs no bias generator and every current scales with
   VREF. It rests at zero current until the start-up lifts the output.
 - **Start-up.** A follower injects current into vref while vref or the core
-  top (sense) is low, and a weak detector on both releases it. It is level
+  top (sense) is low, and a device on the amplifier's first-stage output
+  holds the second stage off meanwhile, so the loop cannot hold the core at
+  its degenerate point. A weak detector on both releases it. It is level
   sensitive and never latched, and it releases below 1.0 V at every corner
   and supply.
+- **Power-down.** A pin en turns both active blocks off and pulls vref to
+  vss, which the published form does not have.
 - **Transmission gates whose NMOS halves alone conduct.** Each bypass gate
   keeps its PMOS half, but with node e under 0.18 V the PMOS has at most
   0.18 V of gate drive against a threshold of 0.52 to 0.79 V. The NMOS
   halves switch, binary-scaled so that Ron is about 1 % of each segment. The
   PMOS wells' leakage is part of every simulation.
 
-10. Spread of the trim target
+12. Spread of the trim target
 -----------------------------
 
 `make spread` (doc/runs/spread.md) draws 10,000 samples at each corner on
@@ -497,14 +679,14 @@ above the 35 ppm/C of the stretch row. A sample takes 1.5 ms of CPU time on
 the model (ngspice and the trim in Python) against 1.3 CPU minutes in the
 transistor trim bench, a ratio of about 50,000.
 
-11. Crossings
+13. Crossings
 -------------
 
 doc/runs/crossings.md records each block's shortest bench at slow_cold with
 3.6 V, fast_hot with 2.7 V, and typical transistors with slow and with fast
 passives. Every bench gave its figures at every crossing.
 
-12. Not built
+14. Not built
 -------------
 
 The items below are not built. Each stands in signoff/pending.

@@ -224,7 +224,74 @@ extracted core unless stated.
        simulation.
      - trim bench at fast_hot (row trimmed_tc)
 
-3. Found sound
+3. Review of the drawn core and the extension plan
+---------------------------------------------------
+
+The drawn core, the model and the datasheet were reviewed with power-ups of
+the whole reference under mismatch, and the plan for the start-up repair and
+the power-down mode was reviewed before design work. The findings below are
+each covered by a row of signoff/ductrim.toml or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - RV-12
+     - slow_cold, code 16, 10 us ramp, 20 mismatch samples of the extracted
+       core. 5 of 20 samples at CI's seed and 6 of 20 at seed 2 were more
+       than 2 mV low 100 us after the ramp, up to 454 mV (VREF near
+       0.75 V). The loop held the core at its degenerate point (va = vb, no
+       dVBE across R2), and XN6 sank the injection into vref. The settling
+       row ran without mismatch, so CI passed.
+     - serious
+     - XOVR in bgr_startup pulls the amplifier's first-stage output to vss
+       while kick is high, so the second stage is off while the start-up
+       acts. Every sample of both draws now settles within 8.8 us of the end
+       of the ramp (doc/failures.rst, note 20).
+     - rows settling_samples (20 samples at slow_cold) and hung_start
+       (release from the degenerate state at every corner);
+       doc/runs/startup_samples.md
+   * - RV-13
+     - A first-order sweep on a 20 C grid with 5 mV added to one reading of
+       the code 31 sweep gave code 17.53 and moved the target by +3.06 mV,
+       with 2.3 to 3.8 mV of fit residual and no refusal.
+     - serious
+     - The procedure refuses a fit that misses one of its own readings by
+       more than 0.2 mV. A local quadratic through exactly three readings
+       cannot show a bad one, so only windows of four or more are checked
+       there.
+     - tests/test_trim.py, one 5 mV outlier at every point of a 20 C grid in
+       either sweep must fail, 0.05 mV must pass
+   * - RV-14
+     - The datasheet labelled the amplifier offset, the phase margin and the
+       settling figures as extracted, while bgr_amp and bgr_startup are
+       schematics.
+     - minor
+     - Those figures are labelled as the extracted core with the schematic
+       amplifier and start-up.
+     - doc/datasheet.rst, section 5
+   * - RV-15
+     - bgr_core gave the gate Ron as 0.9 % of its segment at slow_cold. The
+       model bench's gate runs give 1.03 % at typical and 1.13 % at
+       slow_cold with the source at vss, and more with the source at node e.
+     - minor
+     - The cell's comments give the measured figures and their condition.
+     - model bench gate runs (fit_* figures)
+   * - DR-14
+     - A planted power-down fault in the amplifier's bias switch changes
+       nothing, because the bias string hangs from vref, which is at 0 V in
+       power-down.
+     - minor
+     - The planted fault leaves the start-up's pull-up stack connected in
+       power-down, which draws 305 nA at typical against 10 nA.
+     - fault startup_pullup_uncut on row powerdown_current_typical
+
+4. Found sound
 --------------
 
 Loop polarity (va to the non-inverting input), port wiring, monotonic VREF and

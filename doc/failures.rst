@@ -221,3 +221,49 @@ rewiring them in the patch left s3 to s0 shorted in LVS. The fault
 trim_bits_swapped (drivers of bits 3 and 4 swapped in both) stands instead.
 It keeps LVS matched and puts the model 52 mV from the reference at code 16
 at typical.
+
+20. Start-up lost to the loop at the degenerate point
+-----------------------------------------------------
+
+With mismatch at slow_cold and a 10 us ramp, 5 of CI's 20 samples of the
+extracted core and 6 of 20 at seed 2 were 42 to 454 mV low 100 us after the
+ramp, the worst near VREF = 0.75 V. The settling row runs without mismatch,
+so CI passed. In the slow state the core sits at its degenerate point (va =
+vb, no dVBE across R2), and the amplifier, biased from vref, is alive and
+holds va = vb there. Kick was up and XINJ drove current into vref, but XN6
+sank it, because vref is the node that the loop controls. A start-up that
+injects there cannot break a state that the loop holds. The start-up now also
+pulls the amplifier's first-stage output (port right of bgr_amp, net hold) to
+vss through XOVR while kick is high, so the second stage is off and the
+injection and XP7 lift vref. Every sample of both draws then came within 2 mV
+in 6.6 to 8.8 us after the ramp. The case is kept as the rows
+settling_samples and hung_start. The hung bench, started from the node
+voltages of the slow state, reads 62.8 us at slow_cold without XOVR and 6.5
+us with it.
+
+21. Transients stopped on a Q2 unit at zero bias
+------------------------------------------------
+
+After the start-up change, 3 of 20 mismatch samples of the ramp bench at
+slow_cold stopped with "timestep too small" on a Q2 unit 2 us into the 10 us
+ramp, where every node of the core is within millivolts of vss. The same
+samples had run through before, and the stop moved with any change of step
+control, so it is numerical. With trtol at 1 every sample ran through at
+about 1.25 times the run time, where a 0.2 us step limit cost 2.5 times. The
+power-down bench then stopped in 1 of 20 samples at typical, 90 ns after en
+rose from a state with every node at vss, with trtol at 1 and a 1 us step
+limit. A 0.5 us step limit runs all 40 samples at typical and slow_cold at
+1.07 times the run time. The ramp, hung and power-down decks set trtol at
+1, and the power-down deck also the 0.5 us limit.
+
+22. Release above 1.0 V with the override
+-----------------------------------------
+
+XOVR turns off only when kick falls near its threshold, while XINJ turns off
+when kick falls below vref plus a threshold. The release of the whole
+start-up therefore lies 30 to 40 mV of vref above that of the injection
+alone, and with the detector at w=0.5u l=6u it reached 1.016 V at slow_cold
+and 3.6 V against 1.0 V. A weaker XOVR (w=1u l=4u instead of w=2u l=1u) moved
+it by 2 mV or less. The detector is now w=0.5u l=5u, which releases between
+0.642 V (fast_hot, 2.7 V) and 0.978 V (slow_cold, 3.6 V), and the bench
+release keeps the figure as the row startup_release.

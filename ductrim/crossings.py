@@ -6,52 +6,80 @@ and writes doc/runs/crossings.md, failures included.
 
     python3 -m ductrim.crossings
 """
-import os
 import subprocess
 import sys
+import tomllib
 from datetime import date
 
 from .spice import ROOT
 
 CONFIG  = "benches/crossings.toml"
 CORNERS = ("slow_cold_high", "fast_hot_low", "typical_slow_passives", "typical_fast_passives")
+CORES   = 4
 BENCHES = {
-    "function": ("vref_v", "idd_ua"),
-    "ramp":     ("vref_v", "settle_err_mv", "startup_ua"),
-    "loop":     ("pm_deg", "dc_gain_db", "overshoot_pct"),
-    "psrr":     ("dc_db", "f100k_db"),
-    "amp":      ("vref_offset_mv", "offset_gain"),
+    "function":  ("vref_v", "idd_ua"),
+    "ramp":      ("vref_v", "settle_err_mv", "settle_us", "startup_ua"),
+    "release":   ("release_v",),
+    "hung":      ("vref_v", "settle_err_mv", "settle_us"),
+    "powerdown": ("off_na", "off_vref_mv", "wake_err_mv", "pulse_err_mv"),
+    "loop":      ("pm_deg", "dc_gain_db", "overshoot_pct"),
+    "psrr":      ("dc_db", "f100k_db"),
+    "amp":       ("vref_offset_mv", "offset_gain"),
 }
 RECORD  = ROOT / "doc" / "runs" / "crossings.md"
 
 
 def parse(output):
-    """Figures of each bench and corner from the first result line of signoff sim.
+    """Figures of each bench and corner from the result lines of signoff sim.
 
-    The first line of ramp is the settling row at code 16; later lines of the
-    same corner belong to rows that set other codes or supplies.
+    Where a bench prints several lines at one corner, the line with the fewest
+    settings after the corner is kept. That is the row at the corner's own
+    code and supply (ramp's settling row, powerdown at code 16), ahead of the
+    rows that set other codes or supplies.
     """
     found = {}
     for line in output.splitlines():
-        words = line.split(" ", 2)
-        if len(words) == 3 and words[0] in BENCHES and words[1].rstrip(":") in CORNERS:
-            corner = words[1].rstrip(":")
-            text = line.split(": ", 1)[1] if ": " in line else ""
-            pairs = [item.split("=", 1) for item in text.split(", ") if "=" in item]
-            if pairs and all(len(pair) == 2 for pair in pairs):
-                found.setdefault((words[0], corner), ({name.strip(): value.strip() for name, value in pairs}, ""))
-            else:
-                found.setdefault((words[0], corner), ({}, text.strip()))
-    return found
+        head, _, text = line.partition(": ")
+        words = head.split()
+        if len(words) < 2 or words[0] not in BENCHES or words[1] not in CORNERS:
+            continue
+        key, settings = (words[0], words[1]), len(words) - 2
+        if key in found and found[key][0] <= settings:
+            continue
+        pairs = [item.split("=", 1) for item in text.split(", ") if "=" in item]
+        if pairs and all(len(pair) == 2 for pair in pairs):
+            found[key] = (settings, {name.strip(): value.strip() for name, value in pairs}, "")
+        else:
+            found[key] = (settings, {}, text.strip())
+    return {key: (values, error) for key, (_, values, error) in found.items()}
+
+
+def runs():
+    """signoff sim calls as (folder, benches, corners, options)."""
+    # ramp runs apart, since signoff refuses a tramp for a bench that never uses it.
+    # ramp and powerdown carry mismatch rows, and --samples 0 leaves them out of
+    # this nominal record. amp has only its statistical row, so it keeps its samples.
+    calls = [
+        ("crossings_function", ["function", "loop", "psrr", "amp"], CORNERS, []),
+        ("crossings_ramp",     ["ramp"],                            CORNERS, ["--at", "tramp=1e-5", "--samples", "0"]),
+        ("crossings_hung",     ["hung", "powerdown"],               CORNERS, ["--samples", "0"]),
+    ]
+
+    # The release row sweeps vdd, so release runs once for each supply of the
+    # crossing corners and only at the corners with that supply.
+    with open(ROOT / CONFIG, "rb") as handle:
+        supplies = {corner["name"]: corner["vdd"] for corner in tomllib.load(handle)["corner"]}
+    for vdd in sorted({supplies[corner] for corner in CORNERS}):
+        corners = [corner for corner in CORNERS if supplies[corner] == vdd]
+        calls.append((f"crossings_release_{vdd:g}", ["release"], corners, ["--at", f"vdd={vdd:g}"]))
+    return calls
 
 
 def main():
-    # ramp runs apart, since signoff refuses a tramp for a bench that never uses it
     output = ""
-    for benches, extra in (([bench for bench in BENCHES if bench != "ramp"], []),
-                           (["ramp"], ["--at", "tramp=1e-5"])):
-        command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(CORNERS), *extra,
-                   "-j", str(os.cpu_count() or 2), "--out", f"build/signoff/crossings_{benches[0]}"]
+    for folder, benches, corners, extra in runs():
+        command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), *extra,
+                   "-j", str(CORES), "--out", f"build/signoff/{folder}"]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         output += done.stdout + done.stderr
     (ROOT / "build").mkdir(exist_ok=True)
@@ -61,10 +89,12 @@ def main():
         "# Crossing corners",
         "",
         f"Made by `make crossings` (python3 -m ductrim.crossings) on {date.today()}. Each",
-        "bench ran once with `signoff sim benches/crossings.toml` (ramp at 10 us)",
-        "on the netlists that signoff/ductrim.toml names (the extracted bgr_core where it",
-        "has a layout, the schematic elsewhere), with no mismatch. A cell with no figure",
-        "holds what the bench printed last.",
+        "bench ran once with `signoff sim benches/crossings.toml` (ramp at 10 us, release",
+        "at the corner's own supply, powerdown at code 16) on the netlists that",
+        "signoff/ductrim.toml names (the extracted bgr_core where it has a layout, the",
+        "schematic elsewhere), with no mismatch. amp is the exception, since its only row",
+        "is statistical, and it shows the range and sigma of its 20 samples. A cell with",
+        "no figure holds what signoff printed for that run.",
         "",
         "| Corner | Process | Supply | Temperature | Passives and HBT |",
         "|---|---|---|---|---|",

@@ -434,7 +434,7 @@ def model_deck(parameters, inputs, vdd):
         card = dict(parameters)
         card.update({name: float(values[index]) for name, values in inputs.items()})
         lines.append(model.model_card(card, f"sample{index}").rstrip())
-        lines.append(f"Nref{index} vdd 0 vref{index} trim0 trim1 trim2 trim3 trim4 sample{index}")
+        lines.append(f"Nref{index} vdd 0 vref{index} vdd trim0 trim1 trim2 trim3 trim4 sample{index}")
     control = [f"pre_osdi {model.OSDI}", "set filetype=binary"]
     for step, celsius in enumerate(TEMPERATURES):
         control += [f"option temp={celsius}", f"dc vcode {trim.CODE_MIN} {trim.CODE_MAX} 1", f"write temp_{step}.raw"]

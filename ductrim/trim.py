@@ -7,17 +7,18 @@ from dataclasses import dataclass
 
 import numpy as np
 
-CODE_MIN      = 0
-CODE_MAX      = 31
-ROOM_C        = 27.0
-T_MIN_C       = -40.0
-T_MAX_C       = 125.0
-MIN_POINTS    = 5
-FIT_WINDOW    = 15.0
-LOCAL_POINTS  = 3
-WHOLE_DEGREE  = 3
-MAX_GAP_C     = 60.0
-EDGE_C        = 1e-6
+CODE_MIN       = 0
+CODE_MAX       = 31
+ROOM_C         = 27.0
+T_MIN_C        = -40.0
+T_MAX_C        = 125.0
+MIN_POINTS     = 5
+FIT_WINDOW     = 15.0
+LOCAL_POINTS   = 3
+WHOLE_DEGREE   = 3
+MAX_GAP_C      = 60.0
+MAX_RESIDUAL_V = 0.2e-3
+EDGE_C         = 1e-6
 
 
 class TrimError(ValueError):
@@ -57,12 +58,26 @@ class Sweep:
     def near(self, temperature):
         return np.abs(self.temperature - temperature) <= FIT_WINDOW
 
+    def check_residual(self, curve, used, fit):
+        """Refuse a fit that misses one of its own readings by more than MAX_RESIDUAL_V."""
+        misses = np.abs(curve(self.temperature[used]) - self.vref[used])
+        worst = int(np.argmax(misses))
+        if misses[worst] > MAX_RESIDUAL_V:
+            raise TrimError(f"{fit} leaves {misses[worst] * 1e3:.2f} mV of residual at "
+                            f"{self.temperature[used][worst]:g} C, over the {MAX_RESIDUAL_V * 1e3:g} mV limit")
+
     def local_fit(self, temperature):
         """Quadratic through the points within the window, in T - temperature."""
         near = self.near(temperature)
         if np.count_nonzero(near) < LOCAL_POINTS or not self.covers(temperature, temperature):
             raise TrimError(f"too few points near {temperature} C")
-        return np.polyfit(self.temperature[near] - temperature, self.vref[near], 2)
+        coefficients = np.polyfit(self.temperature[near] - temperature, self.vref[near], 2)
+
+        # Three points fit the quadratic exactly, so only a window holding more
+        # can show a bad reading.
+        self.check_residual(lambda value: np.polyval(coefficients, value - temperature), near,
+                            f"the quadratic about {temperature:g} C")
+        return coefficients
 
     def whole_fit(self, low=T_MIN_C, high=T_MAX_C):
         """Least-squares cubic over the whole sweep, scaled to its span."""
@@ -80,7 +95,9 @@ class Sweep:
         if gaps[widest] > MAX_GAP_C:
             raise TrimError(f"a whole-range fit allows no gap over {MAX_GAP_C:g} C, this sweep "
                             f"jumps from {self.temperature[widest]:g} to {self.temperature[widest + 1]:g} C")
-        return np.polynomial.Polynomial.fit(self.temperature, self.vref, WHOLE_DEGREE)
+        curve = np.polynomial.Polynomial.fit(self.temperature, self.vref, WHOLE_DEGREE)
+        self.check_residual(curve, slice(None), "the cubic over the whole sweep")
+        return curve
 
     def fit_at(self, temperature, low=T_MIN_C, high=T_MAX_C):
         """VREF and dVREF/dT at one temperature, locally where the sweep is dense enough."""
@@ -172,6 +189,8 @@ def target(sweeps, t_min=T_MIN_C, t_max=T_MAX_C, room=ROOM_C, low=CODE_MIN, high
     as is VREF at room temperature, because the trim is a PTAT term linear in code.
     A sweep too sparse for a local quadratic at mid-range or at room temperature
     is fitted there with one cubic over the whole sweep.
+    Either fit is refused when it misses one of its own readings by more than
+    MAX_RESIDUAL_V.
     """
     for code in (low, high):
         if code not in sweeps:
@@ -180,8 +199,15 @@ def target(sweeps, t_min=T_MIN_C, t_max=T_MAX_C, room=ROOM_C, low=CODE_MIN, high
     for code in (low, high):
         if not sweeps[code].covers(t_low, t_high):
             raise TrimError(f"the sweep at code {code} does not span {t_low} to {t_high} C")
-    slope_low  = sweeps[low].fit_at(t_middle, t_low, t_high)[1]
-    slope_high = sweeps[high].fit_at(t_middle, t_low, t_high)[1]
+
+    def fit(code, temperature):
+        try:
+            return sweeps[code].fit_at(temperature, t_low, t_high)
+        except TrimError as error:
+            raise TrimError(f"code {code}: {error}") from None
+
+    slope_low  = fit(low, t_middle)[1]
+    slope_high = fit(high, t_middle)[1]
     if slope_low == 0 and slope_high == 0:
         raise TrimError("both slopes are zero")
     if slope_low * slope_high > 0:
@@ -190,8 +216,8 @@ def target(sweeps, t_min=T_MIN_C, t_max=T_MAX_C, room=ROOM_C, low=CODE_MIN, high
     code = low + (high - low) * (0 - slope_low) / (slope_high - slope_low)
     if not low <= code <= high:
         raise TrimError(f"the zero-slope code {code:.2f} lies outside {low} to {high}")
-    v_low  = sweeps[low].fit_at(room, t_low, t_high)[0]
-    v_high = sweeps[high].fit_at(room, t_low, t_high)[0]
+    v_low  = fit(low, room)[0]
+    v_high = fit(high, room)[0]
     vref = v_low + (v_high - v_low) * (code - low) / (high - low)
     return Target(code, vref, slope_low, slope_high, t_middle)
 

@@ -4,10 +4,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ductrim(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4);
+module ductrim(vdd, vss, vref, en, trim0, trim1, trim2, trim3, trim4);
     inout  vdd, vss, vref;
-    input  trim0, trim1, trim2, trim3, trim4;
-    electrical vdd, vss, vref, trim0, trim1, trim2, trim3, trim4;
+    input  en, trim0, trim1, trim2, trim3, trim4;
+    electrical vdd, vss, vref, en, trim0, trim1, trim2, trim3, trim4;
 
     // ------------------------------------------------------------------------
     // design: unit counts of bgr_core
@@ -124,6 +124,10 @@ module ductrim(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4);
         offset = vos + vos0 + vos_tc1 * dt + vos_tc2 * dt * dt + line * (V(vdd, vss) - vdd0);
 
         // divider with the core current drawn from sense
-        V(vref, vss) <+ sense * (1 + ra / rb) + (i1 + i2) * ra + gain * offset;
+        // The pull-down NMOS that holds vref while en is low is taken as a short.
+        if (V(en, vss) > 0.5 * V(vdd, vss))
+            V(vref, vss) <+ sense * (1 + ra / rb) + (i1 + i2) * ra + gain * offset;
+        else
+            V(vref, vss) <+ 0;
     end
 endmodule

@@ -54,15 +54,18 @@ def test_a_missing_unit_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # crossing records
 # ----------------------------------------------------------------------------
-def test_crossing_lines_are_read_first_wins():
+def test_crossing_lines_keep_the_fewest_settings():
     output = "\n".join([
         "ramp slow_cold_high tramp=1e-05: vref_v=1.2061, settle_err_mv=0, startup_ua=0.43",
         "ramp slow_cold_high code=0.0 tramp=1e-05 vdd=3.6: vref_v=1.14, settle_err_mv=0.5, startup_ua=0.4",
+        "powerdown fast_hot_low code=0: off_na=5.1, off_vref_mv=0.01, wake_err_mv=0, pulse_err_mv=0",
+        "powerdown fast_hot_low: off_na=5.4, off_vref_mv=0.02, wake_err_mv=0, pulse_err_mv=0",
         "loop fast_hot_low: the command of bench loop exited with 1: loop: no crossing",
         "row settling, met: 0 mV",
     ])
     found = crossings.parse(output)
     assert found["ramp", "slow_cold_high"] == ({"vref_v": "1.2061", "settle_err_mv": "0", "startup_ua": "0.43"}, "")
+    assert found["powerdown", "fast_hot_low"][0]["off_na"] == "5.4"
     figures, error = found["loop", "fast_hot_low"]
     assert figures == {} and "exited with 1" in error
-    assert len(found) == 2
+    assert len(found) == 3

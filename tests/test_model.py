@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
-# test_model.py: fits of the model against known curves
+# test_model.py: model fits and the compiled model against known values
 # ----------------------------------------------------------------------------
 import math
 
 import numpy as np
 import pytest
 
-from ductrim import model
+from ductrim import model, spice
 from ductrim.runner import BenchError
 
 TEMPERATURE = np.arange(-40.0, 125.1, 5.0)
@@ -64,3 +64,21 @@ def test_a_missing_model_point_fails():
 def test_garbled_block_sweep_fails(temperature, value, message):
     with pytest.raises(BenchError, match=message):
         model.fit_quadratic(temperature, value)
+
+
+@pytest.mark.parametrize("enable, expected", [(0.0, 0.0), (3.3, 1.3027771841)])
+def test_enable_pin_of_the_compiled_model(tmp_path, enable, expected):
+    # The value with en high is what the model gave before it had the pin, at its
+    # default card, code 16 and 27 C.
+    assert model.OSDI.is_file(), f"{model.OSDI} is missing: run `make model` first"
+    deck = "\n".join([
+        "* ductrim model enable",
+        model.model_card({}).rstrip(),
+        "Vsupply vdd 0 3.3",
+        f"Ven en 0 {enable}",
+        *[f"Vbit{bit} trim{bit} 0 {3.3 if bit == 4 else 0}" for bit in range(5)],
+        "Nref vdd 0 vref en trim0 trim1 trim2 trim3 trim4 bandgap",
+        ".control", f"pre_osdi {model.OSDI}", "option temp=27", "op",
+        "let vref = v(vref)", "print vref", ".endc", ".end", ""])
+    found = spice.figures(spice.run(deck, tmp_path, "enable"))
+    assert found["vref"] == pytest.approx(expected, abs=1e-6)

@@ -234,3 +234,49 @@ def test_too_sparse_sweep_fails():
         sweeps("sparse_four")
     with pytest.raises(trim.TrimError, match="no gap over 60 C, this sweep jumps from 20 to 125 C"):
         trim.target(sweeps("sparse_gap"))
+
+
+# ----------------------------------------------------------------------------
+# bad readings
+# ----------------------------------------------------------------------------
+OUTLIER_V   = 5e-3
+SMALL_ERR_V = 0.05e-3
+SMALL_BAR   = 0.02
+
+
+def bandgap_with_error(temperature, code, where, error):
+    """Sweeps of the first-order bandgap with one reading of one code off by error."""
+    found = {}
+    for one in (0, 31):
+        vref = bandgap(temperature, one)
+        if one == code:
+            vref[list(temperature).index(where)] += error
+        found[one] = trim.Sweep.of(temperature, vref)
+    return found
+
+
+@pytest.mark.parametrize("where", GRID_20C)
+@pytest.mark.parametrize("code", [0, 31])
+def test_outlier_on_a_sparse_grid_fails(code, where):
+    with pytest.raises(trim.TrimError, match=f"code {code}: .*cubic over the whole sweep leaves .* mV of residual"):
+        trim.target(bandgap_with_error(GRID_20C, code, where, OUTLIER_V))
+
+
+@pytest.mark.parametrize("where", [27.0, 40.0])
+@pytest.mark.parametrize("code", [0, 31])
+def test_outlier_in_a_dense_window_fails(code, where):
+    with pytest.raises(trim.TrimError, match=f"code {code}: the quadratic about .* mV of residual"):
+        trim.target(bandgap_with_error(BENCH_GRID, code, where, OUTLIER_V))
+
+
+@pytest.mark.parametrize("where", GRID_20C)
+@pytest.mark.parametrize("code", [0, 31])
+def test_small_error_on_a_sparse_grid_passes(code, where):
+    found = trim.target(bandgap_with_error(GRID_20C, code, where, SMALL_ERR_V))
+    assert found.code == pytest.approx(TRUE_CODE, abs=SMALL_BAR)
+
+
+def test_whole_fit_refuses_a_bad_reading():
+    sweep = bandgap_with_error(GRID_20C, 31, 20.0, OUTLIER_V)[31]
+    with pytest.raises(trim.TrimError, match="3.43 mV of residual at 20 C, over the 0.2 mV limit"):
+        sweep.whole_fit()

@@ -1,0 +1,113 @@
+* ductrim powerdown: power-down current, pull-down and wake-up of VREF
+* ----------------------------------------------------------------------------
+* powerdown.sp: supply ramp, power-down, wake-up and a 1 us enable pulse
+* ----------------------------------------------------------------------------
+.include $ROOT/cells/ductrim.spice
+* signoff refuses a log that holds a stopped transient, so this deck cannot
+* try again. The transient limits its step to 0.5 us, since 1 of 20 mismatch
+* samples at typical stopped on a Q2 unit 90 ns after en rose with a 1 us
+* limit.
+.option method=gear reltol=1e-4 rshunt=1e15 gmin=1e-15 abstol=1e-13 trtol=1
+
+* ----------------------------------------------------------------------------
+* trim code, 16 unless a row sets it
+* ----------------------------------------------------------------------------
+.param code = 16
+.param bit0 = {floor(code / 1)  - 2 * floor(code / 2)}
+.param bit1 = {floor(code / 2)  - 2 * floor(code / 4)}
+.param bit2 = {floor(code / 4)  - 2 * floor(code / 8)}
+.param bit3 = {floor(code / 8)  - 2 * floor(code / 16)}
+.param bit4 = {floor(code / 16) - 2 * floor(code / 32)}
+
+* ----------------------------------------------------------------------------
+* supply, pins and load
+* ----------------------------------------------------------------------------
+* The pins are driven from a source of their own, so that the supply current
+* is the IP's alone. en is high from the ramp, falls at 150 us, rises at
+* 200 us, and is low again from 400 us to 401 us. Every edge takes 100 ns.
+Vsupply  supply  0      pwl(0 0 10u {vdd})
+Rsupply  supply  vdd    10
+Vpins    pins    0      pwl(0 0 10u {vdd})
+Ven      en_s    0      pwl(0 0 10u {vdd} 150u {vdd} 150.1u 0 200u 0 200.1u {vdd}
++                           400u {vdd} 400.1u 0 401u 0 401.1u {vdd})
+Ren      en_s    en     10k
+Rcode0   trim0   0      {10k + 1t * bit0}
+Rcode1   trim1   0      {10k + 1t * bit1}
+Rcode2   trim2   0      {10k + 1t * bit2}
+Rcode3   trim3   0      {10k + 1t * bit3}
+Rcode4   trim4   0      {10k + 1t * bit4}
+Rpin0    trim0   pins   {10k + 1t * (1 - bit0)}
+Rpin1    trim1   pins   {10k + 1t * (1 - bit1)}
+Rpin2    trim2   pins   {10k + 1t * (1 - bit2)}
+Rpin3    trim3   pins   {10k + 1t * (1 - bit3)}
+Rpin4    trim4   pins   {10k + 1t * (1 - bit4)}
+Vcode    code_s  0      {code}
+Rcode    code_s  0      1meg
+X1       vdd 0 vref en trim0 trim1 trim2 trim3 trim4  ductrim
+Cload    vref    0      5p
+
+.control
+save v(vref) i(vsupply) v(code_s)
+tran 0.2u 600u 0 0.5u
+meas tran vref_final avg v(vref)      from=590u   to=600u
+meas tran vref_last  avg v(vref)      from=490u   to=500u
+meas tran vref_off   max v(vref)      from=160.1u to=200u
+meas tran idd_off    avg i(vsupply)   from=190u   to=200u
+meas tran wake_high  max v(vref)      from=300.1u to=400u
+meas tran wake_low   min v(vref)      from=300.1u to=400u
+meas tran pulse_high max v(vref)      from=501.1u to=600u
+meas tran pulse_low  min v(vref)      from=501.1u to=600u
+let moved = abs(vref_final - vref_last)
+let off_na = -idd_off * 1e9
+let off_vref_mv = vref_off * 1e3
+let wake_err_mv = abs(wake_high - vref_final) * 1e3
+if abs(vref_final - wake_low) > abs(wake_high - vref_final)
+  let wake_err_mv = abs(vref_final - wake_low) * 1e3
+end
+let pulse_err_mv = abs(pulse_high - vref_final) * 1e3
+if abs(vref_final - pulse_low) > abs(pulse_high - vref_final)
+  let pulse_err_mv = abs(vref_final - pulse_low) * 1e3
+end
+
+* Wake and return times: the last sample more than 2 mV from the final VREF
+* in each window.
+let outside = abs(v(vref) - vref_final) gt 2m
+let wake_window = (time gt 200.1u) * (time lt 400u)
+let pulse_window = time gt 401.1u
+let wake_us = (vecmax(time * outside * wake_window) - 200.1u) * 1e6
+let pulse_us = (vecmax(time * outside * pulse_window) - 401.1u) * 1e6
+let wake_peak = vecmax(v(vref) * wake_window)
+echo "wake_peak_v = $&wake_peak"
+echo "off_na = $&off_na"
+echo "off_vref_mv = $&off_vref_mv"
+
+* A working reference ends inside 1.10 to 1.30 V at code 16 and inside 1.00
+* to 1.40 V at other codes. One that ends outside has not woken, so both
+* errors are its distance from that window.
+let low = 1.0
+let high = 1.4
+if v(code_s)[0] > 15.5 and v(code_s)[0] < 16.5
+  let low = 1.1
+  let high = 1.3
+end
+let dead_mv = (low - vref_final) * 1e3
+if vref_final > high
+  let dead_mv = (vref_final - high) * 1e3
+end
+if vref_final > low and vref_final < high
+  if moved < 0.2m
+    echo "vref_v = $&vref_final"
+    echo "wake_err_mv = $&wake_err_mv"
+    echo "wake_us = $&wake_us"
+    echo "pulse_err_mv = $&pulse_err_mv"
+    echo "pulse_us = $&pulse_us"
+  else
+    echo "unsettled_vref_v = $&vref_final"
+  end
+else
+  echo "vref_v = $&vref_final"
+  echo "wake_err_mv = $&dead_mv"
+  echo "pulse_err_mv = $&dead_mv"
+end
+.endc
+.end

@@ -6,7 +6,9 @@ ADC reference input) and is trimmed once at 27 C with a 5-bit code. The core
 is a first-order Kuijk bandgap with npn13G2 transistors at 1:8 and rppd
 resistors. A 5-bit PTAT trim in the common-emitter resistor RT is switched by
 transmission gates, a two-stage Miller amplifier closes the loop, and a
-level-sensitive start-up injects current into VREF until the reference runs.
+level-sensitive start-up injects current into VREF and holds the amplifier's
+second stage off until the reference runs. A pin en powers the IP down and
+pulls VREF to vss.
 
 The trim target is what sets Ductrim apart. A first-order bandgap drifts
 least only when it is trimmed to one room-temperature voltage. Ductrim
@@ -18,32 +20,38 @@ as the production target, and checks it over corners and mismatch.
 
 The blocks below are one SPICE subcircuit each, in `cells/`.
 
-                vdd ──────────┬───────────────┬───────────────────┐
-                        ┌─────┴─────┐   ┌─────┴─────┐             │
-                        │bgr_startup│──►│  bgr_amp  │──┬── VREF ──┴──► 5 pF
-                        └─────┬─────┘   │ two-stage │  │
-                              │ sense   │ Miller    │  │
-                              │         └──▲─────▲──┘  │
-                              │      inp=va│     │inn=vb
-                        ┌─────┴────────────┴─────┴─────┴──────────┐
-                        │ bgr_core: Ra, Rb, R1a, R1b, R2,          │
-             trim0..4 ─►│ Q1 = 4 units, Q2 = 32 units,             │
-                        │ RT at the common emitter, 5 TG segments  │
-                        └──────────────────┬──────────────────────┘
-                                          vss
+              vdd ─────┬─────────────────────┐
+                       │                     │
+                ┌──────┴──────┐  hold  ┌─────┴──────┐
+         en ───►│ bgr_startup │◄──────►│  bgr_amp   │◄─── en
+                │             ├───────►│ two-stage  ├──┬─────► VREF, 5 pF
+                └──────┬──────┘  vref  │ Miller     │  │
+                       │ sense         └──▲─────▲───┘  │
+                       │            inp=va│     │inn=vb│
+                ┌──────┴──────────────────┴─────┴──────┴──────┐
+     trim0..4 ─►│ bgr_core: Ra, Rb, R1a, R1b, R2,             │
+                │ Q1 = 4 units, Q2 = 32 units,                │
+                │ RT at the common emitter, 5 TG segments     │
+                └──────────────────────┬──────────────────────┘
+                                      vss
 
 | Cell | Ports | Contents |
 |---|---|---|
-| ductrim | vdd vss vref trim0 trim1 trim2 trim3 trim4 | top level, the three blocks below |
+| ductrim | vdd vss vref en trim0 trim1 trim2 trim3 trim4 | top level, the three blocks below |
 | bgr_core | vdd vss vref va vb sense trim0..trim4 | divider Ra/Rb (A = 1.157), R1a = R1b, R2, Q1 and Q2 as separate npn13G2 units, RT of five binary segments with binary-scaled transmission gates and their inverters; drawn |
-| bgr_amp | vdd vss inp inn out | PMOS input pair, stacked long NMOS load with low-voltage cascodes, NMOS second stage, 2.5 pF cap_cmim with a nulling rppd, bias taken from out through rppd |
-| bgr_startup | vdd vss vref sense | follower injecting into vref while vref or the core top is low, released through a weak detector on vref in series with one on sense, never latched |
+| bgr_amp | vdd vss inp inn out en right | PMOS input pair, stacked long NMOS load with low-voltage cascodes, NMOS second stage, 2.5 pF cap_cmim with a nulling rppd, bias taken from out through rppd; the first-stage output right is a port for the start-up; with en low the bias string is broken, XP5 and XP7 are off and out is pulled to vss |
+| bgr_startup | vdd vss vref sense en hold | follower injecting into vref, and XOVR pulling hold (the amplifier's first-stage output) to vss, while vref or the core top is low, released through a weak detector on vref in series with one on sense, never latched; with en low the pull-up is cut and kick is held at vss |
 
 Trim bit i at 1 inserts segment i (2^i r) into RT, so code 31 gives the
 highest VREF and the highest TC. The trim pins are VDD-level inputs. The
 common emitter node stays under 0.18 V, so only the NMOS halves of the
 transmission gates conduct. The PMOS halves are kept, and their n-well
 leakage (about 4 nA at 125 C) is part of every simulation.
+
+en is a VDD-level input, 1 = on, and every locked row is judged with en tied
+to vdd. With en at 0 each of bgr_amp and bgr_startup makes its own inverted
+enable, and the IP draws only leakage. bgr_core needs no switch, because its
+current comes from vref, which is held at vss.
 
 ## 2. Layout
 
@@ -161,8 +169,10 @@ ended `SIGNOFF PASS` in that run.
 
 ## 5. Verification
 
-Each locked row has one bench. The transient benches `function` and `ramp` are
-plain ngspice decks in `benches/`, and so is `balance`, the core's own bench.
+Each locked row has one bench. The transient benches `function`, `ramp`,
+`hung` and `powerdown` are plain ngspice decks in `benches/`, and so are
+`release`, a DC sweep of the start-up alone, and `balance`, the core's own
+bench.
 The others are commands of `python3 -m ductrim.bench` and, for the model,
 `python3 -m ductrim.model`, because ngspice finds no operating point of this
 self-biased loop from scratch: settled DC values come from transient
@@ -183,7 +193,10 @@ prints the worst difference. The whole reference is never used by the fit.
 | function | vref_v, idd_ua | function_typical, function_corners, supply_current |
 | psrr | dc_db, f100k_db (worst of codes 0, 16, 31) | psrr_dc, psrr_100k |
 | loop | pm_deg, dc_gain_db, dc_phase_deg_code*, overshoot_pct (Tian probe between bgr_amp out and vref, 2 uA load step) | phase_margin |
-| ramp | settle_err_mv, startup_ua | settling, settling_code0_high, settling_high |
+| ramp | settle_err_mv, settle_us, startup_ua, startup_peak_ua | settling, settling_code0_high, settling_high, settling_samples, settling_samples_aim (stretch), startup_current |
+| hung | settle_err_mv, settle_us (released from the core's degenerate state) | hung_start, hung_start_samples |
+| release | release_v, release_injection_v, release_override_v (start-up alone) | startup_release |
+| powerdown | off_na, off_vref_mv, wake_err_mv, wake_us, pulse_err_mv, pulse_us | powerdown_current_typical, powerdown_current, powerdown_pulldown, wake, wake_samples, enable_pulse |
 | codes | vref_step_min_mv, tc_step_min_ppm | vref_monotonic, tc_monotonic |
 | trim | span_up_mv, span_down_mv, step_min_mv, step_max_mv, err_mv, tc_ppm, trim_code | trim_*, trimmed_tc |
 | amp | vref_offset_mv, offset_gain | amp_offset |
@@ -198,7 +211,10 @@ reference. A transient must move less than 0.2 mV over its last 100 us (10 uV
 over 10 us in the command benches), and the ramp bench also needs the
 start-up current under 1 uA at the end. A ramp that ends outside its window
 has not started, so the ramp bench prints its distance from the window as the
-settling error.
+settling error, and the hung and power-down benches do the same. The hung
+bench's operating point holds the degenerate state (vref = 0.700 V,
+va = vb = sense = 0.604 V, kick 2.11 V, hold 1.25 V, nbias 0.65 V), and the
+bench gives no figure unless vref and va start within 5 mV of it.
 
 The loop bench judges every crossing of 0 dB and keeps the least margin. It
 also prints the loop gain's phase at 0.1 Hz, which stays within half a degree
@@ -207,7 +223,7 @@ step with 100 ns edges into the 5 pF load. A second-order loop of 55 degrees
 rings by about 13 %. The ringing reads 0 % at every corner and code, in line
 with margins of 84 degrees and more.
 
-Four planted faults, each a patch in `tests/cases/faults/` applied to a copy
+Five planted faults, each a patch in `tests/cases/faults/` applied to a copy
 of the project, must turn a passing item into a failing one.
 
 | Fault | Slip | Caught by |
@@ -216,18 +232,20 @@ of the project, must turn a passing item into a failing one.
 | compensation_third | Cc drawn at a third of its area (0.83 pF) | phase_margin |
 | q2_unit_open | the emitter stub of one Q2 unit not drawn | lvs of bgr_core |
 | trim_bits_swapped | the drivers of trim bits 3 and 4 swapped in schematic and layout script alike, so LVS matches | model_agreement |
+| startup_pullup_uncut | the gate of the start-up's cut switch wired to vss, so the pull-up stack stays connected in power-down | powerdown_current_typical |
 
 The design review of the plan and of the first circuit, and the failures met
 during design, are kept in `doc/design_review.rst` and `doc/failures.rst`.
 
 ## 6. Records outside CI
 
-Three make targets run longer sweeps and write their records under
+Four make targets run longer sweeps and write their records under
 `doc/runs/`, failures included.
 
 | Target | Record | Contents |
 |---|---|---|
-| `make crossings` | doc/runs/crossings.md | function, ramp (10 us), loop, psrr and amp at slow_cold with 3.6 V, fast_hot with 2.7 V, and typical transistors with the slow and with the fast passives |
+| `make crossings` | doc/runs/crossings.md | function, ramp (10 us), loop, psrr, amp, hung, powerdown and release at slow_cold with 3.6 V, fast_hot with 2.7 V, and typical transistors with the slow and with the fast passives |
+| `make startup-samples` | doc/runs/startup_samples.md | the ramp bench over 20 mismatch samples at slow_cold with 2.7 V and 3.6 V, with a 1 ms ramp, at typical and at fast_hot with both supplies, and the power-down bench over 20 samples at slow_cold |
 | `make trim-large` | doc/runs/trim_large.md, trim_large_samples.csv | the trim bench on the extracted core over many samples at fast_hot and slow_cold, seeds other than CI's |
 | `make spread` | doc/runs/spread.md | 10,000 samples a corner on the Verilog-A model, with sigmas from mismatch runs of the blocks: the spread of the trim target, trimmed code, trimmed TC and trim error, compared with the transistor runs |
 
