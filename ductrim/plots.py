@@ -9,7 +9,10 @@ in them holds its sweep and figures.
 """
 import argparse
 import csv
+import dataclasses
 import io
+import re
+import shutil
 import subprocess
 import sys
 import textwrap
@@ -35,10 +38,18 @@ COLOURS       = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "t
 TRIM_SAMPLES  = 20
 TRIM_JOBS     = 3
 WORKERS       = 3
-RAMPS         = (10e-6, 1e-3)
+SLOW_RAMP     = 1e-3
 RAMP_CORNERS  = ("typical", "slow_cold")
 AFTER_RAMP    = 200e-6
+FAST_RAMP     = "1e-05"
+RAMP_CORNER   = "slow_cold"
+RAMP_SAMPLES  = 20
+SEED          = 0
+BAND          = 2e-3
+READ_AFTER    = 100e-6
+DOWN_CORNERS  = ("typical", "slow_cold")
 SIZE          = (8, 3.6)
+TALL          = (8, 5.6)
 DPI           = 100
 CAPTION_WIDTH = 150
 PALETTE       = 64
@@ -48,6 +59,142 @@ MADE_BY       = "`make plots` (python3 -m ductrim.plots)"
 
 class PlotError(RuntimeError):
     pass
+
+
+def check_data(where, value):
+    """Fails on an empty collection, or a value that is not a finite number, anywhere in a run's result."""
+    if isinstance(value, np.ndarray):
+        if value.size == 0 or not np.all(np.isfinite(value)):
+            raise PlotError(f"{where}: a run gave an empty or non-finite curve, so no figure is drawn")
+    elif isinstance(value, (float, complex)):
+        if not np.isfinite(value):
+            raise PlotError(f"{where}: a run gave {value}, so no figure is drawn")
+    elif isinstance(value, (dict, list, tuple)):
+        if not value:
+            raise PlotError(f"{where}: a run gave no data, so no figure is drawn")
+        for item in (value.values() if isinstance(value, dict) else value):
+            check_data(where, item)
+    elif dataclasses.is_dataclass(value):
+        for item in vars(value).values():
+            check_data(where, item)
+
+
+# ----------------------------------------------------------------------------
+# signoff runs
+# ----------------------------------------------------------------------------
+def sim_command(bench, corners, samples, at=None):
+    """signoff sim as a caption quotes it, without its cores and folder."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", str(samples)]
+    return command + (["--at", at] if at else [])
+
+
+def signoff_sim(command, out):
+    command = [*command, "-j", str(TRIM_JOBS), "--out", str(out.relative_to(spice.ROOT))]
+    print(f"plots: {' '.join(command)}", flush=True)
+    done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
+    log = out.with_suffix(".log")
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise PlotError(f"{' '.join(command[:6])} exited {done.returncode}; see {log}")
+
+
+def ramp_command():
+    return sim_command("ramp", [RAMP_CORNER], RAMP_SAMPLES, f"tramp={FAST_RAMP}")
+
+
+def powerdown_command():
+    return sim_command("powerdown", DOWN_CORNERS, 0)
+
+
+def run_folders(out, bench, pattern):
+    return sorted((out / "spec" / bench).glob(pattern))
+
+
+def rerun(source, folder, name, probes):
+    """The deck of a signoff run again in a folder of its own, writing the probes as it goes.
+
+    Gives the figures it printed and the table; they must repeat those of
+    signoff's run, or the re-run drew another sample.
+    """
+    deck = source / "run.sp"
+    for path in (deck, source / "cells.spice", source / "run.log"):
+        if not path.is_file():
+            raise PlotError(f"{source} holds no {path.name}")
+    vectors = " ".join(f"v({probe})" for probe in probes)
+    lines = []
+    for line in deck.read_text().splitlines():
+        lines.append(line)
+        if line.strip().lower() == ".control":
+            lines.append(f"save {vectors}")
+        elif line.split()[:1] == ["tran"]:
+            lines.append(f"wrdata {name}.txt {vectors}")
+    if not any(line.startswith("wrdata ") for line in lines):
+        raise PlotError(f"{deck} runs no transient")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(source / "cells.spice", folder)
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    found = spice.figures(spice.run("\n".join(lines) + "\n", folder, name))
+    before = spice.figures((source / "run.log").read_text())
+    for key in sorted(found.keys() & before.keys()):
+        if not np.isclose(found[key], before[key], rtol=1e-4, atol=1e-9):
+            raise PlotError(f"{folder}: {key} = {found[key]:g} against {before[key]:g} in {source}")
+    table = read_columns(folder / f"{name}.txt", 2 * len(probes))
+    return found, table[:, 0], table[:, 1::2].T
+
+
+def ramp_out():
+    return SIGNOFF_OUT / f"plots_ramp_{RAMP_CORNER}"
+
+
+def run_ramp_samples():
+    """CI's mismatch samples of the 10 us supply ramp, as the row settling_samples runs them."""
+    signoff_sim(ramp_command(), ramp_out())
+    folders = run_folders(ramp_out(), "ramp", f"{RAMP_CORNER}_tramp_{FAST_RAMP}_sample_*")
+    if len(folders) != RAMP_SAMPLES:
+        raise PlotError(f"{ramp_out()} holds {len(folders)} sample folders, not {RAMP_SAMPLES}")
+    return {int(folder.name.rsplit("_", 1)[1]): folder for folder in folders}
+
+
+def powerdown_out():
+    return SIGNOFF_OUT / "plots_powerdown"
+
+
+def run_powerdown():
+    """The power-down bench at code 16 at each corner without mismatch."""
+    signoff_sim(powerdown_command(), powerdown_out())
+    folders = {corner: powerdown_out() / "spec" / "powerdown" / corner for corner in DOWN_CORNERS}
+    for folder in folders.values():
+        if not folder.is_dir():
+            raise PlotError(f"signoff sim left no run folder {folder}")
+    return folders
+
+
+def settle_sample(source, sample):
+    """VREF of one mismatch sample through the 10 us ramp, and its settling time after the ramp."""
+    found, time, (vref, vdd) = rerun(source, WORK / "power_up_samples" / f"sample_{sample}", "power_up",
+                                     ("vref", "vdd"))
+    where = f"{RAMP_CORNER} sample {sample}"
+    if "settle_us" not in found or "vref_v" not in found:
+        raise PlotError(f"{where} gives no settling time, since VREF did not settle")
+    final = found["vref_v"]
+    check_alive(final, f"the end of the {where}")
+    ramp = float(FAST_RAMP)
+    outside = np.abs(vref - final) > BAND
+    settle = max(0.0, time[outside].max() - ramp) if outside.any() else 0.0
+    if abs(settle * 1e6 - found["settle_us"]) > 0.05:
+        raise PlotError(f"{where}: settling {settle * 1e6:.2f} us from the curve, {found['settle_us']:g} us "
+                        "in the log")
+    return time - ramp, vref, vdd, final, settle
+
+
+def power_down(source, corner):
+    """VREF and en of the power-down bench at one corner."""
+    found, time, (vref, enable) = rerun(source, WORK / "power_down" / corner, "power_down", ("vref", "en"))
+    for key in ("vref_v", "wake_us", "pulse_us"):
+        if key not in found:
+            raise PlotError(f"power-down at {corner} printed no {key}")
+    return found, time, vref, enable
 
 
 # ----------------------------------------------------------------------------
@@ -74,15 +221,7 @@ def run_trim(corner, reuse):
     if reuse and len(folders) == TRIM_SAMPLES and all(sample_complete(folder) for folder in folders):
         print(f"plots: trim at {corner}, {TRIM_SAMPLES} samples kept from {trim_folder(corner).name}")
         return
-    out = trim_folder(corner)
-    command = ["signoff", "sim", CONFIG, "trim", "--corner", corner, "--samples", str(TRIM_SAMPLES),
-               "-j", str(TRIM_JOBS), "--out", str(out.relative_to(spice.ROOT))]
-    print(f"plots: {' '.join(command)}", flush=True)
-    done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
-    log = out.with_suffix(".log")
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise PlotError(f"signoff sim of the trim bench at {corner} exited {done.returncode}; see {log}")
+    signoff_sim(sim_command("trim", [corner], TRIM_SAMPLES), trim_folder(corner))
 
 
 def trimmed_sweeps(corner):
@@ -203,6 +342,15 @@ def large_tc():
     return {corner: np.array(values) for corner, values in found.items()}
 
 
+def record_date():
+    """The day of the large-sample run, as its record gives it, or None."""
+    try:
+        found = re.search(r"\bon (\d{4}-\d{2}-\d{2})\b", large.RECORD.read_text())
+    except OSError:
+        return None
+    return found[1] if found else None
+
+
 def tc_limits():
     """The trimmed TC bar and its stretch, from the specification."""
     with open(spice.LIMITS, "rb") as handle:
@@ -223,14 +371,16 @@ def save(figure, name, caption):
     figure.tight_layout(rect=(0, 0.01 + 0.033 * len(lines), 1, 1))
 
     # Quantize to a palette, because the overlaid mismatch curves blend into
-    # enough shades to make a full-colour PNG several times larger.
+    # enough shades to make a full-colour PNG several times larger. Refine the
+    # palette by k-means, since median cut alone gave a lone curve beside
+    # twenty others the colour of its neighbours.
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
     text = PngImagePlugin.PngInfo()
     text.add_text("Title", name)
     text.add_text("Description", f"Generated by {MADE_BY}. {caption}.")
-    image = Image.open(buffer).convert("RGB").quantize(colors=PALETTE)
+    image = Image.open(buffer).convert("RGB").quantize(colors=PALETTE, kmeans=3)
     image.save(DOC / name, optimize=True, pnginfo=text)
     print(f"plots: doc/{name}")
 
@@ -250,9 +400,10 @@ def draw_trimmed(sweeps, limit):
         axis.set_xticks([-40, 0, 40, 80, 125])
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("VREF - VREF(27 C) (mV)")
+    command = " ".join(sim_command("trim", ["CORNER"], TRIM_SAMPLES))
     save(figure, "trimmed_vref_temperature.png",
-         f"Trimmed to the production target, CI's mismatch samples from `signoff sim {CONFIG} trim --samples "
-         f"{TRIM_SAMPLES}`, extracted bgr_core, {CELLS}")
+         f"Trimmed to the production target, CI's mismatch samples from `{command}` at signoff's default seed "
+         f"{SEED}, extracted bgr_core, {CELLS}")
 
 
 def draw_code(runs):
@@ -330,22 +481,124 @@ def draw_psrr(runs):
 
 
 def draw_power_up(runs):
-    figure, axes = plt.subplots(1, len(RAMPS), figsize=SIZE, dpi=DPI, sharey=True)
-    for axis, ramp in zip(axes, RAMPS):
-        for corner in RAMP_CORNERS:
-            _, time, vref, vdd = runs[corner, ramp]
-            axis.plot(time * 1e6, vdd, color=COLOURS[corner], linestyle="--", linewidth=1,
-                      label=f"VDD, {corner}")
-            axis.plot(time * 1e6, vref, color=COLOURS[corner], linewidth=1.2, label=f"VREF, {corner}")
-        axis.axvline(ramp * 1e6, color="grey", linestyle=":", linewidth=0.8)
-        axis.set_title(f"{ramp * 1e3:g} ms supply ramp" if ramp >= 1e-3 else f"{ramp * 1e6:g} us supply ramp",
-                       fontsize=10)
-        axis.set_xlabel("time (us)")
+    samples = {key[1]: run for key, run in runs.items() if key[0] == "sample"}
+    worst = max(samples, key=lambda sample: samples[sample][4])
+    ramp_us = float(FAST_RAMP) * 1e6
+    read_us = READ_AFTER * 1e6
+
+    figure = plt.figure(figsize=TALL, dpi=DPI)
+    grid = figure.add_gridspec(2, 2, width_ratios=(3, 2))
+    upper = figure.add_subplot(grid[0, 0])
+    lower = figure.add_subplot(grid[1, 0], sharex=upper)
+    slow = figure.add_subplot(grid[:, 1])
+
+    # fast ramp, mismatch samples
+    for sample, (time, vref, vdd, final, settle) in sorted(samples.items()):
+        if sample == worst:
+            style = dict(color="black", linewidth=1.2, zorder=3)
+            label = f"VREF, sample {sample} (slowest)"
+        else:
+            style = dict(color=COLOURS[RAMP_CORNER], linewidth=0.8)
+            label = f"VREF, other {len(samples) - 1} samples" if sample == min(set(samples) - {worst}) else None
+        upper.plot(time * 1e6, vref, label=label, **style)
+        lower.plot(time * 1e6, (vref - final) * 1e3, **style)
+    time, _, vdd, _, settle = samples[worst]
+    upper.plot(time * 1e6, vdd, color="grey", linestyle="--", linewidth=1, label="VDD")
+    upper.set_ylabel("voltage (V)")
+    upper.set_title(f"{ramp_us:g} us supply ramp, {RAMP_CORNER}, {len(samples)} mismatch samples", fontsize=10)
+    upper.legend(fontsize=7, loc="lower right")
+    upper.tick_params(labelbottom=False)
+
+    band = BAND * 1e3
+    lower.axhspan(-band, band, color="0.9", linewidth=0)
+    for level in (-band, band):
+        lower.axhline(level, color="grey", linewidth=0.8)
+    lower.axvline(settle * 1e6, color="black", linestyle=":", linewidth=1)
+    lower.text(settle * 1e6 + 2, -0.8 * band, f"all within {band:g} mV after {settle * 1e6:.1f} us",
+               fontsize=8, va="center")
+    lower.set_ylim(-2.5 * band, 2.5 * band)
+    lower.set_ylabel("VREF - final VREF (mV)")
+    lower.set_xlabel("time after the end of the ramp (us)")
+    for axis in (upper, lower):
+        axis.axvline(read_us, color="tab:red", linestyle="--", linewidth=0.8)
+        axis.axvline(0, color="grey", linestyle=":", linewidth=0.8)
         axis.grid(True, alpha=0.3)
-    axes[0].set_ylabel("voltage (V)")
-    axes[-1].legend(fontsize=7, loc="upper left")
-    save(figure, "power_up.png", f"Code {NOMINAL_CODE}, 5 pF load, trim pins ramped with VDD, "
-         f"{' and '.join(RAMP_CORNERS)} corners without mismatch, extracted bgr_core, {CELLS}")
+    lower.text(read_us - 2, 1.6 * band, "settling rows\nread here", color="tab:red", fontsize=7, ha="right",
+               va="center")
+    upper.set_xlim(-ramp_us, read_us + 10)
+
+    # slow ramp, corners without mismatch
+    for corner in RAMP_CORNERS:
+        _, time, vref, vdd = runs["nominal", corner]
+        slow.plot(time * 1e6, vdd, color=COLOURS[corner], linestyle="--", linewidth=1, label=f"VDD, {corner}")
+        slow.plot(time * 1e6, vref, color=COLOURS[corner], linewidth=1.2, label=f"VREF, {corner}")
+    slow.axvline(SLOW_RAMP * 1e6, color="grey", linestyle=":", linewidth=0.8)
+    slow.set_title(f"{SLOW_RAMP * 1e3:g} ms supply ramp, no mismatch", fontsize=10)
+    slow.set_xlabel("time (us)")
+    slow.set_ylabel("voltage (V)")
+    slow.grid(True, alpha=0.3)
+    slow.legend(fontsize=7, loc="upper left")
+
+    save(figure, "power_up.png",
+         f"Code {NOMINAL_CODE}, 5 pF load, trim pins ramped with VDD, extracted bgr_core, {CELLS}. "
+         f"{ramp_us:g} us ramp: the {len(samples)} mismatch samples of row settling_samples at {RAMP_CORNER}, "
+         f"signoff's default seed {SEED}, from `{' '.join(ramp_command())}`, each deck run again to write VREF "
+         "and VDD. "
+         f"{SLOW_RAMP * 1e3:g} ms ramp: {' and '.join(RAMP_CORNERS)} corners without mismatch, run by hand")
+
+
+def enable_edges(time, enable):
+    """Times at which en crosses half its high level, falling and rising, after the supply ramp."""
+    half = enable.max() / 2
+    high = enable > half
+    steps = np.nonzero(np.diff(high.astype(int)))[0]
+    falls = [float(time[step + 1]) for step in steps if high[step]]
+    rises = [float(time[step + 1]) for step in steps if not high[step] and falls and time[step] > falls[0]]
+    if not falls or len(rises) != len(falls):
+        raise PlotError(f"en falls {len(falls)} times and rises {len(rises)} times, so no figure is drawn")
+    return list(zip(falls, rises))
+
+
+def draw_power_down(runs):
+    _, time, _, enable = runs[DOWN_CORNERS[0]]
+    pulses = enable_edges(time, enable)
+    if len(pulses) != 2:
+        raise PlotError(f"en goes low {len(pulses)} times, not twice as the wake and pulse figures read it")
+
+    figure = plt.figure(figsize=TALL, dpi=DPI)
+    grid = figure.add_gridspec(2, len(pulses))
+    whole = figure.add_subplot(grid[0, :])
+    zooms = [figure.add_subplot(grid[1, index]) for index in range(len(pulses))]
+
+    for corner in DOWN_CORNERS:
+        found, time, vref, enable = runs[corner]
+        whole.plot(time * 1e6, enable, color=COLOURS[corner], linestyle="--", linewidth=1, label=f"en, {corner}")
+        whole.plot(time * 1e6, vref, color=COLOURS[corner], linewidth=1.2, label=f"VREF, {corner}")
+        for axis, (_, rise) in zip(zooms, pulses):
+            window = (time > rise - 4e-6) & (time < rise + 20e-6)
+            axis.plot(time[window] * 1e6, enable[window], color=COLOURS[corner], linestyle="--", linewidth=1)
+            axis.plot(time[window] * 1e6, vref[window], color=COLOURS[corner], linewidth=1.2)
+    whole.set_title(f"VREF and en, code {NOMINAL_CODE}, 5 pF load", fontsize=10)
+    whole.legend(fontsize=7, loc="upper center", ncol=2 * len(DOWN_CORNERS))
+
+    # wake-up and pulse, with the times that the deck reads
+    for axis, (fall, rise), key in zip(zooms, pulses, ("wake_us", "pulse_us")):
+        axis.set_title(f"en rises at {rise * 1e6:.0f} us after {(rise - fall) * 1e6:.0f} us low", fontsize=9)
+        lines = [f"{corner}: {runs[corner][0][key]:.1f} us" for corner in DOWN_CORNERS]
+        axis.text(0.97, 0.04, f"within {BAND * 1e3:g} mV of final VREF after\n" + "\n".join(lines),
+                  transform=axis.transAxes, fontsize=7, ha="right", va="bottom")
+    for axis in (whole, *zooms):
+        axis.set_xlabel("time (us)")
+        axis.set_ylabel("voltage (V)")
+        axis.set_ylim(-0.2, 4.2)
+        axis.grid(True, alpha=0.3)
+
+    spans = " and ".join(f"from {fall * 1e6:.0f} to {rise * 1e6:.0f} us" for fall, rise in pulses)
+    save(figure, "power_down.png",
+         f"Power-down bench, code {NOMINAL_CODE}, 5 pF load, supply ramped over 10 us, en driven through 10 kOhm "
+         f"and low {spans}, {' and '.join(DOWN_CORNERS)} corners without mismatch, from "
+         f"`{' '.join(powerdown_command())}`, each deck run again to write VREF and en, extracted bgr_core, "
+         f"{CELLS}")
 
 
 def draw_histogram(tc, limit, stretch):
@@ -362,8 +615,9 @@ def draw_histogram(tc, limit, stretch):
     axis.set_title("Trimmed TC over mismatch", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
+    made = f" on {record_date()}" if record_date() else ""
     save(figure, "trimmed_tc_histogram.png",
-         f"From {large.SAMPLES.relative_to(spice.ROOT)}, `make trim-large` at seed {large.SEED}, "
+         f"From {large.SAMPLES.relative_to(spice.ROOT)}, `make trim-large` at seed {large.SEED}{made}, "
          f"extracted bgr_core, {CELLS}")
 
 
@@ -373,16 +627,27 @@ def draw_histogram(tc, limit, stretch):
 FAILURES = (BenchError, PlotError, trim.TrimError, measure.MeasureError, spice.SimulationError)
 
 
-def hand_runs():
-    """Each figure drawn from runs by hand, with its runs keyed as it reads them."""
-    return [
+def hand_runs(prepared):
+    """Each figure drawn from runs by hand, with its runs keyed as it reads them.
+
+    A figure that re-runs the decks of a signoff run is left out where that
+    run failed, which main has reported.
+    """
+    runs = [
         (draw_code,        {"typical": (code_curve,)}),
         (draw_temperature, {"typical": (temperature_curves,)}),
         (draw_loop,        {"typical": (loop_response, "typical")}),
         (draw_psrr,        {corner: (psrr_response, corner) for corner in CORNERS}),
-        (draw_power_up,    {(corner, ramp): (power_up, corner, ramp)
-                            for corner in RAMP_CORNERS for ramp in RAMPS}),
     ]
+    if "ramp" in prepared:
+        jobs = {("nominal", corner): (power_up, corner, SLOW_RAMP) for corner in RAMP_CORNERS}
+        jobs.update({("sample", sample): (settle_sample, folder, sample)
+                     for sample, folder in prepared["ramp"].items()})
+        runs.append((draw_power_up, jobs))
+    if "powerdown" in prepared:
+        runs.append((draw_power_down, {corner: (power_down, folder, corner)
+                                       for corner, folder in prepared["powerdown"].items()}))
+    return runs
 
 
 def main(argv=None):
@@ -400,13 +665,24 @@ def main(argv=None):
     # large-sample record
     failed = []
     try:
-        draw_histogram(large_tc(), limit, stretch)
+        tc = large_tc()
+        check_data("draw_histogram", tc)
+        draw_histogram(tc, limit, stretch)
     except FAILURES as error:
         failed.append(f"draw_histogram: {error}")
 
+    # signoff runs whose decks are run again, one at a time at TRIM_JOBS cores
+    prepared = {}
+    for name, run in (("ramp", run_ramp_samples), ("powerdown", run_powerdown)):
+        try:
+            prepared[name] = run()
+        except FAILURES as error:
+            failed.append(f"{run.__name__}: {error}")
+
     # runs by hand, at most WORKERS ngspice at once
     with ThreadPoolExecutor(WORKERS) as pool:
-        submitted = [(draw, {key: pool.submit(*job) for key, job in jobs.items()}) for draw, jobs in hand_runs()]
+        submitted = [(draw, {key: pool.submit(*job) for key, job in jobs.items()})
+                     for draw, jobs in hand_runs(prepared)]
         for draw, futures in submitted:
             runs = {}
             for key, future in futures.items():
@@ -416,6 +692,7 @@ def main(argv=None):
                     failed.append(f"{draw.__name__} at {key}: {error}")
             if len(runs) == len(futures):
                 try:
+                    check_data(draw.__name__, runs)
                     draw(runs)
                 except FAILURES as error:
                     failed.append(f"{draw.__name__}: {error}")
@@ -424,7 +701,9 @@ def main(argv=None):
     try:
         for corner in CORNERS:
             run_trim(corner, arguments.reuse)
-        draw_trimmed({corner: trimmed_sweeps(corner) for corner in CORNERS}, limit)
+        sweeps = {corner: trimmed_sweeps(corner) for corner in CORNERS}
+        check_data("draw_trimmed", sweeps)
+        draw_trimmed(sweeps, limit)
     except FAILURES as error:
         failed.append(f"trimmed samples: {error}")
 
