@@ -267,3 +267,31 @@ and 3.6 V against 1.0 V. A weaker XOVR (w=1u l=4u instead of w=2u l=1u) moved
 it by 2 mV or less. The detector is now w=0.5u l=5u, which releases between
 0.642 V (fast_hot, 2.7 V) and 0.978 V (slow_cold, 3.6 V), and the bench
 release keeps the figure as the row startup_release.
+
+23. Planted compensation fault oscillated with the start-up
+------------------------------------------------------------
+
+With Cc at a third of its area, the loop bench at fast_hot gave no figure,
+so signoff could not count the fault compensation_third as caught. The
+power-up ended in a sustained oscillation of VREF between 0.52 and 1.56 V,
+and kick rose to 1.45 V in every cycle. The loop rings far below the
+release voltage, the start-up acts again and holds the second stage off,
+and VREF overshoots. The operating point taken from the end of that power-up
+was 0.83 V, and the loop gain there never crossed 0 dB. The power-up before
+each AC bench now keeps its last 10 us at 0.5 us steps. VREF swinging by more
+than 5 mV and crossing its mean four times or more is an oscillation, for
+which the loop bench prints a phase margin of 0 and the swing. A swing
+without crossings is a power-up that has not settled and gives no figure.
+The fault now reads 0 degrees at fast_hot (swing 981 mV), 8.7 at typical
+and 17.0 at slow_cold.
+
+24. Settled sweeps repeated every temperature after one stop
+------------------------------------------------------------
+
+The temperature sweeps of the trim bench run 20 power-ups in one deck, and
+after the start-up change one power-up in about twenty stopped with
+"timestep too small" on a Q2 unit a microsecond into the ramp. The whole
+deck was then run again at a 0.2 us step limit, which cost about three
+times the run. In CI 33 of 60 trimmed sweeps took that second try. ngspice
+goes on to the next temperature after a stopped power-up, so a further try
+now reruns only the temperatures whose table does not reach its end.

@@ -14,7 +14,7 @@ import tomllib
 import numpy as np
 
 from . import measure, spice, trim
-from .runner import (EDGE_WINDOW_V, NOMINAL_CODE, STATE_TIME, WINDOW_V, BenchError, Circuit, Runner,
+from .runner import (EDGE_WINDOW_V, NOMINAL_CODE, STATE_TIME, WINDOW_V, BenchError, Circuit, Oscillating, Runner,
                      check_alive, check_codes_alive, echoed, read_columns, report)
 
 TARGET_FILE   = spice.ROOT / "target" / "production_target.toml"
@@ -182,12 +182,22 @@ def psrr_bench(runner):
 
 
 def loop_bench(runner):
+    """Phase margin, DC gain and load-step ringing, worst of LOOP_CODES.
+
+    A closed loop whose power-up ends in a sustained oscillation has no
+    operating point for the AC analysis and no phase margin, so its margin is
+    printed as 0 with the swing of VREF, and no other figure is given.
+    """
     margins, gains, rings, figures, vref = [], [], [], {}, {}
     for code in LOOP_CODES:
         name = f"loop_{code}"
         control = ["op", 'echo "vref_op = $&v(vref_v)"', "ac dec 40 0.1 100meg",
                    f"wrdata {name}.txt v(out_v) v(vref_v) i(vprobe_i)"]
-        log = runner.simulate(name, TIAN, control, code, outputs=[f"{name}.txt"])
+        try:
+            log = runner.simulate(name, TIAN, control, code, outputs=[f"{name}.txt"])
+        except Oscillating as error:
+            print(f"loop: {error}", file=sys.stderr)
+            return {f"swing_mv_code{code}": error.swing_v * 1e3, "pm_deg": 0.0}
         vref[code] = echoed(log, "vref_op")
         table = read_columns(runner.folder / f"{name}.txt", 9)
         frequency = table[:, 0]

@@ -26,6 +26,10 @@ WINDOW_V      = (1.10, 1.30)
 EDGE_WINDOW_V = (1.00, 1.40)
 NOMINAL_CODE  = 16
 STATE_TIME    = 200e-6
+STATE_WINDOW  = 10e-6
+STATE_STEP    = 0.5e-6
+SWING_V       = 5e-3
+SWING_CROSSES = 4
 DWELL         = 60e-6
 SAMPLE_STEP   = 10e-6
 SETTLED_V     = 10e-6
@@ -43,6 +47,14 @@ OPTIONS       = ".option method=gear reltol=1e-4 rshunt=1e15"
 
 class BenchError(RuntimeError):
     pass
+
+
+class Oscillating(BenchError):
+    """The power-up ends swinging about a mean, so there is no operating point to analyse."""
+
+    def __init__(self, message, swing_v):
+        super().__init__(message)
+        self.swing_v = swing_v
 
 
 # ----------------------------------------------------------------------------
@@ -130,18 +142,25 @@ class Runner:
                     raise
 
     def state(self, circuit, code, temperature):
-        """Node voltages at the end of a power-up."""
+        """Node voltages at the end of a power-up, which must neither be dead nor swing.
+
+        The last STATE_WINDOW of the power-up is kept at STATE_STEP, so that a
+        closed loop that oscillates is told from one that has settled.
+        """
         prefix = [f"option temp={temperature}"] if temperature is not None else []
         raw = self.folder / "state.raw"
         raw.unlink(missing_ok=True)
+        window = f"tran {STATE_STEP:g} {STATE_TIME:g} {STATE_TIME - STATE_WINDOW:g}"
         self.power_up("state", lambda step, ramp: self.deck(
-            "state", circuit, [*prefix, f"tran 50u {STATE_TIME} 0 {step}", "set filetype=ascii", "write state.raw"],
+            "state", circuit, [*prefix, f"{window} {step}", "set filetype=ascii", "write state.raw"],
             code, f"pwl(0 0 {ramp} {{vdd}})", options=OPTIONS + " interp"))
-        voltages = read_raw_last(raw)
+        points = read_raw(raw)
+        voltages = points[-1]
+        where = f"code {code}, {temperature} C"
         for node in circuit.probes:
             if voltages.get(node, 0.0) < 0.5:
-                raise BenchError(f"the reference did not start at code {code}, {temperature} C "
-                                 f"({node} = {voltages.get(node, 0.0):.3f} V)")
+                raise BenchError(f"the reference did not start at {where} ({node} = {voltages.get(node, 0.0):.3f} V)")
+            check_settled([point[node] for point in points], f"{node} at {where}")
         return voltages
 
     def simulate(self, title, circuit, control, code, temperature=None, outputs=(), supply="{vdd}"):
@@ -163,20 +182,33 @@ class Runner:
         Each temperature gets one power-up, held STATE_TIME at the first code,
         and then DWELL at each further code. Values are read at the end of each
         hold and must have moved less than SETTLED_V over the SAMPLE_STEP before.
+
+        ngspice goes on to the next temperature after a power-up stops, so a
+        further try reruns only the temperatures whose table is short.
         """
         ends = [STATE_TIME + DWELL * index for index in range(len(codes))]
-
-        def deck_of(step, ramp):
+        pending = list(range(len(temperatures)))
+        for attempt, (step, ramp) in enumerate(TRIES):
             control = []
-            for index, temperature in enumerate(temperatures):
+            for index in pending:
                 (self.folder / f"{title}_{index}.txt").unlink(missing_ok=True)
-                control += [f"option temp={temperature}"] if temperature is not None else []
+                control += [f"option temp={temperatures[index]}"] if temperatures[index] is not None else []
                 control += [*alters, f"tran {SAMPLE_STEP} {ends[-1]} 0 {step}",
                             f"wrdata {title}_{index}.txt " + " ".join(f"v({probe})" for probe in probes)]
-            return self.deck(title, circuit, control, 0, f"pwl(0 0 {ramp} {{vdd}})", options=OPTIONS + " interp",
+            deck = self.deck(title, circuit, control, 0, f"pwl(0 0 {ramp} {{vdd}})", options=OPTIONS + " interp",
                              drive=code_schedule(codes, ends, ramp))
+            try:
+                spice.run(deck, self.folder, title)
+            except spice.SimulationError as error:
+                if "Timestep too small" not in str(error) or attempt == len(TRIES) - 1:
+                    raise
+            pending = [index for index in pending
+                       if not reaches(self.folder / f"{title}_{index}.txt", ends[-1], 2 * len(probes))]
+            if not pending:
+                break
+        if pending:
+            raise BenchError(f"{title}: no full power-up at {', '.join(str(temperatures[index]) for index in pending)}")
 
-        self.power_up(title, deck_of)
         found = {}
         for index, temperature in enumerate(temperatures):
             table = read_columns(self.folder / f"{title}_{index}.txt", 2 * len(probes))
@@ -206,22 +238,51 @@ def code_schedule(codes, ends, ramp="10u"):
     return "\n".join(lines) + "\n"
 
 
-def read_raw_last(path):
-    """Node voltages at the last point of an ASCII rawfile; device-internal nodes are left out."""
+def reaches(path, end, columns):
+    """True when a table of that many columns runs to end."""
+    try:
+        if path.stat().st_size == 0:
+            return False
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError):
+        return False
+    return table.shape[1] == columns and table.shape[0] >= 2 and table[-1, 0] >= end - 1e-9
+
+
+def read_raw(path):
+    """Node voltages at each point of an ASCII rawfile; device-internal nodes are left out."""
     try:
         lines = path.read_text().splitlines()
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         start = lines.index("Variables:") + 1
         names = [lines[start + index].split()[1:3] for index in range(count)]
         values_at = lines.index("Values:") + 1
-        values = [line.split()[-1] for line in lines[values_at:] if line.strip()]
-        last = [float(value) for value in values[-count:]]
+        values = [float(line.split()[-1]) for line in lines[values_at:] if line.strip()]
     except (OSError, StopIteration, ValueError, IndexError) as error:
         raise BenchError(f"cannot read the power-up state {path}: {error}") from error
     if not values or len(values) % count:
         raise BenchError(f"{path}: a point is cut short")
-    return {name[2:-1]: value for (name, kind), value in zip(names, last)
-            if kind == "voltage" and name.startswith("v(") and "#" not in name}
+    keep = [(index, name[2:-1]) for index, (name, kind) in enumerate(names)
+            if kind == "voltage" and name.startswith("v(") and "#" not in name]
+    return [{node: values[offset + index] for index, node in keep} for offset in range(0, len(values), count)]
+
+
+def read_raw_last(path):
+    """Node voltages at the last point of an ASCII rawfile."""
+    return read_raw(path)[-1]
+
+
+def check_settled(values, what):
+    """Refuse a swing over SWING_V: an oscillation where it crosses its mean SWING_CROSSES times or more."""
+    values = np.asarray(values, dtype=float)
+    swing = float(values.max() - values.min())
+    if swing <= SWING_V:
+        return
+    crosses = int(np.count_nonzero(np.diff(np.sign(values - values.mean()))))
+    if crosses >= SWING_CROSSES:
+        raise Oscillating(f"{what} swings by {swing * 1e3:.1f} mV and crosses its mean {crosses} times "
+                          "at the end of the power-up", swing)
+    raise BenchError(f"{what} still moves by {swing * 1e3:.1f} mV at the end of the power-up")
 
 
 def read_columns(path, columns):

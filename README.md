@@ -216,7 +216,10 @@ bench's operating point holds the degenerate state (vref = 0.700 V,
 va = vb = sense = 0.604 V, kick 2.11 V, hold 1.25 V, nbias 0.65 V), and the
 bench gives no figure unless vref and va start within 5 mV of it.
 
-The loop bench judges every crossing of 0 dB and keeps the least margin. It
+The loop bench judges every crossing of 0 dB and keeps the least margin. A
+power-up that ends in a sustained oscillation of VREF (a swing over 5 mV that
+crosses its mean four times or more in the last 10 us) has no operating point
+to analyse, so the bench prints a margin of 0 and the swing. It
 also prints the loop gain's phase at 0.1 Hz, which stays within half a degree
 of zero at every corner and code, and the ringing of VREF after a 2 uA load
 step with 100 ns edges into the 5 pF load. A second-order loop of 55 degrees
