@@ -23,8 +23,9 @@
 *   typical       72.6 dB        109-124 kHz   85.8 deg       0 %
 *   slow_cold     77.0 dB        107-121 kHz   84.5 deg       0 %
 *   fast_hot      66.5 dB        113-127 kHz   87.7 deg       0 %
-* Offset at VREF 3.18 mV sigma over 20 samples (typical), offset gain 13.9 to
-* 14.5.
+* Offset at VREF 2.28 mV sigma over 20 samples (typical), offset gain 13.9 to
+* 14.5. The same row read 3.18 mV on the draws before the power-down devices
+* changed the order of the mismatch draws.
 
 .subckt bgr_amp vdd vss inp inn out en right
 

@@ -11,18 +11,19 @@ Ductrim: trimmed 1.2 V bandgap reference on IHP SG13G2
 - 1.2 V reference from a 2.7 to 3.6 V supply, -40 to 125 C
 - One trim at 27 C with a 5-bit code, to a production target extracted from
   the circuit itself
-- Trimmed box-method drift at most 25.7 ppm/C over 400 large-sample draws of
-  the extracted core, against a limit of 60 ppm/C
-- Trim span at least 67 mV up and 72 mV down from code 16, in steps of 4.1 to
-  5.9 mV
-- 25.1 uA supply current at typical
-- DC PSRR at least 66.8 dB, 44.0 dB at 100 kHz
+- Trimmed box-method drift at most 19.8 ppm/C over CI's 60 samples and
+  25.7 ppm/C over 400 earlier large-sample draws of the extracted core,
+  against a limit of 60 ppm/C
+- Trim span at least 66.9 mV up and 71.4 mV down from code 16, in steps of
+  4.1 to 5.9 mV
+- 25.0 uA supply current at typical
+- DC PSRR at least 66.9 dB, 43.9 dB at 100 kHz
 - Stable into 5 pF with at least 84.5 degrees of phase margin
 - Level-sensitive start-up for supply ramps of 10 us to 1 ms, within 2 mV
   in under 9 us after a 10 us ramp in every one of 20 mismatch samples at
   slow_cold
 - Power-down pin en, under 10 nA at typical, with vref pulled to vss
-- Verilog-A model fitted from block runs, within 0.22 mV of the transistors
+- Verilog-A model fitted from block runs, within 0.23 mV of the transistors
 
 2. Description
 --------------
@@ -158,13 +159,15 @@ margin, the settling and the power-down figures are therefore set by
 schematic blocks on an extracted core. The sources are:
 
 - [S] `signoff run signoff/ductrim.toml` within `.ci/run` on a clean clone
-  on 2026-12-24, 20 fixed-seed mismatch samples a corner for the trim rows,
+  on 2026-12-25, 20 fixed-seed mismatch samples a corner for the trim rows,
   at typical for the amplifier offset and at slow_cold for the start-up and
   wake-up samples.
 - [V] `signoff sim signoff/ductrim.toml model --corner CORNER`, the model
   bench at each corner on the extracted core.
 - [L] `make trim-large` (doc/runs/trim_large.md), the trim bench on the
-  extracted core, 300 samples at fast_hot and 100 at slow_cold, seed 7.
+  extracted core, 300 samples at fast_hot and 100 at slow_cold, seed 7. It
+  was run before the start-up override and the power-down devices were
+  added and has not been run again.
 - [C] `signoff run signoff/bgr_core.toml`, the extracted core alone.
 - [M] `make spread` (doc/runs/spread.md), the Verilog-A model.
 
@@ -202,9 +205,9 @@ schematic blocks on an extracted core. The sources are:
      - [S] target bench, extracted core
    * - Trimmed VREF error
      - 27 C, nearest code
-     - 0.004
-     - 1.14
-     - 2.40
+     - 0.017
+     - 0.97
+     - 2.49
      - mV
      - [S] 60 samples, extracted core
    * - Trimmed VREF error
@@ -216,9 +219,9 @@ schematic blocks on an extracted core. The sources are:
      - [L] 400 samples, extracted core
    * - Trimmed TC, box method
      - -40 to 125 C
-     - 5.7
+     - 5.5
      - 8.9
-     - 25.5
+     - 19.8
      - ppm/C
      - [S] 60 samples, extracted core
    * - Trimmed TC, box method
@@ -230,23 +233,23 @@ schematic blocks on an extracted core. The sources are:
      - [L] 400 samples, extracted core
    * - Trim span up
      - VREF(31) - VREF(16), 27 C
-     - 67.4
-     - 71.7
-     - 77.5
+     - 66.9
+     - 72.1
+     - 77.0
      - mV
      - [S] 60 samples, extracted core
    * - Trim span down
      - VREF(16) - VREF(0), 27 C
-     - 72.0
-     - 76.6
-     - 82.4
+     - 71.4
+     - 76.8
+     - 81.8
      - mV
      - [S] 60 samples, extracted core
    * - Trim step
      - adjacent codes, 27 C
-     - 4.33
+     - 4.30
      -
-     - 5.38
+     - 5.35
      - mV
      - [S] 60 samples, extracted core
    * - Trim step
@@ -266,22 +269,22 @@ schematic blocks on an extracted core. The sources are:
    * - Supply current
      - typical, settled
      -
-     - 25.08
+     - 25.01
      -
      - uA
      - [S] extracted core
    * - DC PSRR
      - codes 0, 16, 31
-     - 66.8
+     - 66.9
      - 71.7
      - 72.6
      - dB
      - [S] extracted core
    * - PSRR at 100 kHz
      - codes 0, 16, 31
-     - 44.0
-     - 47.4
-     - 48.6
+     - 43.9
+     - 47.3
+     - 48.4
      - dB
      - [S] extracted core
    * - Phase margin
@@ -302,7 +305,7 @@ schematic blocks on an extracted core. The sources are:
      - 100 us after a 10 us or 1 ms ramp
      - 0
      - 0
-     - 0.004
+     - 0
      - mV
      - [S] extracted core
    * - Settling time
@@ -330,7 +333,7 @@ schematic blocks on an extracted core. The sources are:
      - while acting, 10 us and 1 ms ramps
      -
      - 14.2
-     - 17.4
+     - 14.2
      - uA
      - [S] extracted core
    * - Supply current, en low
@@ -364,7 +367,7 @@ schematic blocks on an extracted core. The sources are:
    * - Amplifier offset at VREF
      - one sigma, before trim, typical
      -
-     - 3.18
+     - 2.28
      -
      - mV
      - [S] 20 samples, extracted core
@@ -378,10 +381,18 @@ schematic blocks on an extracted core. The sources are:
    * - Model against transistors
      - -40 to 125 C, codes 0, 16, 31
      -
-     - 0.17
-     - 0.22
+     - 0.18
+     - 0.23
      - mV
      - [S] model bench, extracted core
+
+The mismatch samples of [S] are not those of earlier runs. The kit draws
+mismatch per device in netlist order, and the start-up override and the
+power-down devices changed that order. The amplifier offset at VREF of the
+present 20 samples (2.28 mV sigma) and the 3.18 mV of the earlier 20 are two
+draws of one spread. The 200 amplifier copies of section 12 give 229 to
+252 uV of input offset, about 3.2 to 3.6 mV at VREF at an offset gain near
+14.
 
 6. Typical characteristics
 --------------------------
@@ -390,7 +401,8 @@ The curves below are made by `make plots` (ductrim/plots.py) from
 simulation runs of the extracted bgr_core with the schematics of bgr_amp and
 bgr_startup. A caption line under each names its run and corners. The
 trimmed curves are CI's 20 mismatch samples a corner, and the histogram
-comes from the large-sample record.
+comes from the large-sample record, which predates the start-up override
+and the power-down devices.
 
 The power-up curves show CI's 20 mismatch samples at slow_cold after a 10 us
 ramp, where the start-up is weakest, and section 7 gives their settling.
@@ -431,9 +443,9 @@ swept, sense at 0.82 V and hold at 0.7 V, at both supply ends of every
 corner.
 
 The table below gives the settling, from `signoff run` in CI (rows
-settling_samples, settling_samples_aim and hung_start). The settling time is
-taken from the end of the supply ramp to the last moment VREF lies more than
-2 mV from its final value.
+settling_samples, settling_samples_aim, hung_start and hung_start_samples).
+The settling time is taken from the end of the supply ramp, or from the
+release, to the last moment VREF lies more than 2 mV from its final value.
 
 .. list-table::
    :header-rows: 1
@@ -448,15 +460,15 @@ taken from the end of the supply ramp to the last moment VREF lies more than
      - 8.8 us
      - 100 us (aim 50 us)
    * - Release from the degenerate state
-     - typical, slow_cold, fast_hot
-     - 6.7 us
+     - every corner, and 20 samples at slow_cold
+     - 7.5 us
      - 100 us
 
 `make startup-samples` (doc/runs/startup_samples.md) ran the same 20-sample
 ramp at slow_cold with 2.7 V and 3.6 V and with a 1 ms ramp, at typical, and
 at fast_hot with 3.6 V and 2.7 V, and the power-down bench over 20 samples at
 slow_cold. All 140 ramp samples came within 2 mV in at most 8.8 us after
-the ramp, and every wake-up within 6.4 us of en rising.
+the ramp, and every wake-up of those 20 samples within 6.4 us of en rising.
 
 While XOVR holds the second stage off, XP7 and the injection lift vref above
 its final value. VREF peaks at up to 1.82 V for about 2 us after a 10 us
@@ -510,7 +522,9 @@ high at 200 us, and pulses it low for 1 us at 400 us.
      - every corner
      - 2 mV
 
-VREF is back within 2 mV 6 to 8 us after en rises, like a power-up.
+VREF is back within 2 mV at most 8.3 us after en rises, like a power-up, and
+peaks near 1.6 V on the way (powerdown bench, every corner and code, and 20
+samples at slow_cold).
 
 9. Production trim procedure
 ----------------------------
@@ -570,7 +584,8 @@ the core alone with a source on vref for the offset gain, and bgr_amp in a
 fixture that feeds its output back through the core's gain. The whole
 reference is simulated only to compare. The table below gives the worst
 difference from -40 to 125 C at codes 0, 16 and 31, from `signoff sim
-signoff/ductrim.toml model` on 2026-12-24 on the extracted core.
+signoff/ductrim.toml model` within CI's `signoff run` on 2026-12-25 on the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -581,11 +596,11 @@ signoff/ductrim.toml model` on 2026-12-24 on the extracted core.
      - Where
      - Limit
    * - typical
-     - 0.17 mV
+     - 0.18 mV
      - 125 C, code 31
      - 1.5 mV
    * - slow_cold
-     - 0.22 mV
+     - 0.23 mV
      - 125 C, code 31
      - 1.5 mV
    * - fast_hot
@@ -634,10 +649,12 @@ keeps the Kuijk loop and changes six things.
 -----------------------------
 
 `make spread` (doc/runs/spread.md) draws 10,000 samples at each corner on
-the Verilog-A model. The sigmas come from mismatch runs of the blocks: 2000
-npn13G2 units (0.100 to 0.102 in ln area), 2000 strips of each rppd size
-(1.0 % small, 0.24 % large) and 200 copies of bgr_amp (229 to 252 uV of
-input offset). The table below gives its spread, every figure from the model.
+the Verilog-A model. Its block runs were made before the start-up override
+and the power-down devices were added and have not been run again. The
+sigmas come from mismatch runs of the blocks: 2000 npn13G2 units (0.100 to
+0.102 in ln area), 2000 strips of each rppd size (1.0 % small, 0.24 % large)
+and 200 copies of bgr_amp (229 to 252 uV of input offset). The table below
+gives its spread, every figure from the model.
 
 .. list-table::
    :header-rows: 1

@@ -91,38 +91,56 @@ it.
 ## 3. Results
 
 The table below was made by `signoff run signoff/ductrim.toml` within
-`.ci/run` on a clean clone on 2026-12-24, at the three locked corners:
+`.ci/run` on a clean clone on 2026-12-25, at the three locked corners:
 typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives and
 HBT) and fast_hot (ff, 3.6 V, 125 C, bcs). Every run simulates
 the extracted bgr_core and the schematics of bgr_amp and bgr_startup.
 signoff's own table marks these rows "on the schematic", because two of the
 three blocks are schematics. Each figure is the worst over the corners and
-mismatch samples that the row asks for.
+mismatch samples that the row asks for. The locked rows come first and the
+project's own rows after them.
 
 | Row | Limit | Worst | Where | Bench, netlist |
 |---|---|---|---|---|
 | function_typical | 1.10 to 1.30 V | 1.2012 V | typical | function, extracted core |
 | function_corners | 1.10 to 1.30 V | 1.1926 V | fast_hot | function, extracted core |
-| supply_current | at most 60 uA | 25.08 uA | typical | function, extracted core |
-| psrr_dc | at least 50 dB | 66.8 dB | fast_hot | psrr, extracted core |
-| psrr_100k (stretch) | at least 30 dB | 44.0 dB | fast_hot | psrr, extracted core |
+| supply_current | at most 60 uA | 25.01 uA | typical | function, extracted core |
+| psrr_dc | at least 50 dB | 66.9 dB | fast_hot | psrr, extracted core |
+| psrr_100k (stretch) | at least 30 dB | 43.9 dB | fast_hot | psrr, extracted core |
 | phase_margin | at least 55 deg | 84.5 deg | slow_cold | loop, extracted core |
-| settling | at most 2 mV | 0.004 mV | slow_cold, 10 us ramp | ramp, extracted core |
-| settling_code0_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 0 | ramp, extracted core |
-| settling_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 16 | ramp, extracted core |
+| settling | at most 2 mV | 0 mV | every corner, both ramps | ramp, extracted core |
 | vref_monotonic | at least 0.001 mV | 4.82 mV | slow_cold | codes, extracted core |
 | tc_monotonic | at least 0.001 ppm/C | 12.34 ppm/C | slow_cold | codes, extracted core |
-| trim_span_up | at least 60 mV | 67.4 mV | slow_cold, sample 20 | trim, extracted core |
-| trim_span_down | at least 60 mV | 72.0 mV | slow_cold, sample 20 | trim, extracted core |
-| trim_step_min | at least 3 mV | 4.33 mV | slow_cold, sample 8 | trim, extracted core |
-| trim_step_max | at most 6 mV | 5.38 mV | typical, sample 14 | trim, extracted core |
-| trim_error | at most 5 mV | 2.40 mV | slow_cold, sample 12 | trim, extracted core |
-| trimmed_tc | at most 60 ppm/C | 25.5 ppm/C | typical, sample 4 | trim, extracted core |
-| trimmed_tc_stretch | at most 35 ppm/C | 25.5 ppm/C | typical, sample 4 | trim, extracted core |
-| amp_offset | at most 5 mV sigma | 3.18 mV | typical, 20 samples | amp, extracted core |
-| target_shift | at most 0.5 mV | 0.0003 mV | typical | target, extracted core |
+| trim_span_up | at least 60 mV | 66.9 mV | slow_cold, sample 20 | trim, extracted core |
+| trim_span_down | at least 60 mV | 71.4 mV | slow_cold, sample 20 | trim, extracted core |
+| trim_step_min | at least 3 mV | 4.30 mV | slow_cold, sample 8 | trim, extracted core |
+| trim_step_max | at most 6 mV | 5.35 mV | typical, sample 14 | trim, extracted core |
+| trim_error | at most 5 mV | 2.49 mV | slow_cold, sample 10 | trim, extracted core |
+| trimmed_tc | at most 60 ppm/C | 19.7 ppm/C | slow_cold, sample 9 | trim, extracted core |
+| trimmed_tc_stretch | at most 35 ppm/C | 19.7 ppm/C | slow_cold, sample 9 | trim, extracted core |
+| amp_offset | at most 5 mV sigma | 2.28 mV | typical, 20 samples | amp, extracted core |
+| model_agreement | at most 1.5 mV | 0.226 mV | slow_cold | model, extracted core |
+| target_shift | at most 0.5 mV | 0.001 mV | typical | target, extracted core |
 | target_code | 13.5 to 17.5 | 16.031 | typical | target, extracted core |
-| model_agreement | at most 1.5 mV | 0.225 mV | slow_cold, 125 C, code 31 | model, extracted core |
+| settling_code0_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 0 | ramp, extracted core |
+| settling_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 16 | ramp, extracted core |
+| settling_samples | at most 2 mV | 0 mV | slow_cold, 10 us ramp, 20 samples | ramp, extracted core |
+| settling_samples_aim (stretch) | at most 50 us | 8.81 us | slow_cold, sample 1 | ramp, extracted core |
+| startup_current | at most 200 uA | 14.2 uA | typical, 10 us ramp | ramp, extracted core |
+| startup_release | at most 1.0 V | 0.978 V | slow_cold, 3.6 V | release, bgr_startup schematic alone |
+| hung_start | at most 2 mV | 0 mV | every corner | hung, extracted core |
+| hung_start_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | hung, extracted core |
+| powerdown_current_typical | at most 10 nA | 0.039 nA | typical, code 31 | powerdown, extracted core |
+| powerdown_current | at most 1000 nA | 8.6 nA | fast_hot, code 31 | powerdown, extracted core |
+| powerdown_pulldown | at most 10 mV | 0.016 mV | typical | powerdown, extracted core |
+| wake | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
+| wake_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | powerdown, extracted core |
+| enable_pulse | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
+
+The mismatch samples are not those of runs before the start-up override and
+the power-down devices were added, because the kit draws mismatch per device
+in netlist order. The amplifier offset of 2.28 mV sigma and the earlier
+3.18 mV are two draws of one spread.
 
 Every open item stands in `signoff/pending`.
 
@@ -163,9 +181,9 @@ has met every row but those listed in `signoff/pending`.
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
 OpenVAF, KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with the packages
 in `requirements.txt`. `.ci/run` installs what is missing, runs `make layout`
-and then `make test`. On a clean clone with an empty HOME it took 16 minutes
-13 seconds on 8 cores (95 CPU minutes), on 2026-12-24. Both configurations
-ended `SIGNOFF PASS` in that run.
+and then `make test`. On a clean clone with an empty HOME it took 21 minutes
+11 seconds on 8 cores (148 CPU minutes), on 2026-12-25, with 163 pytest
+cases passed. Both configurations ended `SIGNOFF PASS` in that run.
 
 ## 5. Verification
 
@@ -257,10 +275,18 @@ The first crossings run stopped on the 10 us ramp at slow_cold_high
 every bench gave its figures at every crossing, and the case is kept as the
 row settling_high.
 
+The start-up record ran 140 ramp samples and 20 power-down samples, all with
+their figures and none missed. The slowest came within 2 mV 8.8 us after a
+10 us ramp (slow_cold, 2.7 V), and the start-up drew at most 18.0 uA
+(slow_cold, 3.6 V).
+
 The large-sample run drew 300 samples at fast_hot and 100 at slow_cold at
 seed 7, on the extracted core, and every sample gave its figures. It took 523
-CPU minutes in 67 minutes on 8 cores. The table below gives its worst figures
-over both corners against the rows of section 3.
+CPU minutes in 67 minutes on 8 cores. It was made before the start-up
+override and the power-down devices were added, so its draws belong to that
+netlist, and it has not been run again since. The model spread of `make
+spread` dates from the same netlist. The table below gives the run's worst figures over both
+corners against the rows of section 3.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
