@@ -615,7 +615,8 @@ def draw_histogram(tc, limit, stretch):
     axis.set_title("Trimmed TC over mismatch", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    made = f" on {record_date()}" if record_date() else ""
+    day = record_date()
+    made = f" on {day}" if day else ""
     save(figure, "trimmed_tc_histogram.png",
          f"From {large.SAMPLES.relative_to(spice.ROOT)}, `make trim-large` at seed {large.SEED}{made}, "
          f"extracted bgr_core, {CELLS}")
