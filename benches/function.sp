@@ -22,18 +22,23 @@ Cload    vref    0      5p
 .control
 save v(vref) i(vsupply)
 tran 0.2u 600u
+let stop_time = time[length(time) - 1]
 meas tran vref_end   avg v(vref)      from=590u to=600u
 meas tran vref_early avg v(vref)      from=490u to=500u
 meas tran idd        avg i(vsupply)   from=500u to=600u
 let moved = abs(vref_end - vref_early)
 let supply_ua = -idd * 1e6
 
-* A dead or unsettled reference gives no figure.
+* A stopped, dead or unsettled reference gives no figure.
+if stop_time < 599.9u
+  echo "no figure: the transient stopped at $&stop_time"
+else
 if vref_end > 1.1 and vref_end < 1.3 and moved < 0.2m
   echo "vref_v = $&vref_end"
   echo "idd_ua = $&supply_ua"
 else
   echo "dead_or_unsettled_vref_v = $&vref_end"
+end
 end
 .endc
 .end

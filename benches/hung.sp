@@ -32,6 +32,7 @@ Cload    vref    0      5p
 .control
 save v(vref) v(x1.va)
 tran 0.2u 400u 0 1u
+let stop_time = time[length(time) - 1]
 let vref_start = v(vref)[0]
 let va_start = v(x1.va)[0]
 meas tran vref_final avg v(vref)  from=390u to=400u
@@ -55,6 +56,9 @@ let dead_mv = (1.1 - vref_final) * 1e3
 if vref_final > 1.3
   let dead_mv = (vref_final - 1.3) * 1e3
 end
+if stop_time < 399.9u
+  echo "no figure: the transient stopped at $&stop_time"
+else
 if abs(vref_start - 0.7) > 5m or abs(va_start - 0.604) > 5m
   echo "no figure: the run did not begin in the degenerate state"
 else
@@ -69,6 +73,7 @@ if vref_final > 1.1 and vref_final < 1.3
 else
   echo "vref_v = $&vref_final"
   echo "settle_err_mv = $&dead_mv"
+end
 end
 end
 .endc

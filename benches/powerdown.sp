@@ -49,25 +49,33 @@ Cload    vref    0      5p
 .control
 save v(vref) i(vsupply) v(code_s)
 tran 0.2u 600u 0 0.5u
-meas tran vref_final avg v(vref)      from=590u   to=600u
-meas tran vref_last  avg v(vref)      from=490u   to=500u
-meas tran vref_off   max v(vref)      from=160.1u to=200u
-meas tran idd_off    avg i(vsupply)   from=190u   to=200u
-meas tran wake_high  max v(vref)      from=300.1u to=400u
-meas tran wake_low   min v(vref)      from=300.1u to=400u
-meas tran pulse_high max v(vref)      from=501.1u to=600u
-meas tran pulse_low  min v(vref)      from=501.1u to=600u
+let stop_time = time[length(time) - 1]
+meas tran vref_final  avg v(vref)      from=590u   to=600u
+meas tran vref_last   avg v(vref)      from=490u   to=500u
+meas tran vref_before avg v(vref)      from=140u   to=150u
+meas tran vref_early  avg v(vref)      from=130u   to=140u
+meas tran vref_off    max v(vref)      from=160.1u to=200u
+meas tran idd_off     avg i(vsupply)   from=190u   to=200u
+meas tran wake_high   max v(vref)      from=300.1u to=400u
+meas tran wake_low    min v(vref)      from=300.1u to=400u
+meas tran pulse_high  max v(vref)      from=501.1u to=600u
+meas tran pulse_low   min v(vref)      from=501.1u to=600u
 let moved = abs(vref_final - vref_last)
+let moved_before = abs(vref_before - vref_early)
 let off_na = -idd_off * 1e9
 let off_vref_mv = vref_off * 1e3
+
+* Wake and pulse errors: the worst distance over each window from the final
+* VREF and from VREF before power-down, so a wake that lands off the old
+* value does not pass against its own end.
 let wake_err_mv = abs(wake_high - vref_final) * 1e3
-if abs(vref_final - wake_low) > abs(wake_high - vref_final)
-  let wake_err_mv = abs(vref_final - wake_low) * 1e3
-end
+let wake_err_mv = max(wake_err_mv, abs(vref_final - wake_low) * 1e3)
+let wake_err_mv = max(wake_err_mv, abs(wake_high - vref_before) * 1e3)
+let wake_err_mv = max(wake_err_mv, abs(vref_before - wake_low) * 1e3)
 let pulse_err_mv = abs(pulse_high - vref_final) * 1e3
-if abs(vref_final - pulse_low) > abs(pulse_high - vref_final)
-  let pulse_err_mv = abs(vref_final - pulse_low) * 1e3
-end
+let pulse_err_mv = max(pulse_err_mv, abs(vref_final - pulse_low) * 1e3)
+let pulse_err_mv = max(pulse_err_mv, abs(pulse_high - vref_before) * 1e3)
+let pulse_err_mv = max(pulse_err_mv, abs(vref_before - pulse_low) * 1e3)
 
 * Wake and return times: the last sample more than 2 mV from the final VREF
 * in each window.
@@ -77,12 +85,10 @@ let pulse_window = time gt 401.1u
 let wake_us = (vecmax(time * outside * wake_window) - 200.1u) * 1e6
 let pulse_us = (vecmax(time * outside * pulse_window) - 401.1u) * 1e6
 let wake_peak = vecmax(v(vref) * wake_window)
-echo "wake_peak_v = $&wake_peak"
-echo "off_na = $&off_na"
-echo "off_vref_mv = $&off_vref_mv"
 
-* A working reference ends inside 1.10 to 1.30 V at code 16 and inside 1.00
-* to 1.40 V at other codes. One that ends outside has not woken, so both
+* A working reference lies inside 1.10 to 1.30 V at code 16 and inside 1.00
+* to 1.40 V at other codes. The power-down figures need it seen alive and
+* settled before en falls. One that ends outside has not woken, so both
 * errors are its distance from that window.
 let low = 1.0
 let high = 1.4
@@ -94,11 +100,22 @@ let dead_mv = (low - vref_final) * 1e3
 if vref_final > high
   let dead_mv = (vref_final - high) * 1e3
 end
+if stop_time < 599.9u
+  echo "no figure: the transient stopped at $&stop_time"
+else
+if vref_before > low and vref_before < high and moved_before < 0.2m
+  echo "vref_before_v = $&vref_before"
+  echo "off_na = $&off_na"
+  echo "off_vref_mv = $&off_vref_mv"
+else
+  echo "no figure: the reference was not seen alive before power-down, vref $&vref_before"
+end
 if vref_final > low and vref_final < high
   if moved < 0.2m
     echo "vref_v = $&vref_final"
     echo "wake_err_mv = $&wake_err_mv"
     echo "wake_us = $&wake_us"
+    echo "wake_peak_v = $&wake_peak"
     echo "pulse_err_mv = $&pulse_err_mv"
     echo "pulse_us = $&pulse_us"
   else
@@ -108,6 +125,7 @@ else
   echo "vref_v = $&vref_final"
   echo "wake_err_mv = $&dead_mv"
   echo "pulse_err_mv = $&dead_mv"
+end
 end
 .endc
 .end

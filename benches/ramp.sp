@@ -74,9 +74,6 @@ if error_low > error_high
 end
 let startup_peak_ua = vecmax(abs(i(vstartup))) * 1e6
 let vref_peak = vecmax(v(vref))
-echo "startup_ua = $&startup_ua"
-echo "startup_peak_ua = $&startup_peak_ua"
-echo "vref_peak_v = $&vref_peak"
 
 * Settling time after the end of the ramp, from the last sample more than
 * 2 mV from the final VREF. A slow ramp that VREF follows to within 2 mV
@@ -104,14 +101,17 @@ let dead_mv = (low - vref_final) * 1e3
 if vref_final > high
   let dead_mv = (vref_final - high) * 1e3
 end
-if stop_time < 2.19m
+if stop_time < 2.1999m
   echo "no figure: the transient stopped at $&stop_time"
 else
+echo "startup_ua = $&startup_ua"
+echo "startup_peak_ua = $&startup_peak_ua"
 if vref_final > low and vref_final < high
   if moved < 0.2m and startup_ua < 1
     echo "vref_v = $&vref_final"
     echo "settle_err_mv = $&settle_mv"
     echo "settle_us = $&settle_us"
+    echo "vref_peak_v = $&vref_peak"
   else
     echo "unsettled_vref_v = $&vref_final"
   end

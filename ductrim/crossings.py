@@ -18,10 +18,10 @@ CORNERS = ("slow_cold_high", "fast_hot_low", "typical_slow_passives", "typical_f
 CORES   = 4
 BENCHES = {
     "function":  ("vref_v", "idd_ua"),
-    "ramp":      ("vref_v", "settle_err_mv", "settle_us", "startup_ua"),
+    "ramp":      ("vref_v", "settle_err_mv", "settle_us", "vref_peak_v", "startup_ua"),
     "release":   ("release_v",),
     "hung":      ("vref_v", "settle_err_mv", "settle_us"),
-    "powerdown": ("off_na", "off_vref_mv", "wake_err_mv", "pulse_err_mv"),
+    "powerdown": ("off_na", "off_vref_mv", "wake_err_mv", "wake_peak_v", "pulse_err_mv"),
     "loop":      ("pm_deg", "dc_gain_db", "overshoot_pct"),
     "psrr":      ("dc_db", "f100k_db"),
     "amp":       ("vref_offset_mv", "offset_gain"),

@@ -5,7 +5,9 @@
 simulation runs, and fails without drawing where a run gives no data.
 
 --reuse keeps the trimmed-sample folders of an earlier run when every sample
-in them holds its sweep and figures.
+in them holds its sweep and figures. --only NAME[,NAME] draws those figures
+alone (histogram, code, temperature, loop, psrr, power_up, power_down,
+trimmed) and leaves the other PNG files as they are.
 """
 import argparse
 import csv
@@ -651,11 +653,29 @@ def hand_runs(prepared):
     return runs
 
 
+FIGURE_NAMES = {
+    "histogram":   draw_histogram,
+    "code":        draw_code,
+    "temperature": draw_temperature,
+    "loop":        draw_loop,
+    "psrr":        draw_psrr,
+    "power_up":    draw_power_up,
+    "power_down":  draw_power_down,
+    "trimmed":     draw_trimmed,
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ductrim.plots")
     parser.add_argument("--reuse", action="store_true",
                         help="keep the trimmed-sample folders of an earlier run where they are complete")
+    parser.add_argument("--only", type=lambda text: set(text.split(",")), default=set(FIGURE_NAMES),
+                        help="draw these figures alone, with commas between them")
     arguments = parser.parse_args(argv)
+    unknown = arguments.only - set(FIGURE_NAMES)
+    if unknown:
+        parser.error(f"no figure named {', '.join(sorted(unknown))}; the figures are {', '.join(FIGURE_NAMES)}")
+    wanted = {FIGURE_NAMES[name] for name in arguments.only}
 
     try:
         limit, stretch = tc_limits()
@@ -665,16 +685,20 @@ def main(argv=None):
 
     # large-sample record
     failed = []
-    try:
-        tc = large_tc()
-        check_data("draw_histogram", tc)
-        draw_histogram(tc, limit, stretch)
-    except FAILURES as error:
-        failed.append(f"draw_histogram: {error}")
+    if draw_histogram in wanted:
+        try:
+            tc = large_tc()
+            check_data("draw_histogram", tc)
+            draw_histogram(tc, limit, stretch)
+        except FAILURES as error:
+            failed.append(f"draw_histogram: {error}")
 
     # signoff runs whose decks are run again, one at a time at TRIM_JOBS cores
     prepared = {}
-    for name, run in (("ramp", run_ramp_samples), ("powerdown", run_powerdown)):
+    for name, run, draw in (("ramp", run_ramp_samples, draw_power_up),
+                            ("powerdown", run_powerdown, draw_power_down)):
+        if draw not in wanted:
+            continue
         try:
             prepared[name] = run()
         except FAILURES as error:
@@ -683,7 +707,7 @@ def main(argv=None):
     # runs by hand, at most WORKERS ngspice at once
     with ThreadPoolExecutor(WORKERS) as pool:
         submitted = [(draw, {key: pool.submit(*job) for key, job in jobs.items()})
-                     for draw, jobs in hand_runs(prepared)]
+                     for draw, jobs in hand_runs(prepared) if draw in wanted]
         for draw, futures in submitted:
             runs = {}
             for key, future in futures.items():
@@ -699,14 +723,15 @@ def main(argv=None):
                     failed.append(f"{draw.__name__}: {error}")
 
     # CI's trimmed samples, one corner at a time at TRIM_JOBS cores
-    try:
-        for corner in CORNERS:
-            run_trim(corner, arguments.reuse)
-        sweeps = {corner: trimmed_sweeps(corner) for corner in CORNERS}
-        check_data("draw_trimmed", sweeps)
-        draw_trimmed(sweeps, limit)
-    except FAILURES as error:
-        failed.append(f"trimmed samples: {error}")
+    if draw_trimmed in wanted:
+        try:
+            for corner in CORNERS:
+                run_trim(corner, arguments.reuse)
+            sweeps = {corner: trimmed_sweeps(corner) for corner in CORNERS}
+            check_data("draw_trimmed", sweeps)
+            draw_trimmed(sweeps, limit)
+        except FAILURES as error:
+            failed.append(f"trimmed samples: {error}")
 
     for line in failed:
         print(f"plots: {line}", file=sys.stderr)

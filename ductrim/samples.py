@@ -18,7 +18,6 @@ from .spice import ROOT
 CONFIG   = "signoff/ductrim.toml"
 COUNT    = 20
 CORES    = 4
-LIMIT_MV = 2
 RECORD   = ROOT / "doc" / "runs" / "startup_samples.md"
 MADE_BY  = "`make startup-samples` (python3 -m ductrim.samples)"
 
@@ -35,18 +34,27 @@ CASES = (
 )
 
 # Figures of each sample's row, those that are worst-cased in the summary,
-# and the errors held to LIMIT_MV (the limit of settling, wake and enable_pulse).
+# and the limits of the rows that judge them (settling, wake and
+# enable_pulse at 2 mV, the peaks at 1.32 V).
 FIGURES = {
-    "ramp":      ("vref_v", "settle_err_mv", "settle_us", "startup_peak_ua"),
-    "powerdown": ("wake_err_mv", "wake_us", "pulse_err_mv", "pulse_us", "off_na"),
+    "ramp":      ("vref_v", "settle_err_mv", "settle_us", "vref_peak_v", "startup_peak_ua"),
+    "powerdown": ("wake_err_mv", "wake_us", "wake_peak_v", "pulse_err_mv", "pulse_us", "off_na"),
 }
 WORST = {
-    "ramp":      ("settle_err_mv", "settle_us", "startup_peak_ua"),
-    "powerdown": ("wake_err_mv", "wake_us", "pulse_err_mv", "pulse_us", "off_na"),
+    "ramp":      ("settle_err_mv", "settle_us", "vref_peak_v", "startup_peak_ua"),
+    "powerdown": ("wake_err_mv", "wake_us", "wake_peak_v", "pulse_err_mv", "pulse_us", "off_na"),
+}
+LIMITS = {
+    # figure          limit  unit
+    "settle_err_mv": (2,     "mV"),
+    "wake_err_mv":   (2,     "mV"),
+    "pulse_err_mv":  (2,     "mV"),
+    "vref_peak_v":   (1.32,  "V"),
+    "wake_peak_v":   (1.32,  "V"),
 }
 JUDGED = {
-    "ramp":      ("settle_err_mv",),
-    "powerdown": ("wake_err_mv", "pulse_err_mv"),
+    "ramp":      ("settle_err_mv", "vref_peak_v"),
+    "powerdown": ("wake_err_mv", "wake_peak_v", "pulse_err_mv"),
 }
 
 
@@ -86,8 +94,9 @@ def judge(bench, number, log):
     if missing:
         sample.misses.append("no " + ", ".join(missing))
     for name in JUDGED[bench]:
-        if name in found and not found[name] <= LIMIT_MV:
-            sample.misses.append(f"{name} above {LIMIT_MV} mV")
+        limit, unit = LIMITS[name]
+        if name in found and not found[name] <= limit:
+            sample.misses.append(f"{name} above {limit:g} {unit}")
     if sample.misses:
         sample.printed = printed(log, shown)
     return sample
@@ -202,7 +211,7 @@ def main():
         samples, failures = run(name, bench, corner, at)
         results.append((title(corner, at, what, supplies), bench, samples, failures))
 
-    names = [name for names in JUDGED.values() for name in names]
+    names = [f"{name} {LIMITS[name][0]:g} {LIMITS[name][1]}" for names in JUDGED.values() for name in names]
     judged = ", ".join(names[:-1]) + " or " + names[-1]
     lines = [
         "# Start-up under mismatch",
@@ -214,7 +223,7 @@ def main():
         "",
         "The first case is the draw of the CI row settling_samples and the last that of",
         "wake_samples. A sample misses when its run printed no figure of its row, or when",
-        f"{judged} exceeds {LIMIT_MV} mV.",
+        f"a figure exceeds the limit of its row ({judged}).",
         f"The run took {(time.time() - start) / 60:.0f} minutes on {CORES} cores.",
         "",
         "## 1 Summary",

@@ -13,6 +13,7 @@ startup_peak_ua = 13.76
 vref_v = 1.2062
 settle_err_mv = 0.4
 settle_us = 7.7636
+vref_peak_v = 1.2181
 """
 
 UNSETTLED = """\
@@ -41,14 +42,14 @@ def test_figures_are_read_from_the_log(tmp_path):
     found = samples.collect(tmp_path, "ramp", "slow_cold", 2)
     assert [sample.number for sample in found] == [1, 2]
     assert found[0].figures == {"vref_v": 1.2062, "settle_err_mv": 0.4, "settle_us": 7.7636,
-                                "startup_peak_ua": 13.76}
+                                "vref_peak_v": 1.2181, "startup_peak_ua": 13.76}
     assert not found[0].misses
 
 
 def test_missing_figure_is_a_miss(tmp_path):
     write(tmp_path, {1: GOOD, 2: UNSETTLED})
     found = samples.collect(tmp_path, "ramp", "slow_cold", 2)
-    assert found[1].misses == ["no vref_v, settle_err_mv, settle_us"]
+    assert found[1].misses == ["no vref_v, settle_err_mv, settle_us, vref_peak_v"]
     assert "unsettled_vref_v = 1.1523" in found[1].printed
     assert found[1].figures == {"startup_peak_ua": 15.1}
 
@@ -57,6 +58,14 @@ def test_error_above_limit_is_a_miss(tmp_path):
     write(tmp_path, {1: LATE})
     found = samples.collect(tmp_path, "ramp", "slow_cold", 1)
     assert found[0].misses == ["settle_err_mv above 2 mV"]
+
+
+def test_peak_above_limit_is_a_miss(tmp_path):
+    write(tmp_path, {1: GOOD.replace("vref_peak_v = 1.2181", "vref_peak_v = 1.3212"),
+                     2: GOOD.replace("vref_peak_v = 1.2181", "vref_peak_v = 1.3188")})
+    found = samples.collect(tmp_path, "ramp", "slow_cold", 2)
+    assert found[0].misses == ["vref_peak_v above 1.32 V"]
+    assert not found[1].misses
 
 
 def test_missing_log_is_a_miss(tmp_path):
