@@ -13,6 +13,9 @@
 * The first-stage output right is a port, so that the start-up can hold the
 * second stage off while it acts. With en low the bias string is broken, XP5
 * and XP7 are off and out is pulled to vss.
+*
+* Every power-down device takes its gate from one filtered and squared copy of
+* en, so the block switches at one threshold.
 
 * ----------------------------------------------------------------------------
 * results in the whole reference
@@ -32,8 +35,9 @@
 * ----------------------------------------------------------------------------
 * local enable
 * ----------------------------------------------------------------------------
-XENN  enb   en    vss   vss   sg13_hv_nmos  w=1u    l=0.45u
-XENP  enb   en    vdd   vdd   sg13_hv_pmos  w=2u    l=0.45u
+* enabled comes from the enable filter at the end of the cell.
+XENN  enb   enabled vss vss   sg13_hv_nmos  w=0.3u  l=2u     ; long, small crowbar current at each edge
+XENP  enb   enabled vdd vdd   sg13_hv_pmos  w=0.6u  l=2u
 
 * ----------------------------------------------------------------------------
 * input pair
@@ -93,7 +97,7 @@ XRB8  rb7   rb8   vss   rppd  w=0.5u  l=48u  b=0             ; unit
 XRB9  rb8   rb9   vss   rppd  w=0.5u  l=48u  b=0             ; unit
 XRB10 rb9   rb10  vss   rppd  w=0.5u  l=48u  b=0             ; unit
 XRB11 rb10  rb11  vss   rppd  w=0.5u  l=48u  b=0             ; unit
-XBS   rb11  en    nbias vss   sg13_hv_nmos  w=2u    l=0.45u  ; breaks the string in power-down, VGS above 2 V while on
+XBS   rb11  enabled nbias vss sg13_hv_nmos  w=2u    l=0.45u  ; breaks the string in power-down, gate from the filter as XOUTD
 XNB   nbias nbias vss   vss   sg13_hv_nmos  w=10u   l=2u     ; diode, gm/ID 15 at 2 uA
 XNT   pbias nbias vss   vss   sg13_hv_nmos  w=10u   l=2u     ; 1:1 turn to the PMOS side
 XPB   pbias pbias vdd   vdd   sg13_hv_pmos  w=10u   l=2u     ; diode, gm/ID 10 at 2 uA
@@ -103,8 +107,30 @@ XP5   tail  pbias vdd   vdd   sg13_hv_pmos  w=20u   l=2u     ; 2 x bias, 4 uA ta
 * power-down
 * ----------------------------------------------------------------------------
 XNBD  nbias enb   vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ; mirror off
-XPBU  pbias en    vdd   vdd   sg13_hv_pmos  w=1u    l=0.45u  ; XP5 and XP7 off
-XOUTD out   enb   vss   vss   sg13_hv_nmos  w=2u    l=0.45u  ; 5 pF below 10 mV within 10 us
+XPBU  pbias enabled vdd vdd   sg13_hv_pmos  w=1u    l=0.45u  ; XP5 and XP7 off, gate from the filter as XOUTD
+XOUTD out   enb   vss   vss   sg13_hv_nmos  w=0.3u  l=8u     ; weak, vref under 10 mV 5 to 7 us after en falls
+
+* ----------------------------------------------------------------------------
+* enable filter
+* ----------------------------------------------------------------------------
+* These devices come last so that the mismatch draws of the devices above keep
+* their order. The weak first inverter sets the threshold of the block and
+* charges XENC. Its pull-up is the weaker side, so a low pulse on en shorter
+* than about 1.5 us never reaches the power-down devices, while a rising en
+* acts within 0.5 us. The amplifier switches on near 1.2 V on en, well below
+* the start-up, so the start-up never runs while XP5 and XP7 are off.
+XENFN  filtered en       vss      vss  sg13_hv_nmos  w=0.3u  l=20u    ; strong side, low threshold
+XENFP1 filtered en       enpull   vdd  sg13_hv_pmos  w=0.3u  l=20u    ; weak side, two in series
+XENFP2 enpull   en       vdd      vdd  sg13_hv_pmos  w=0.3u  l=20u
+XENC   filtered vss      cap_cmim w=16u l=16u                         ; 0.38 pF, power-down 1.7 to 2.1 us after en falls
+
+* Schmitt trigger
+XSP1   upper    filtered vdd      vdd  sg13_hv_pmos  w=0.3u  l=10u    ; long, little crowbar current
+XSP2   enabled  filtered upper    vdd  sg13_hv_pmos  w=0.3u  l=10u
+XSN2   enabled  filtered lower    vss  sg13_hv_nmos  w=0.3u  l=10u
+XSN1   lower    filtered vss      vss  sg13_hv_nmos  w=0.3u  l=10u
+XSPF   upper    enabled  vss      vdd  sg13_hv_pmos  w=0.3u  l=4u     ; hysteresis
+XSNF   lower    enabled  vdd      vss  sg13_hv_nmos  w=0.3u  l=4u     ; hysteresis
 
 * ----------------------------------------------------------------------------
 * wire capacitance
@@ -119,5 +145,7 @@ CWZERO  zero   vss   5f                                      ; nulling resistor 
 CWOUT   out    vss  30f                                      ; output to core
 CWNB    nbias  vss  10f                                      ; NMOS bias gates
 CWPB    pbias  vss  15f                                      ; PMOS bias gates, to XP7
+CWEN    enabled vss  5f                                      ; XBS, XPBU, XENN and XENP gates
+CWENB   enb    vss   5f                                      ; XNBD and XOUTD gates
 
 .ends bgr_amp

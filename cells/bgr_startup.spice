@@ -30,8 +30,9 @@
 * ----------------------------------------------------------------------------
 * local enable
 * ----------------------------------------------------------------------------
-XENN    enb   en    vss   vss  sg13_hv_nmos  w=1u    l=0.45u
-XENP    enb   en    vdd   vdd  sg13_hv_pmos  w=2u    l=0.45u
+* enabled comes from the enable filter at the end of the cell.
+XENN    enb   enabled vss vss  sg13_hv_nmos  w=0.3u  l=2u       ; long, small crowbar current at each edge
+XENP    enb   enabled vdd vdd  sg13_hv_pmos  w=0.6u  l=2u
 
 * ----------------------------------------------------------------------------
 * pull-up of kick
@@ -95,11 +96,39 @@ XOVR    hold  kick  vss   vss  sg13_hv_nmos  w=1u    l=4u       ; sinks the 4 uA
 XHOLD   kick  enb   vss   vss  sg13_hv_nmos  w=1u    l=0.45u    ; kick at vss, XINJ and XOVR off
 
 * ----------------------------------------------------------------------------
+* enable filter
+* ----------------------------------------------------------------------------
+* These devices come last so that the mismatch draws of the devices above keep
+* their order. The weak first inverter sets the threshold of the block and
+* charges XENC. Its pull-down is the weaker side, so the start-up switches on
+* near 0.6 VDD on en, well above the amplifier, acts 1.2 us after a fast
+* rising en, behind the amplifier's 0.4 us, and switches off first.
+*
+* XENC returns to vss in both blocks, so they power up enabled and a supply
+* ramp with en tied high starts the reference as it did without the filter.
+* With en low during a supply ramp the start-up acts until XENFP has charged
+* XENC, which lifts vref by up to 34 mV for a 10 us ramp (slow_cold).
+XENFN1  filtered en       enpull vss  sg13_hv_nmos  w=0.3u  l=20u    ; weak side, two in series
+XENFN2  enpull   en       vss    vss  sg13_hv_nmos  w=0.3u  l=20u
+XENFP   filtered en       vdd    vdd  sg13_hv_pmos  w=0.3u  l=4u     ; strong side, high threshold
+XENC    filtered vss      cap_cmim w=24u l=24u                       ; 0.86 pF, start-up on 1.2 us after en rises
+
+* Schmitt trigger
+XSP1    upper    filtered vdd    vdd  sg13_hv_pmos  w=0.3u  l=10u    ; long, little crowbar current
+XSP2    enabled  filtered upper  vdd  sg13_hv_pmos  w=0.3u  l=10u
+XSN2    enabled  filtered lower  vss  sg13_hv_nmos  w=0.3u  l=10u
+XSN1    lower    filtered vss    vss  sg13_hv_nmos  w=0.3u  l=10u
+XSPF    upper    enabled  vss    vdd  sg13_hv_pmos  w=0.3u  l=4u     ; hysteresis
+XSNF    lower    enabled  vdd    vss  sg13_hv_nmos  w=0.3u  l=4u     ; hysteresis
+
+* ----------------------------------------------------------------------------
 * wire capacitance
 * ----------------------------------------------------------------------------
 Cwkick  kick  vss   10f                                         ; short internal net
 Cwclamp clamp vss   5f                                          ; between the clamp diodes
 Cwsense sense vss   20f                                         ; route from core node T
 Cwvref  vref  vss   10f                                         ; stub to the vref route
+Cwen    enabled vss 5f                                          ; XENN and XENP gates, without it the enable bench stopped at slow_cold
+Cwenb   enb   vss   5f                                          ; XCUT and XHOLD gates
 
 .ends bgr_startup
