@@ -71,6 +71,7 @@ let half_idd_ua = vecmax(half_idd_window * idd) * 1e6
 let ramp_err_mv = vecmax(ramp_window * abs(v(vref) - vref_final)) * 1e3
 let ramp_idd_ua = vecmax(ramp_idd_window * idd) * 1e6
 let glitch_err_mv = vecmax(glitch_window * abs(v(vref) - vref_glitch)) * 1e3
+let ramp_peak = vecmax(ramp_idd_window * v(vref))
 
 * A reference that ends outside 1.10 to 1.30 V is dead, so every error is its
 * distance from that window.
@@ -89,6 +90,7 @@ else
       echo "vref_v = $&vref_final"
       echo "half_err_mv = $&half_err_mv"
       echo "ramp_err_mv = $&ramp_err_mv"
+      echo "ramp_peak_v = $&ramp_peak"
       echo "glitch_err_mv = $&glitch_err_mv"
     else
       echo "unsettled_vref_v = $&vref_final"

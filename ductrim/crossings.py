@@ -21,7 +21,8 @@ BENCHES = {
     "ramp":      ("vref_v", "settle_err_mv", "settle_us", "vref_peak_v", "startup_ua"),
     "release":   ("release_v",),
     "hung":      ("vref_v", "settle_err_mv", "settle_us"),
-    "powerdown": ("off_na", "off_vref_mv", "wake_err_mv", "wake_peak_v", "pulse_err_mv"),
+    "powerdown": ("off_na", "off_vref_mv", "wake_err_mv", "wake_peak_v", "pulse_err_mv", "partial_err_mv"),
+    "enable":    ("half_err_mv", "half_idd_ua", "ramp_err_mv", "ramp_peak_v", "ramp_idd_ua", "glitch_err_mv"),
     "loop":      ("pm_deg", "dc_gain_db", "overshoot_pct"),
     "psrr":      ("dc_db", "f100k_db"),
     "amp":       ("vref_offset_mv", "offset_gain"),
@@ -62,7 +63,7 @@ def runs():
     calls = [
         ("crossings_function", ["function", "loop", "psrr", "amp"], CORNERS, []),
         ("crossings_ramp",     ["ramp"],                            CORNERS, ["--at", "tramp=1e-5", "--samples", "0"]),
-        ("crossings_hung",     ["hung", "powerdown"],               CORNERS, ["--samples", "0"]),
+        ("crossings_hung",     ["hung", "powerdown", "enable"],     CORNERS, ["--samples", "0"]),
     ]
 
     # The release row sweeps vdd, so release runs once for each supply of the

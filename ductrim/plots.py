@@ -193,7 +193,7 @@ def settle_sample(source, sample):
 def power_down(source, corner):
     """VREF and en of the power-down bench at one corner."""
     found, time, (vref, enable) = rerun(source, WORK / "power_down" / corner, "power_down", ("vref", "en"))
-    for key in ("vref_v", "wake_us", "pulse_us"):
+    for key in ("vref_v", "wake_us", "pulse_us", "partial_us"):
         if key not in found:
             raise PlotError(f"power-down at {corner} printed no {key}")
     return found, time, vref, enable
@@ -564,8 +564,10 @@ def enable_edges(time, enable):
 def draw_power_down(runs):
     _, time, _, enable = runs[DOWN_CORNERS[0]]
     pulses = enable_edges(time, enable)
-    if len(pulses) != 2:
-        raise PlotError(f"en goes low {len(pulses)} times, not twice as the wake and pulse figures read it")
+    keys = ("wake_us", "pulse_us", "partial_us")
+    if len(pulses) != len(keys):
+        raise PlotError(f"en goes low {len(pulses)} times, not {len(keys)} times as the wake and pulse figures "
+                        "read it")
 
     figure = plt.figure(figsize=TALL, dpi=DPI)
     grid = figure.add_gridspec(2, len(pulses))
@@ -584,7 +586,7 @@ def draw_power_down(runs):
     whole.legend(fontsize=7, loc="upper center", ncol=2 * len(DOWN_CORNERS))
 
     # wake-up and pulse, with the times that the deck reads
-    for axis, (fall, rise), key in zip(zooms, pulses, ("wake_us", "pulse_us")):
+    for axis, (fall, rise), key in zip(zooms, pulses, keys):
         axis.set_title(f"en rises at {rise * 1e6:.0f} us after {(rise - fall) * 1e6:.0f} us low", fontsize=9)
         lines = [f"{corner}: {runs[corner][0][key]:.1f} us" for corner in DOWN_CORNERS]
         axis.text(0.97, 0.04, f"within {BAND * 1e3:g} mV of final VREF after\n" + "\n".join(lines),

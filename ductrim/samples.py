@@ -34,27 +34,31 @@ CASES = (
 )
 
 # Figures of each sample's row, those that are worst-cased in the summary,
-# and the limits of the rows that judge them (settling, wake and
-# enable_pulse at 2 mV, the peaks at 1.32 V).
+# and the limits of the rows that judge them (settling, wake, enable_pulse
+# and enable_partial at 2 mV, the peaks at 1.32 V).
 FIGURES = {
     "ramp":      ("vref_v", "settle_err_mv", "settle_us", "vref_peak_v", "startup_peak_ua"),
-    "powerdown": ("wake_err_mv", "wake_us", "wake_peak_v", "pulse_err_mv", "pulse_us", "off_na"),
+    "powerdown": ("wake_err_mv", "wake_us", "wake_peak_v", "pulse_err_mv", "partial_err_mv", "partial_peak_v",
+                  "off_na"),
 }
 WORST = {
     "ramp":      ("settle_err_mv", "settle_us", "vref_peak_v", "startup_peak_ua"),
-    "powerdown": ("wake_err_mv", "wake_us", "wake_peak_v", "pulse_err_mv", "pulse_us", "off_na"),
+    "powerdown": ("wake_err_mv", "wake_us", "wake_peak_v", "pulse_err_mv", "partial_err_mv", "partial_peak_v",
+                  "off_na"),
 }
 LIMITS = {
-    # figure          limit  unit
-    "settle_err_mv": (2,     "mV"),
-    "wake_err_mv":   (2,     "mV"),
-    "pulse_err_mv":  (2,     "mV"),
-    "vref_peak_v":   (1.32,  "V"),
-    "wake_peak_v":   (1.32,  "V"),
+    # figure           limit  unit
+    "settle_err_mv":  (2,     "mV"),
+    "wake_err_mv":    (2,     "mV"),
+    "pulse_err_mv":   (2,     "mV"),
+    "partial_err_mv": (2,     "mV"),
+    "vref_peak_v":    (1.32,  "V"),
+    "wake_peak_v":    (1.32,  "V"),
+    "partial_peak_v": (1.32,  "V"),
 }
 JUDGED = {
     "ramp":      ("settle_err_mv", "vref_peak_v"),
-    "powerdown": ("wake_err_mv", "wake_peak_v", "pulse_err_mv"),
+    "powerdown": ("wake_err_mv", "wake_peak_v", "pulse_err_mv", "partial_err_mv", "partial_peak_v"),
 }
 
 
