@@ -10,9 +10,10 @@
 * loop does not turn the sign of the outer loop gain, whose phase at 0.1 Hz
 * stays between -0.1 and -0.4 degrees at every corner and code.
 *
-* The first-stage output right is a port, so that the start-up can hold the
-* second stage off while it acts. With en low the bias string is broken, XP5
-* and XP7 are off and out is pulled to vss.
+* The start-up acts through the core (current into va, the non-inverting
+* input), never on the first-stage output, so Cc's feedback holds the slew of
+* out while it acts. With en low the bias string is broken, XP5 and XP7 are
+* off and out is pulled to vss.
 
 * ----------------------------------------------------------------------------
 * results in the whole reference
@@ -27,7 +28,7 @@
 * 14.5. The same row read 3.18 mV on the draws before the power-down devices
 * changed the order of the mismatch draws.
 
-.subckt bgr_amp vdd vss inp inn out en right
+.subckt bgr_amp vdd vss inp inn out en
 
 * ----------------------------------------------------------------------------
 * local enable

@@ -2,30 +2,51 @@
 * bgr_startup.spice: level-sensitive start-up of the reference
 * ----------------------------------------------------------------------------
 * While vref or the core top (sense) is low, the weak pull-up holds node kick
-* at the clamp level, the follower XINJ pushes current into vref and XOVR
-* holds the amplifier's second stage off. Once both are up, XDET and XSEN
+* at the clamp level, the follower XINJ pushes current into vref and XUNB
+* pushes current into the core node va, the amplifier's non-inverting input,
+* so that the amplifier itself drives vref up. Once both are up, XDET and XSEN
 * pull kick to vss and only the pull-up current (about 0.3 uA at 3.3 V)
 * remains. Nothing is latched. With en low the stack is cut and kick is held
 * at vss.
 *
-* Release with vref forced, sense at 0.82 V and hold at 0.7 V, from the bench
+* Release with vref forced, sense at 0.82 V and va at 0.72 V, from the bench
 * release (DC sweep of the cell alone, schematic). Released means injection
-* under 1 uA above the idle current and XOVR sinking under 1 nA.
+* under 1 uA above the idle current and XUNB sourcing under 1 nA into va.
 *   corner      2.7 V      3.6 V      idle at 2.7 V   idle at 3.6 V
-*   typical     0.786 V    0.876 V    0.19 uA         0.37 uA
-*   slow_cold   0.890 V    0.978 V    0.22 uA         0.43 uA
-*   fast_hot    0.642 V    0.742 V    0.16 uA         0.30 uA
+*   typical     0.774 V    0.866 V    0.19 uA         0.37 uA
+*   slow_cold   0.884 V    0.974 V    0.22 uA         0.43 uA
+*   fast_hot    0.612 V    0.714 V    0.16 uA         0.30 uA
 * Every release lies below the 1.0 V that leaves the low codes of a slow
-* sample untouched (VREF at code 0 is 1.146 V at slow_cold). XOVR lets go
-* 30 to 40 mV of vref after the injection stops, because its source sits at
-* vss and XINJ's at vref. The pull-up current doubles from 2.7 to 3.6 V and
+* sample untouched (VREF at code 0 is 1.146 V at slow_cold). XUNB lets go
+* 4 to 24 mV of vref after the injection stops, because its source sits at
+* va and XINJ's at vref. The pull-up current doubles from 2.7 to 3.6 V and
 * moves the release by 0.1 V, so the window between fast start-up at 2.7 V
 * and release below 1.0 V at 3.6 V is narrow at slow_cold.
 *
-* Largest supply current while acting, 10 us and 1 ms ramps, ramp bench:
-* 17.4 uA at slow_cold and 3.6 V.
+* Power-up, ramp bench, extracted core, code 16: VREF peak, time within 2 mV
+* of the final VREF after the end of the ramp, largest start-up current.
+*   corner             ramp    peak       within 2 mV   start-up current
+*   typical            10 us   1.2012 V   10.2 us       69.7 uA
+*   typical            1 ms    1.2017 V   0             19.1 uA
+*   slow_cold          10 us   1.2062 V   14.9 us       51.1 uA
+*   slow_cold          1 ms    1.2063 V   0             20.8 uA
+*   slow_cold, 3.6 V   10 us   1.2061 V   9.4 us        88.2 uA
+*   fast_hot           10 us   1.1926 V   9.5 us        57.8 uA
+*   fast_hot           1 ms    1.1952 V   0             3.6 uA
+* Over 20 samples at slow_cold the peak lies at most 0.2 mV above the final
+* VREF (1 ms ramp) and 12.8 to 16.7 us pass after a 10 us ramp. The largest
+* start-up current is 94.4 uA (slow_cold, 3.6 V, code 0, 10 us ramp). From
+* the degenerate state (bench hung) VREF comes within 2 mV in 7.6 us
+* (typical), 12.8 us (slow_cold, 11.0 to 14.1 us over 20 samples) and 9.1 us
+* (fast_hot), and a wake-up never rises above its final VREF.
+*
+* The amplifier keeps control of vref throughout, so VREF rises without
+* overshoot. Until the amplifier's bias from vref has charged the gates of
+* its NMOS load, its first stage cannot pull the second stage's gate down,
+* XN6 sinks most of XINJ's current, and vref waits near 0.8 V, dipping by
+* up to 45 mV; that wait sets the settling time and the start-up current.
 
-.subckt bgr_startup vdd vss vref sense en hold
+.subckt bgr_startup vdd vss vref sense va en
 
 * ----------------------------------------------------------------------------
 * local enable
@@ -60,18 +81,18 @@ XPULL10 pull9 vss  kick   vdd  sg13_hv_pmos  w=0.3u  l=10u
 * detector tracks the NMOS threshold of the amplifier's bias diode. At
 * w=0.3u l=10u it released at 1.13 V at slow_cold and 3.6 V, inside the low
 * codes. At w=0.5u l=4u it released at 0.84 V at slow_cold and 2.7 V, and
-* VREF then took 280 us to settle after a 10 us ramp, before XOVR existed.
-* At l=6u the release with XOVR reached 1.016 V at slow_cold and 3.6 V.
-XDET    kick  vref  det   vss  sg13_hv_nmos  w=0.5u  l=5u       ; releases at vref 0.64 to 0.98 V over corners and supply
+* VREF then took 280 us to settle after a 10 us ramp, when the start-up only
+* injected into vref. At l=6u, with a device that held the amplifier's second
+* stage off and let go 30 to 40 mV after the injection, the release reached
+* 1.016 V at slow_cold and 3.6 V.
+XDET    kick  vref  det   vss  sg13_hv_nmos  w=0.5u  l=5u       ; releases at vref 0.61 to 0.97 V over corners and supply
 XSEN    det   sense vss   vss  sg13_hv_nmos  w=10u   l=1u       ; wide, in series only while the core is off
 
 * ----------------------------------------------------------------------------
 * clamp of kick
 * ----------------------------------------------------------------------------
 * Two weak diodes hold kick near 2.1 V, so the follower alone cannot lift vref
-* much above 1.2 V even when sense stays low. While XOVR holds the second
-* stage off, XP7 lifts vref further, to at most 1.82 V for about 2 us after a
-* 10 us ramp (ramp bench, slow_cold at 3.6 V).
+* much above 1.2 V even when sense stays low.
 XCLAMP1 kick  kick  clamp vss  sg13_hv_nmos  w=0.5u  l=10u      ; high VGS at 0.3 uA
 XCLAMP2 clamp clamp vss   vss  sg13_hv_nmos  w=0.5u  l=10u      ; high VGS at 0.3 uA
 
@@ -81,18 +102,25 @@ XCLAMP2 clamp clamp vss   vss  sg13_hv_nmos  w=0.5u  l=10u      ; high VGS at 0.
 XINJ    vdd   kick  vref  vss  sg13_hv_nmos  w=10u   l=1u       ; strong, overrides the amplifier output while it is starved
 
 * ----------------------------------------------------------------------------
-* override of the second stage
+* unbalance of the core
 * ----------------------------------------------------------------------------
-* hold is the amplifier's first-stage output. Pulling it to vss while kick is
-* high turns the second stage off, so the injection and XP7 lift vref even
-* where the loop holds the core at its degenerate point. Injecting alone
-* lost to the loop there.
-XOVR    hold  kick  vss   vss  sg13_hv_nmos  w=1u    l=4u       ; sinks the 4 uA tail, weak so it lets go close behind XINJ
+* Current into va lifts it above vb, so the amplifier drives vref up on its
+* own decision, even where the loop holds the core at its degenerate point
+* (va = vb, where injecting into vref alone lost to the loop). The loop keeps
+* Cc's feedback, so vref slews under control and the amplifier turns back as
+* soon as kick falls. An earlier device that held the second stage off
+* instead let XP7 lift vref to 1.82 V. XUNB's current also flows up through
+* R1a and Ra into vref, and keeps vref rising while the amplifier is too weak
+* to follow its input. Drawn from vref instead of vdd, it let the first stage
+* run to vss during a 1 ms ramp at slow_cold, and VREF then peaked at 1.43 V.
+* With kick at the clamp and va at 0.6 V it sources 0.6 uA (fast_hot, 2.7 V)
+* to 14 uA (slow_cold, 3.6 V).
+XUNB    vdd   kick  va    vss  sg13_hv_nmos  w=1u    l=4u       ; w=0.5u l=10u settled 5 us later at slow_cold, with 2 x the start-up current
 
 * ----------------------------------------------------------------------------
 * power-down
 * ----------------------------------------------------------------------------
-XHOLD   kick  enb   vss   vss  sg13_hv_nmos  w=1u    l=0.45u    ; kick at vss, XINJ and XOVR off
+XHOLD   kick  enb   vss   vss  sg13_hv_nmos  w=1u    l=0.45u    ; kick at vss, XINJ and XUNB off
 
 * ----------------------------------------------------------------------------
 * wire capacitance
