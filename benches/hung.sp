@@ -29,6 +29,12 @@ Cload    vref    0      5p
 .ic v(vref)=0.700 v(x1.va)=0.604 v(x1.vb)=0.604 v(x1.sense)=0.604
 .ic v(x1.xstartup.kick)=2.11 v(x1.xamp.right)=1.25 v(x1.xamp.nbias)=0.65
 
+* The enable filters are bistable, so the operating point is told their
+* state with en high. Without it, 4 of 20 samples at slow_cold fell back to
+* a transient operating point that did not hold the degenerate state.
+.nodeset v(x1.xamp.filtered)=0 v(x1.xamp.enabled)={vdd} v(x1.xamp.enb)=0
+.nodeset v(x1.xstartup.filtered)=0 v(x1.xstartup.enabled)={vdd} v(x1.xstartup.enb)=0
+
 .control
 save v(vref) v(x1.va)
 tran 0.2u 400u 0 1u

@@ -2,7 +2,10 @@
 * ----------------------------------------------------------------------------
 * release.sp: bgr_startup alone in a DC sweep of vref
 * ----------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+* The DC sweep stopped near the release at ss, -40 C and 3.6 V, so it gets
+* 200 tries a point and the gmin, abstol and shunt of the transient decks.
+* The first point is told the state of the bistable enable filter (en high).
+.option method=gear reltol=1e-4 itl2=200 gmin=1e-15 abstol=1e-13 rshunt=1e15
 
 * ----------------------------------------------------------------------------
 * supply and forced nodes
@@ -15,6 +18,7 @@ Vref     vref    0      1.2
 Vsense   sense   0      0.82
 Vva      va      0      0.72
 X1       vdd 0 vref sense va en  bgr_startup
+.nodeset v(x1.filtered)=0 v(x1.enabled)={vdd} v(x1.enb)=0
 
 .control
 save v(vref) v(x1.kick) i(vsupply) i(vva)

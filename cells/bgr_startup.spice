@@ -100,7 +100,7 @@ XCLAMP2 clamp clamp vss   vss  sg13_hv_nmos  w=0.5u  l=10u      ; high VGS at 0.
 * ----------------------------------------------------------------------------
 * injector
 * ----------------------------------------------------------------------------
-XINJ    vdd   kick  vref  vss  sg13_hv_nmos  w=10u   l=1u       ; strong, overrides the amplifier output while it is starved
+XINJ    vdd   kick  vref  vss  sg13_hv_nmos  w=4u    l=1u       ; lifts vref until the amplifier's bias wakes
 
 * ----------------------------------------------------------------------------
 * unbalance of the core
