@@ -44,7 +44,7 @@ Cload    vref    0      5p
 
 .control
 save v(vref) i(vsupply)
-tran 0.2u 2m 0 0.5u
+tran 0.1u 2m 0 0.5u
 let stop_time = time[length(time) - 1]
 meas tran vref_final  avg  v(vref)  from=1.99m  to=2m
 meas tran vref_last   avg  v(vref)  from=1.89m  to=1.9m

@@ -106,7 +106,10 @@ XP5   tail  pbias vdd   vdd   sg13_hv_pmos  w=20u   l=2u     ; 2 x bias, 4 uA ta
 * power-down
 * ----------------------------------------------------------------------------
 XNBD  nbias enb   vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ; mirror off
-XRD   right enb   vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ; second stage off, so a wake-up starts from right at vss
+* right floated near 0.47 V in power-down, and Cc lifted it with vref on the
+* next wake-up while the first stage was still starved, so XN6 sank 150 uA
+* from a 10 um injector. XRD holds it at vss while en is low.
+XRD   right enb   vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ; second stage off at wake-up
 XPBU  pbias enabled vdd vdd   sg13_hv_pmos  w=1u    l=0.45u  ; XP5 and XP7 off, gate from the filter as XOUTD
 XOUTD out   enb   vss   vss   sg13_hv_nmos  w=0.3u  l=8u     ; weak, vref under 10 mV 5 to 7 us after en falls
 

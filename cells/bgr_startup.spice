@@ -26,25 +26,24 @@
 * Power-up, ramp bench, extracted core, code 16: VREF peak, time within 2 mV
 * of the final VREF after the end of the ramp, largest start-up current.
 *   corner             ramp    peak       within 2 mV   start-up current
-*   typical            10 us   1.2012 V   10.2 us       69.7 uA
-*   typical            1 ms    1.2017 V   0             19.1 uA
-*   slow_cold          10 us   1.2062 V   14.9 us       51.1 uA
-*   slow_cold          1 ms    1.2063 V   0             20.8 uA
-*   slow_cold, 3.6 V   10 us   1.2061 V   9.4 us        88.2 uA
-*   fast_hot           10 us   1.1926 V   9.5 us        57.8 uA
-*   fast_hot           1 ms    1.1952 V   0             3.6 uA
-* Over 20 samples at slow_cold the peak lies at most 0.2 mV above the final
-* VREF (1 ms ramp) and 12.8 to 16.7 us pass after a 10 us ramp. The largest
-* start-up current is 94.4 uA (slow_cold, 3.6 V, code 0, 10 us ramp). From
-* the degenerate state (bench hung) VREF comes within 2 mV in 7.6 us
-* (typical), 12.8 us (slow_cold, 11.0 to 14.1 us over 20 samples) and 9.1 us
-* (fast_hot), and a wake-up never rises above its final VREF.
+*   typical            10 us   1.2012 V   10.6 us       47.7 uA
+*   typical            1 ms    1.2017 V   0             12.4 uA
+*   slow_cold          10 us   1.2062 V   15.0 us       34.0 uA
+*   slow_cold          1 ms    1.2063 V   0             13.3 uA
+*   slow_cold, 3.6 V   10 us   1.2061 V   9.3 us        60.9 uA
+*   fast_hot           10 us   1.1927 V   9.7 us        43.6 uA
+*   fast_hot           1 ms    1.1946 V   0             3.0 uA
+* Over 20 samples at each corner and both ramps no peak lies more than
+* 3.8 mV above its final VREF, and 8.8 to 16.7 us pass after a 10 us ramp.
+* From the degenerate state (bench hung) VREF comes within 2 mV in 8.5 us
+* (typical), 16.6 us (slow_cold) and 22.2 us (fast_hot), at most 25.1 us
+* over 20 samples at each corner.
 *
 * The amplifier keeps control of vref throughout, so VREF rises without
 * overshoot. Until the amplifier's bias from vref has charged the gates of
 * its NMOS load, its first stage cannot pull the second stage's gate down,
-* XN6 sinks most of XINJ's current, and vref waits near 0.8 V, dipping by
-* up to 45 mV; that wait sets the settling time and the start-up current.
+* and XN6 sinks most of XINJ's current while vref waits near 0.7 V. That
+* wait sets the settling time and the start-up current.
 
 .subckt bgr_startup vdd vss vref sense va en
 
@@ -100,7 +99,11 @@ XCLAMP2 clamp clamp vss   vss  sg13_hv_nmos  w=0.5u  l=10u      ; high VGS at 0.
 * ----------------------------------------------------------------------------
 * injector
 * ----------------------------------------------------------------------------
-XINJ    vdd   kick  vref  vss  sg13_hv_nmos  w=4u    l=1u       ; lifts vref until the amplifier's bias wakes
+* XINJ must lift vref against XN6 when the first stage is starved and its
+* output sits high, as in the degenerate state. At w=3u one sample of 20 at
+* typical took 127 us from there. At w=5u and more, XN6 sank enough of its
+* current during an en ramp to take the supply above 60 uA at fast_hot.
+XINJ    vdd   kick  vref  vss  sg13_hv_nmos  w=4u    l=1u       ; 56 uA of supply at most during an en ramp (fast_hot)
 
 * ----------------------------------------------------------------------------
 * unbalance of the core
@@ -109,11 +112,10 @@ XINJ    vdd   kick  vref  vss  sg13_hv_nmos  w=4u    l=1u       ; lifts vref unt
 * own decision, even where the loop holds the core at its degenerate point
 * (va = vb, where injecting into vref alone lost to the loop). The loop keeps
 * Cc's feedback, so vref slews under control and the amplifier turns back as
-* soon as kick falls. An earlier device that held the second stage off
-* instead let XP7 lift vref to 1.82 V. XUNB's current also flows up through
-* R1a and Ra into vref, and keeps vref rising while the amplifier is too weak
-* to follow its input. Drawn from vref instead of vdd, it let the first stage
-* run to vss during a 1 ms ramp at slow_cold, and VREF then peaked at 1.43 V.
+* soon as kick falls. XUNB's current also flows up through R1a and Ra into
+* vref, and keeps vref rising while the amplifier is too weak to follow its
+* input. It draws from vdd, because drawn from vref it let the first stage run
+* to vss during a 1 ms ramp at slow_cold, and VREF then peaked at 1.43 V.
 * With kick at the clamp and va at 0.6 V it sources 0.6 uA (fast_hot, 2.7 V)
 * to 14 uA (slow_cold, 3.6 V).
 XUNB    vdd   kick  va    vss  sg13_hv_nmos  w=1u    l=4u       ; w=0.5u l=10u settled 5 us later at slow_cold, with 2 x the start-up current
@@ -134,8 +136,8 @@ XHOLD   kick  enb   vss   vss  sg13_hv_nmos  w=1u    l=0.45u    ; kick at vss, X
 *
 * XENC returns to vss in both blocks, so they power up enabled and a supply
 * ramp with en tied high starts the reference as it did without the filter.
-* With en low during a supply ramp the start-up acts until XENFP has charged
-* XENC, which lifts vref by up to 34 mV for a 10 us ramp (slow_cold).
+* With en low during a 10 us supply ramp the start-up acts until XENFP has
+* charged XENC, which lifts vref by up to 79 mV for about 5 us (slow_cold).
 XENFN1  filtered en       enpull vss  sg13_hv_nmos  w=0.3u  l=20u    ; weak side, two in series
 XENFN2  enpull   en       vss    vss  sg13_hv_nmos  w=0.3u  l=20u
 XENFP   filtered en       vdd    vdd  sg13_hv_pmos  w=0.3u  l=4u     ; strong side, high threshold

@@ -291,7 +291,64 @@ each covered by a row of signoff/ductrim.toml or a test.
        power-down, which draws 305 nA at typical against 10 nA.
      - fault startup_pullup_uncut on row powerdown_current_typical
 
-4. Found sound
+4. Review of the start-up repair and the power-down mode
+--------------------------------------------------------
+
+The repaired start-up and the power-down mode were reviewed with the CI
+runs of the ramp and power-down benches and with the en path simulated on
+copies of the power-down deck. The findings below are each covered by a row
+of signoff/ductrim.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - RV-16
+     - Ramp bench, code 16, no mismatch. VREF peaked at 1.794 V at
+       slow_cold and 1.581 V at typical after a 10 us ramp, and at 1.48 to
+       1.61 V after en rose. XOVR held the second stage off while kick was
+       high, so XP7 lifted vref with nothing against it.
+     - serious
+     - XOVR is replaced by XUNB, which sources current into va, so the
+       amplifier drives vref up under Cc's control (doc/failures.rst,
+       note 25). VREF peaks within 3.8 mV of its final value.
+     - rows vref_peak, vref_peak_high, vref_peak_samples (20 samples at
+       slow_cold, both ramps), wake_peak, wake_peak_samples,
+       enable_partial_peak and enable_ramp_peak
+   * - RV-17
+     - en held at VDD/2. XPBU and XBS took en while the rest took enb, so
+       the start-up ran with XP5 and XP7 off. VREF sat at 0.813 V with
+       172 uA at typical, and a 1 ms en ramp drew 212 uA.
+     - serious
+     - Each block makes one filtered decision from en, and the start-up's
+       threshold (about 0.6 VDD) lies above the amplifier's (about 1.2 V).
+       The enable inverters are long, and XRD holds the first-stage output
+       at vss in power-down (notes 26 and 27).
+     - rows enable_half, enable_half_current, enable_ramp,
+       enable_ramp_current (enable bench, every corner)
+   * - RV-18
+     - A 20 ns low glitch on en emptied the 5 pF through XOUTD and
+       restarted the reference with a peak of up to 1.65 V.
+     - minor
+     - en is filtered in each block (about 1.7 us before the amplifier
+       turns off), and XOUTD is weak, 5 to 7 us to 10 mV.
+     - row enable_glitch (50 ns glitch, every corner); fault
+       enable_filter_fast
+
+The minor findings of the same review on the power-down bench are repaired
+too. Its power-down figures need VREF settled inside its window before en
+falls, and its wake and pulse errors are the worst distance over the window
+from both the final VREF and VREF before power-down. The function, ramp,
+hung, power-down and enable decks give no figure unless the transient
+reached its end, because a measure over a window past the end of a stopped
+transient read 0.
+
+5. Found sound
 --------------
 
 Loop polarity (va to the non-inverting input), port wiring, monotonic VREF and

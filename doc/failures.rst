@@ -295,3 +295,87 @@ deck was then run again at a 0.2 us step limit, which cost about three
 times the run. In CI 33 of 60 trimmed sweeps took that second try. ngspice
 goes on to the next temperature after a stopped power-up, so a further try
 now reruns only the temperatures whose table does not reach its end.
+
+25. Overshoot on power-up and wake-up
+-------------------------------------
+
+After the override of note 20, every sample settled, but VREF peaked at
+1.794 V at slow_cold and 1.581 V at typical after a 10 us ramp, and at
+1.48 to 1.61 V on a wake-up. While kick was high, XOVR held the first-stage
+output at vss, so XN6 was off and XP7 lifted vref at about 3.7 V/us with
+nothing against it. When XOVR let go, the first stage had to recharge Cc and
+lift the gate of XN6 before the second stage could sink again. XOVR is gone.
+XUNB, gated by kick, sources current into va, the amplifier's non-inverting
+input, so the amplifier itself drives vref up with Cc's feedback acting and
+turns back once kick falls. VREF now peaks within 3.8 mV of its final value
+over every corner, both ramps and 20 samples a corner. A first XUNB that
+drew from vref instead of vdd let the first stage run to vss during a 1 ms
+ramp at slow_cold, and VREF then peaked at 1.43 V. The rows vref_peak,
+vref_peak_high, vref_peak_samples, wake_peak and wake_peak_samples keep the
+case.
+
+26. Two thresholds on en
+------------------------
+
+XPBU and XBS in bgr_amp took en itself, while every other power-down device
+took enb from a local inverter near VDD/2. With en at VDD/2 the start-up ran
+while XP5 and XP7 were off, so VREF sat at 0.813 V with 172 uA drawn at
+typical, and a 1 ms ramp of en drew 212 uA. A 20 ns low glitch on en
+emptied the 5 pF through XOUTD and restarted the reference. Each block now
+makes one decision from en: a weak long-channel inverter charges a
+cap_cmim, a long-channel Schmitt trigger squares it, and every power-down
+device of the block takes that decision. The start-up switches at about
+0.6 VDD and the amplifier near 1.2 V, so the start-up never runs while the
+amplifier is off. XOUTD is weak (w=0.3u l=8u) and pulls vref below 10 mV
+5 to 7 us after en falls. The first enable inverters at l=0.45u drew spikes
+of 107 uA at each edge of the Schmitt trigger, so they are now 2 um long.
+Filter capacitors returned to vdd, so that both blocks power up disabled,
+delayed the start-up's kick by 2.8 us in a 10 us ramp and stopped the
+1 ms ramp at slow_cold on a Q2 unit, so both return to vss. The enable bench
+keeps the cases as rows enable_half, enable_ramp and enable_glitch.
+
+27. Start-up current during a slow en ramp
+------------------------------------------
+
+With the repaired start-up, a 1 ms ramp of en drew 151 uA at typical. The
+first-stage output floated near 0.47 V in power-down, and while the first
+stage was still starved at wake-up, Cc lifted it with vref, so XN6 sank
+most of the 10 um injector's current. XRD now holds the first-stage output
+at vss while en is low, which brought the peak to 55 uA at typical and
+73 uA at fast_hot. A weaker injector lowers the current further, but the
+hung bench starts with the first-stage output at 1.25 V, and there XN6 must
+lose to XINJ. At w=3u one sample of 20 at typical stalled near
+vref = 0.41 V with the cascodes starved and took 127 us, and at w=1u l=4u
+every corner stayed dead. A weak pull-down of the first-stage output while kick
+is high, added to the weaker injector, brought back overshoot at slow_cold
+(1.46 to 1.67 V). XINJ is w=4u l=1u, which draws at most 56 uA of supply
+during the en ramp (fast_hot) and leaves every hung sample within 25 us.
+The row enable_ramp_current holds 60 uA with a margin of 4 uA at fast_hot,
+and it runs without mismatch.
+
+28. Bistable enable filters and the operating point
+---------------------------------------------------
+
+The Schmitt triggers of the enable filters have two solutions with en high.
+The hung bench holds the degenerate state as initial conditions, and in 4
+of 20 samples at slow_cold its operating point failed and fell back to a
+transient operating point that ignored them, so the bench gave no figure.
+The release bench's DC sweep stopped near the release at slow_cold and
+3.6 V. Both decks now give the operating point the state of the filters
+with en high as .nodeset, placed after the instance, since ngspice ignored
+it before. The release sweep also takes 200 tries a point and the gmin,
+abstol and shunt of the transient decks. The power-down and enable benches
+stopped on a Q2 unit at zero bias in one of three corners after the
+circuit changes, and both now print at 0.1 us, which ran every corner and
+60 power-down samples.
+
+29. A 1 us pulse on en no longer reaches the blocks
+---------------------------------------------------
+
+The power-down bench's 1 us low pulse on en was meant to turn the reference
+off and on in the middle of operation. The filter of note 26 rejects pulses
+up to about 1.5 us, so the row enable_pulse now passes with VREF untouched.
+The bench adds a 3 us pulse, which turns the amplifier off for about a
+microsecond. The core then empties the 5 pF to about 40 mV before the
+amplifier returns, so the start-up restarts the reference. The rows
+enable_partial and enable_partial_peak keep that case.
