@@ -27,7 +27,7 @@ Cload    vref    0      5p
 * holding va = vb, kick up and the second stage sinking the injection. The
 * operating point holds these nodes, and the transient releases them.
 .ic v(vref)=0.700 v(x1.va)=0.604 v(x1.vb)=0.604 v(x1.sense)=0.604
-.ic v(x1.xstartup.kick)=2.11 v(x1.xamp.right)=1.25 v(x1.xamp.nbias)=0.65
+.ic v(x1.xstartup.kick)=2.11 v(x1.hold)=1.25 v(x1.xamp.nbias)=0.65
 
 * The enable filters are bistable, so the operating point is told their
 * state with en high. Without it, 4 of 20 samples at slow_cold fell back to

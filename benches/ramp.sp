@@ -46,10 +46,11 @@ Cload     vref     0          5p
 * the top level, opened so that the start-up supply is measured
 * ----------------------------------------------------------------------------
 Xcore     vdd       0 vref va vb sense trim0 trim1 trim2 trim3 trim4  bgr_core
-Xamp      vdd       0 va vb vref en                                   bgr_amp
-Xstartup  vdd_start 0 vref sense va en                                bgr_startup
+Xamp      vdd       0 va vb vref en hold                              bgr_amp
+Xstartup  vdd_start 0 vref sense va en hold                           bgr_startup
 Cwvref    vref      0 50f
 Cwva      va        0 20f
+Cwhold    hold      0 20f
 Cwen      en        0 30f
 
 .control

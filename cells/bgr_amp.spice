@@ -29,7 +29,7 @@
 * 14.5. The same row read 3.18 mV on the draws before the power-down devices
 * changed the order of the mismatch draws.
 
-.subckt bgr_amp vdd vss inp inn out en
+.subckt bgr_amp vdd vss inp inn out en right
 
 * ----------------------------------------------------------------------------
 * local enable

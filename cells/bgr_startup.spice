@@ -43,9 +43,11 @@
 * overshoot. Until the amplifier's bias from vref has charged the gates of
 * its NMOS load, its first stage cannot pull the second stage's gate down,
 * and XN6 sinks most of XINJ's current while vref waits near 0.7 V. That
-* wait sets the settling time and the start-up current.
+* wait sets the settling time and the start-up current. hold, the first-stage
+* output, is bled to vss only where the amplifier is starved and hold lies
+* above vref.
 
-.subckt bgr_startup vdd vss vref sense va en
+.subckt bgr_startup vdd vss vref sense va en hold
 
 * ----------------------------------------------------------------------------
 * local enable
@@ -119,6 +121,18 @@ XINJ    vdd   kick  vref  vss  sg13_hv_nmos  w=4u    l=1u       ; 56 uA of suppl
 * With kick at the clamp and va at 0.6 V it sources 0.6 uA (fast_hot, 2.7 V)
 * to 14 uA (slow_cold, 3.6 V).
 XUNB    vdd   kick  va    vss  sg13_hv_nmos  w=1u    l=4u       ; w=0.5u l=10u settled 5 us later at slow_cold, with 2 x the start-up current
+
+* ----------------------------------------------------------------------------
+* bleed of the first stage
+* ----------------------------------------------------------------------------
+* hold is the amplifier's first-stage output. With the amplifier starved it
+* floats, and where it sits high XN6 sinks XINJ's current and vref stays low
+* (157 us from the degenerate state at ff, 125 C and 2.7 V). XBLEED1 conducts
+* only while hold lies a threshold above vref, so it never acts on a running
+* first stage. Any bleed that held hold low while vref rose, down to 0.1 uA,
+* lifted VREF to 1.44 V in a 1 ms ramp at slow_cold.
+XBLEED1  bleed   vref  hold    hold  sg13_hv_pmos  w=0.3u  l=2u       ; on only while hold > vref + |VTP|
+XBLEED2  bleed   kick  vss     vss   sg13_hv_nmos  w=0.3u  l=2u       ; only while the start-up acts, small gate on kick
 
 * ----------------------------------------------------------------------------
 * power-down

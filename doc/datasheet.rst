@@ -19,10 +19,11 @@ Ductrim: trimmed 1.2 V bandgap reference on IHP SG13G2
 - 25.0 uA supply current at typical
 - DC PSRR at least 66.9 dB, 43.9 dB at 100 kHz
 - Stable into 5 pF with at least 84.5 degrees of phase margin
-- Level-sensitive start-up for supply ramps of 10 us to 1 ms, within 2 mV
-  in under 9 us after a 10 us ramp in every one of 20 mismatch samples at
-  slow_cold
-- Power-down pin en, under 10 nA at typical, with vref pulled to vss
+- Level-sensitive start-up for supply ramps of 10 us to 1 ms without
+  overshoot, within 2 mV in under 17 us after a 10 us ramp in every one of
+  20 mismatch samples at slow_cold
+- Power-down pin en with one filtered threshold in each block, under 10 nA
+  at typical, with vref pulled to vss
 - Verilog-A model fitted from block runs, within 0.23 mV of the transistors
 
 2. Description
@@ -34,9 +35,9 @@ and an rppd divider inside the loop lifts the core's flat-point voltage to
 1.2 V at VREF. The PTAT term is trimmed by a 5-bit binary resistor RT at the
 common emitter, whose segments are bypassed by transmission gates. Trim bit
 i at 1 inserts segment i (2^i units), so VREF and its temperature coefficient
-both rise with code. The start-up injects into vref and holds the
-amplifier's second stage off until the core conducts. With en low every
-block is off and vref is pulled to vss.
+both rise with code. The start-up injects into vref and sources current
+into the core node va until the core conducts, so the amplifier itself
+drives VREF up. With en low every block is off and vref is pulled to vss.
 
 A first-order bandgap drifts least only when it is trimmed to one voltage at
 room temperature. Ductrim's production target is the VREF at 27 C of the
@@ -50,12 +51,12 @@ The block diagram below shows the three cells and their nets.
 
             vdd ─────┬─────────────────────┐
                      │                     │
-              ┌──────┴──────┐  hold  ┌─────┴──────┐
-       en ───►│ bgr_startup │◄──────►│  bgr_amp   │◄─── en
+              ┌──────┴──────┐        ┌─────┴──────┐
+       en ───►│ bgr_startup │  vref  │  bgr_amp   │◄─── en
               │             ├───────►│ two-stage  ├──┬─────► VREF, 5 pF
-              └──────┬──────┘  vref  │ Miller     │  │
-                     │ sense         └──▲─────▲───┘  │
-                     │            inp=va│     │inn=vb│
+              └──┬───┬──────┘        │ Miller     │  │
+                 │   │ sense         └──▲─────▲───┘  │
+               va│   │            inp=va│     │inn=vb│
               ┌──────┴──────────────────┴─────┴──────┴──────┐
    trim0..4 ─►│ bgr_core: Ra, Rb, R1a, R1b, R2,             │
               │ Q1 = 4 units, Q2 = 32 units,                │
@@ -92,8 +93,8 @@ The IP has nine pins, listed below.
      - reference, for a load of 5 pF. Pulled to vss while en is low.
    * - en
      - input
-     - enable, VDD-level static logic, 1 = on. Tie to vdd where the
-       power-down mode is not used.
+     - enable, VDD-level logic, 1 = on, filtered in each block (section 8).
+       Tie to vdd where the power-down mode is not used.
    * - trim0 to trim4
      - input
      - trim code, VDD-level static logic, bit 4 the MSB. A bit at 1
@@ -137,10 +138,20 @@ range was simulated.
      -
      - 1
      - ms
-   * - Trim and en input high level
+   * - Trim input high level
      - vdd
      -
      -
+     -
+   * - en input high level
+     - 0.7 vdd
+     -
+     - vdd
+     -
+   * - en input low level
+     - 0
+     -
+     - 0.3 vdd
      -
 
 5. Electrical characteristics
@@ -166,7 +177,7 @@ schematic blocks on an extracted core. The sources are:
   bench at each corner on the extracted core.
 - [L] `make trim-large` (doc/runs/trim_large.md), the trim bench on the
   extracted core, 300 samples at fast_hot and 100 at slow_cold, seed 7. It
-  was run before the start-up override and the power-down devices were
+  was run before the start-up repairs and the power-down devices were
   added and has not been run again.
 - [C] `signoff run signoff/bgr_core.toml`, the extracted core alone.
 - [M] `make spread` (doc/runs/spread.md), the Verilog-A model.
@@ -310,11 +321,18 @@ schematic blocks on an extracted core. The sources are:
      - [S] extracted core
    * - Settling time
      - to 2 mV after a 10 us ramp, slow_cold
-     - 6.6
+     - 13.1
      -
-     - 8.8
+     - 16.7
      - us
      - [S] 20 samples, extracted core
+   * - VREF peak above final VREF
+     - 10 us and 1 ms ramps, every corner
+     - 0
+     - 0.5
+     - 1.9
+     - mV
+     - [S] extracted core
    * - Settling error
      - 100 us after release from the degenerate state
      -
@@ -324,30 +342,30 @@ schematic blocks on an extracted core. The sources are:
      - [S] hung bench, extracted core
    * - Start-up release
      - vref rising, sense at 0.82 V, 2.7 and 3.6 V
-     - 0.642
-     - 0.786
-     - 0.978
+     - 0.612
+     - 0.774
+     - 0.974
      - V
      - [S] start-up alone, schematic
    * - Start-up supply current
      - while acting, 10 us and 1 ms ramps
      -
-     - 14.2
-     - 14.2
+     - 47.7
+     - 47.7
      - uA
      - [S] extracted core
    * - Supply current, en low
      - codes 0 and 31
      -
      - 0.04
-     - 8.6
+     - 8.2
      - nA
      - [S] extracted core
    * - VREF, en low
      - from 10 us after en falls, 5 pF
+     - -0.30
      -
-     - 0.016
-     - 0.016
+     - -0.21
      - mV
      - [S] extracted core
    * - Wake-up error
@@ -357,13 +375,48 @@ schematic blocks on an extracted core. The sources are:
      - 0
      - mV
      - [S] extracted core
-   * - Wake-up error after a 1 us low pulse on en
+   * - VREF peak above final VREF after en rises
+     - every corner, 20 samples at slow_cold
+     -
+     - 0
+     - 0.1
+     - mV
+     - [S] extracted core
+   * - Wake-up error after a 1 us or 3 us low pulse on en
      - 100 us after en rises
      -
      - 0
      - 0
      - mV
      - [S] extracted core
+   * - VREF change through a 50 ns low glitch on en
+     - every corner
+     - 0.06
+     - 0.10
+     - 0.13
+     - mV
+     - [S] enable bench, extracted core
+   * - en threshold, amplifier
+     - en rising, en falling
+     - 1.04
+     - 1.28, 1.15
+     - 1.28
+     - V
+     - slow en ramp on a copy of the enable deck, schematic
+   * - en threshold, start-up
+     - en rising, en falling
+     - 1.48
+     - 2.01, 1.88
+     - 2.24
+     - V
+     - slow en ramp on a copy of the enable deck, schematic
+   * - Supply current during a 1 ms en ramp
+     - start-up included
+     -
+     - 42.3
+     - 56.0
+     - uA
+     - [S] enable bench, extracted core
    * - Amplifier offset at VREF
      - one sigma, before trim, typical
      -
@@ -387,7 +440,7 @@ schematic blocks on an extracted core. The sources are:
      - [S] model bench, extracted core
 
 The mismatch samples of [S] are not those of earlier runs. The kit draws
-mismatch per device in netlist order, and the start-up override and the
+mismatch per device in netlist order, and the start-up repairs and the
 power-down devices changed that order. The amplifier offset at VREF of the
 present 20 samples (2.28 mV sigma) and the 3.18 mV of the earlier 20 are two
 draws of one spread. The 200 amplifier copies of section 12 give 229 to
@@ -401,7 +454,7 @@ The curves below are made by `make plots` (ductrim/plots.py) from
 simulation runs of the extracted bgr_core with the schematics of bgr_amp and
 bgr_startup. A caption line under each names its run and corners. The
 trimmed curves are CI's 20 mismatch samples a corner, and the histogram
-comes from the large-sample record, which predates the start-up override
+comes from the large-sample record, which predates the start-up repairs
 and the power-down devices.
 
 The power-up curves show CI's 20 mismatch samples at slow_cold after a 10 us
@@ -427,20 +480,27 @@ ramp, where the start-up is weakest, and section 7 gives their settling.
 -----------
 
 bgr_startup acts while vref or the core top (sense) is low. Its weak pull-up
-raises kick, the follower XINJ drives current into vref, and XOVR pulls the
-amplifier's first-stage output (net hold) to vss, which turns the second
-stage off. The loop then cannot hold the core at its degenerate point, where
-va = vb with no dVBE across R2, because the stage that would sink the
-injection is off. A detector on vref in series with one on sense pulls kick
-to vss once both are up. Nothing is latched, so the start-up acts again
-whenever the core stops.
+raises kick, the follower XINJ drives current into vref, and XUNB sources
+current into va, the amplifier's non-inverting input. The amplifier then
+drives vref up by its own decision, with its Miller capacitor still setting
+the slew, so the loop cannot hold the core at its degenerate point (va = vb
+with no dVBE across R2) and never loses control of VREF. A detector on vref
+in series with one on sense pulls kick to vss once both are up. Nothing is
+latched, so the start-up acts again whenever the core stops.
 
-The start-up releases between 0.642 V (fast_hot, 2.7 V) and 0.978 V
+The start-up releases between 0.612 V (fast_hot, 2.7 V) and 0.974 V
 (slow_cold, 3.6 V) of vref, below the lowest running VREF of 1.09 V (code 0
-at fast_hot). Released means an injection under 1 uA above the idle current
-and XOVR sinking under 1 nA. The release bench runs the cell alone with vref
-swept, sense at 0.82 V and hold at 0.7 V, at both supply ends of every
-corner.
+at fast_hot). Released means an injection into vref under 1 uA above the
+idle current and XUNB sourcing under 1 nA into va. The release bench runs
+the cell alone with vref swept, sense at 0.82 V and va at 0.72 V, at both
+supply ends of every corner.
+
+VREF rises without overshoot. Over the three corners, both ramps and the 20
+mismatch samples at slow_cold, no peak lies more than 1.9 mV above the final
+VREF (fast_hot, 1 ms ramp, where VREF follows the rising supply), against
+the project's limit of 1.32 V. Until the amplifier's bias from vref has
+charged the gates of its NMOS load, vref waits near 0.7 V while XN6 sinks
+much of XINJ's current. That wait sets the settling time.
 
 The table below gives the settling, from `signoff run` in CI (rows
 settling_samples, settling_samples_aim, hung_start and hung_start_samples).
@@ -457,41 +517,109 @@ release, to the last moment VREF lies more than 2 mV from its final value.
      - Limit
    * - 10 us ramp, 20 mismatch samples
      - slow_cold
-     - 8.8 us
+     - 16.7 us
      - 100 us (aim 50 us)
    * - Release from the degenerate state
      - every corner, and 20 samples at slow_cold
-     - 7.5 us
+     - 22.2 us
      - 100 us
 
 `make startup-samples` (doc/runs/startup_samples.md) ran the same 20-sample
 ramp at slow_cold with 2.7 V and 3.6 V and with a 1 ms ramp, at typical, and
 at fast_hot with 3.6 V and 2.7 V, and the power-down bench over 20 samples at
-slow_cold. All 140 ramp samples came within 2 mV in at most 8.8 us after
-the ramp, and every wake-up of those 20 samples within 6.4 us of en rising.
+slow_cold. All 140 ramp samples came within 2 mV in at most 16.7 us after
+the ramp with no peak above 1.2324 V, and every wake-up of those 20 samples
+within 14.3 us of en rising.
 
-While XOVR holds the second stage off, XP7 and the injection lift vref above
-its final value. VREF peaks at up to 1.82 V for about 2 us after a 10 us
-ramp (slow_cold, 3.6 V) and near 1.55 V after a 1 ms ramp. The start-up draws
-at most 18 uA while it acts into the 5 pF load. With vref held low from
-outside it sources far more, 749 uA at slow_cold and 3.6 V with vref forced
-to 0.55 V (release bench). The start-up current therefore depends on the
-load on vref, and only 5 pF was simulated.
+The start-up draws at most 47.7 uA while it acts into the 5 pF load at the
+locked corners (typical, 10 us ramp) and 66 uA at slow_cold with 3.6 V
+and code 0. With vref held low from outside it sources more, 246 uA at
+slow_cold and 3.6 V with vref forced to 0.55 V (release bench). The
+start-up current therefore depends on the load on vref, and only 5 pF was
+simulated.
+
+The degenerate state of the hung bench holds the first-stage output at
+1.25 V, so XN6 sinks heavily and XINJ must hold vref up until the amplifier
+wakes. At the crossing of fast transistors, 125 C and 2.7 V the start-up
+lost that contest for 157 us, and VREF was 914 mV low 100 us after the
+release (doc/runs/crossings.md). The case is listed here and in the
+crossing record. It is not a locked corner, and a stronger XINJ, which wins
+it, draws more than 60 uA during a slow en ramp (doc/failures.rst, note 27).
 
 8. Power-down
 -------------
 
 With en low, bgr_amp breaks its bias string, pulls pbias to vdd so that XP5
-and XP7 carry nothing, and pulls vref to vss through an NMOS. bgr_startup
-cuts its pull-up stack and holds kick at vss, so XINJ and XOVR stay off.
-bgr_core then carries no current, because its current comes from vref. The
-trim pins may stay at any level. Each block makes its own inverted enable
-with a local inverter, so en needs no buffering.
+and XP7 carry nothing, holds its first-stage output at vss and pulls vref to
+vss through a weak NMOS. bgr_startup cuts its pull-up stack and holds kick
+at vss, so XINJ and XUNB stay off. bgr_core then carries no current, because
+its current comes from vref. The trim pins may stay at any level.
+
+Each block makes one decision from en. A weak long-channel inverter charges
+a cap_cmim, a long-channel Schmitt trigger squares the result, and every
+power-down device of the block takes that decision, so the block switches
+at one threshold. The start-up's threshold lies above the amplifier's, so
+the start-up never runs while the amplifier is off. The table below gives
+the thresholds and delays, measured with a slow en ramp and with en edges
+on a copy of the enable deck (schematic, no mismatch). Over 20 mismatch
+draws the thresholds move by about 3 mV sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Amplifier on, en rising
+     - 1.280 V
+     - 1.182 V
+     - 1.271 V
+   * - Amplifier off, en falling
+     - 1.147 V
+     - 1.039 V
+     - 1.134 V
+   * - Start-up on, en rising
+     - 2.008 V
+     - 1.612 V
+     - 2.235 V
+   * - Start-up off, en falling
+     - 1.884 V
+     - 1.480 V
+     - 2.104 V
+   * - Amplifier off after en falls
+     - 1.67 us
+     - 2.11 us
+     - 1.72 us
+   * - Start-up on after en rises
+     - 1.17 us
+     - 1.46 us
+     - 1.24 us
+   * - VREF below 10 mV after en falls
+     - 4.6 us
+     - 5.1 us
+     - 4.7 us
+
+When the amplifier turns off, XRD pulls its first-stage output to vss, and
+Cc takes vref 2 to 8 mV below vss for about 2 us (the worst at fast_hot)
+before the pull-down returns it. The filter rejects low pulses on en of up
+to 1.5 to 2 us at the amplifier. A 50 ns low glitch moves VREF by at most 0.13 mV (enable bench,
+every corner). With en held at VDD/2 the amplifier is enabled and the
+start-up is not, so VREF stays below 1 mV and the IP draws under 1 uA. With
+en ramped from 0 to VDD over 1 ms the supply current stays at most 56 uA
+(fast_hot), start-up included, and VREF rises to its value without
+overshoot once the start-up's threshold is passed. The enable inverters
+draw under 13 uA for tens of nanoseconds at each edge of their Schmitt
+triggers.
 
 When en rises the start-up acts as at a supply ramp, since vref starts from
 0 V. The table below gives the power-down figures, from the powerdown bench
-in CI. One transient ramps the supply over 10 us, takes en low at 150 us and
-high at 200 us, and pulses it low for 1 us at 400 us.
+in CI. One transient ramps the supply over 10 us, takes en low at 150 us
+and high at 200 us, and pulses it low for 1 us at 400 us and for 3 us at
+600 us. The 1 us pulse is rejected by the filter. The 3 us pulse turns the
+amplifier off for about a microsecond, the core empties the 5 pF to 60 to
+75 mV, and the start-up restarts the reference.
 
 .. list-table::
    :header-rows: 1
@@ -502,29 +630,37 @@ high at 200 us, and pulses it low for 1 us at 400 us.
      - Where
      - Limit
    * - Supply current, en low, codes 0 and 31
-     - 0.04 nA
+     - 0.05 nA
      - typical
      - 10 nA
    * - Supply current, en low, codes 0 and 31
-     - 8.6 nA
+     - 8.2 nA
      - fast_hot
      - 1000 nA
    * - VREF from 10 us after en falls
-     - 0.016 mV
+     - -0.30 mV
      - typical
      - 10 mV
    * - VREF error 100 us after en rises
      - 0 mV
      - every corner, 20 samples at slow_cold
      - 2 mV
-   * - VREF error 100 us after a 1 us low pulse
+   * - VREF error 100 us after a 1 us or 3 us low pulse
      - 0 mV
      - every corner
      - 2 mV
+   * - VREF peak after en rises or after the 3 us pulse
+     - final VREF + 0.1 mV
+     - every corner, 20 samples at slow_cold
+     - 1.32 V
 
-VREF is back within 2 mV at most 8.3 us after en rises, like a power-up, and
-peaks near 1.6 V on the way (powerdown bench, every corner and code, and 20
-samples at slow_cold).
+VREF is back within 2 mV at most 13.3 us after en rises (14.3 us over 20
+samples at slow_cold) and 11.6 us after the 3 us pulse. With en held low
+while the supply ramps up over 10 us, both filters start from the enabled
+state, so the start-up acts until its filter has caught up. VREF then rises
+by up to 79 mV for about 5 us at slow_cold (19 mV at typical, 9 mV at
+fast_hot) and returns to vss. Supply dips were not simulated on this
+circuit.
 
 9. Production trim procedure
 ----------------------------
@@ -632,13 +768,14 @@ keeps the Kuijk loop and changes six things.
   through rppd, so it needs no bias generator and every current scales with
   VREF. It rests at zero current until the start-up lifts the output.
 - **Start-up.** A follower injects current into vref while vref or the core
-  top (sense) is low, and a device on the amplifier's first-stage output
-  holds the second stage off meanwhile, so the loop cannot hold the core at
-  its degenerate point. A weak detector on both releases it. It is level
+  top (sense) is low, and a second device sources current into va, so the
+  amplifier itself drives vref up and the loop cannot hold the core at its
+  degenerate point. A weak detector on both releases it. It is level
   sensitive and never latched, and it releases below 1.0 V at every corner
   and supply.
-- **Power-down.** A pin en turns both active blocks off and pulls vref to
-  vss, which the published form does not have.
+- **Power-down.** A pin en, filtered and decoded at one threshold in each
+  active block, turns both off and pulls vref to vss, which the published
+  form does not have.
 - **Transmission gates whose NMOS halves alone conduct.** Each bypass gate
   keeps its PMOS half, but with node e under 0.18 V the PMOS has at most
   0.18 V of gate drive against a threshold of 0.52 to 0.79 V. The NMOS
@@ -649,7 +786,7 @@ keeps the Kuijk loop and changes six things.
 -----------------------------
 
 `make spread` (doc/runs/spread.md) draws 10,000 samples at each corner on
-the Verilog-A model. Its block runs were made before the start-up override
+the Verilog-A model. Its block runs were made before the start-up repairs
 and the power-down devices were added and have not been run again. The
 sigmas come from mismatch runs of the blocks: 2000 npn13G2 units (0.100 to
 0.102 in ln area), 2000 strips of each rppd size (1.0 % small, 0.24 % large)
@@ -701,7 +838,12 @@ transistor trim bench, a ratio of about 50,000.
 
 doc/runs/crossings.md records each block's shortest bench at slow_cold with
 3.6 V, fast_hot with 2.7 V, and typical transistors with slow and with fast
-passives. Every bench gave its figures at every crossing.
+passives, and the enable bench beside them. Every bench gave its figures at
+every crossing. One figure misses its row there. From the degenerate state
+of the hung bench, at fast_hot with 2.7 V, VREF took 157 us to start and was
+914 mV low 100 us after the release (section 7). Every other figure meets
+the limit of its row, with VREF peaks equal to the final VREF and at most
+51 uA during the en ramp.
 
 14. Not built
 -------------

@@ -40,10 +40,11 @@ Rsupply   supply   vdd    10
 Xcore     vdd 0 vref va vb sense trim0 trim1 trim2 trim3 trim4  bgr_core
 Ren       en       vdd    10k
 Vprobe    va       inp    0
-Xamp      vdd 0 inp vb vref en                                  bgr_amp
-Xstartup  vdd 0 vref sense va en                                bgr_startup
+Xamp      vdd 0 inp vb vref en hold                             bgr_amp
+Xstartup  vdd 0 vref sense va en hold                           bgr_startup
 Cwvref    vref     0      50f
 Cwva      va       0      20f
+Cwhold    hold     0      20f
 Cwen      en       0      30f
 Cload     vref     0      5p
 """, ("vref",))
@@ -64,17 +65,19 @@ Rsupply   supply   vdd    10
 Ren       en       vdd     10k
 Cwen      en       0       30f
 Xcore_v   vdd 0 vref_v va_v vb_v sense_v trim0 trim1 trim2 trim3 trim4  bgr_core
-Xamp_v    vdd 0 va_v vb_v out_v en                                      bgr_amp
-Xstart_v  vdd 0 vref_v sense_v va_v en                                  bgr_startup
+Xamp_v    vdd 0 va_v vb_v out_v en hold_v                              bgr_amp
+Xstart_v  vdd 0 vref_v sense_v va_v en hold_v                          bgr_startup
 Cwva_v    va_v     0       20f
+Cwhold_v  hold_v   0       20f
 Vprobe_v  out_v    vref_v  dc 0 ac 1
 Iprobe_v  0        vref_v  dc 0 ac 0
 Cwvref_v  vref_v   0       50f
 Cload_v   vref_v   0       5p
 Xcore_i   vdd 0 vref_i va_i vb_i sense_i trim0 trim1 trim2 trim3 trim4  bgr_core
-Xamp_i    vdd 0 va_i vb_i out_i en                                      bgr_amp
-Xstart_i  vdd 0 vref_i sense_i va_i en                                  bgr_startup
+Xamp_i    vdd 0 va_i vb_i out_i en hold_i                              bgr_amp
+Xstart_i  vdd 0 vref_i sense_i va_i en hold_i                          bgr_startup
 Cwva_i    va_i     0       20f
+Cwhold_i  hold_i   0       20f
 Vprobe_i  out_i    vref_i  dc 0 ac 0
 Iprobe_i  0        vref_i  dc 0 ac 1
 Cwvref_i  vref_i   0       50f

@@ -175,7 +175,7 @@ def amplifier_fixture(suffix, supply, gain):
     return [f"Rsupply{suffix} {supply} vdd{suffix} 10",
             f"Ecm{suffix} inn{suffix} 0 cm 0 1",
             f"Einp{suffix} inp{suffix} inn{suffix} out{suffix} target {1 / gain:.6g}",
-            f"Xamp{suffix} vdd{suffix} 0 inp{suffix} inn{suffix} out{suffix} vdd{suffix} bgr_amp",
+            f"Xamp{suffix} vdd{suffix} 0 inp{suffix} inn{suffix} out{suffix} vdd{suffix} hold{suffix} bgr_amp",
             f"Rload{suffix} out{suffix} 0 {LOAD_OHM:g}",
             f"Cload{suffix} out{suffix} 0 5p",
             f"Ikick{suffix} 0 out{suffix} pwl(0 0 10u 0 20u 10u 50u 10u 60u 0)"]

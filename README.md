@@ -6,9 +6,10 @@ ADC reference input) and is trimmed once at 27 C with a 5-bit code. The core
 is a first-order Kuijk bandgap with npn13G2 transistors at 1:8 and rppd
 resistors. A 5-bit PTAT trim in the common-emitter resistor RT is switched by
 transmission gates, a two-stage Miller amplifier closes the loop, and a
-level-sensitive start-up injects current into VREF and holds the amplifier's
-second stage off until the reference runs. A pin en powers the IP down and
-pulls VREF to vss.
+level-sensitive start-up injects current into VREF and into the core node va
+until the reference runs, so the amplifier itself drives VREF up without
+overshoot. A pin en, filtered and decoded at one threshold in each block,
+powers the IP down and pulls VREF to vss.
 
 The trim target is what sets Ductrim apart. A first-order bandgap drifts
 least only when it is trimmed to one room-temperature voltage. Ductrim
@@ -22,12 +23,12 @@ The blocks below are one SPICE subcircuit each, in `cells/`.
 
               vdd ─────┬─────────────────────┐
                        │                     │
-                ┌──────┴──────┐  hold  ┌─────┴──────┐
-         en ───►│ bgr_startup │◄──────►│  bgr_amp   │◄─── en
+                ┌──────┴──────┐        ┌─────┴──────┐
+         en ───►│ bgr_startup │  vref  │  bgr_amp   │◄─── en
                 │             ├───────►│ two-stage  ├──┬─────► VREF, 5 pF
-                └──────┬──────┘  vref  │ Miller     │  │
-                       │ sense         └──▲─────▲───┘  │
-                       │            inp=va│     │inn=vb│
+                └──┬───┬──────┘        │ Miller     │  │
+                   │   │ sense         └──▲─────▲───┘  │
+                 va│   │            inp=va│     │inn=vb│
                 ┌──────┴──────────────────┴─────┴──────┴──────┐
      trim0..4 ─►│ bgr_core: Ra, Rb, R1a, R1b, R2,             │
                 │ Q1 = 4 units, Q2 = 32 units,                │
@@ -39,8 +40,8 @@ The blocks below are one SPICE subcircuit each, in `cells/`.
 |---|---|---|
 | ductrim | vdd vss vref en trim0 trim1 trim2 trim3 trim4 | top level, the three blocks below |
 | bgr_core | vdd vss vref va vb sense trim0..trim4 | divider Ra/Rb (A = 1.157), R1a = R1b, R2, Q1 and Q2 as separate npn13G2 units, RT of five binary segments with binary-scaled transmission gates and their inverters; drawn |
-| bgr_amp | vdd vss inp inn out en right | PMOS input pair, stacked long NMOS load with low-voltage cascodes, NMOS second stage, 2.5 pF cap_cmim with a nulling rppd, bias taken from out through rppd; the first-stage output right is a port for the start-up; with en low the bias string is broken, XP5 and XP7 are off and out is pulled to vss |
-| bgr_startup | vdd vss vref sense en hold | follower injecting into vref, and XOVR pulling hold (the amplifier's first-stage output) to vss, while vref or the core top is low, released through a weak detector on vref in series with one on sense, never latched; with en low the pull-up is cut and kick is held at vss |
+| bgr_amp | vdd vss inp inn out en | PMOS input pair, stacked long NMOS load with low-voltage cascodes, NMOS second stage, 2.5 pF cap_cmim with a nulling rppd, bias taken from out through rppd; with en low the bias string is broken, XP5 and XP7 are off, the first-stage output is held at vss and out is pulled to vss through a weak NMOS; en passes a filter and a Schmitt trigger of its own |
+| bgr_startup | vdd vss vref sense va en | follower XINJ injecting into vref, and XUNB sourcing current into va so that the amplifier drives vref up, while vref or the core top is low, released through a weak detector on vref in series with one on sense, never latched; with en low the pull-up is cut and kick is held at vss; en passes a filter and a Schmitt trigger whose threshold lies above the amplifier's |
 
 Trim bit i at 1 inserts segment i (2^i r) into RT, so code 31 gives the
 highest VREF and the highest TC. The trim pins are VDD-level inputs. The
@@ -49,9 +50,13 @@ transmission gates conduct. The PMOS halves are kept, and their n-well
 leakage (about 4 nA at 125 C) is part of every simulation.
 
 en is a VDD-level input, 1 = on, and every locked row is judged with en tied
-to vdd. With en at 0 each of bgr_amp and bgr_startup makes its own inverted
-enable, and the IP draws only leakage. bgr_core needs no switch, because its
-current comes from vref, which is held at vss.
+to vdd. Each of bgr_amp and bgr_startup filters en (a weak long-channel
+inverter charging a cap_cmim, then a Schmitt trigger) and drives every one
+of its power-down devices from that one decision. The start-up switches on
+near 0.6 VDD and the amplifier near 1.2 V, so the start-up never runs while
+the amplifier is off, and a low glitch on en shorter than about 1.5 us does
+not reach the amplifier. With en at 0 the IP draws only leakage. bgr_core
+needs no switch, because its current comes from vref, which is held at vss.
 
 ## 2. Layout
 
@@ -137,7 +142,7 @@ project's own rows after them.
 | wake_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | powerdown, extracted core |
 | enable_pulse | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
 
-The mismatch samples are not those of runs before the start-up override and
+The mismatch samples are not those of runs before the start-up repairs and
 the power-down devices were added, because the kit draws mismatch per device
 in netlist order. The amplifier offset of 2.28 mV sigma and the earlier
 3.18 mV are two draws of one spread.
@@ -211,10 +216,11 @@ prints the worst difference. The whole reference is never used by the fit.
 | function | vref_v, idd_ua | function_typical, function_corners, supply_current |
 | psrr | dc_db, f100k_db (worst of codes 0, 16, 31) | psrr_dc, psrr_100k |
 | loop | pm_deg, dc_gain_db, dc_phase_deg_code*, overshoot_pct (Tian probe between bgr_amp out and vref, 2 uA load step) | phase_margin |
-| ramp | settle_err_mv, settle_us, startup_ua, startup_peak_ua | settling, settling_code0_high, settling_high, settling_samples, settling_samples_aim (stretch), startup_current |
+| ramp | settle_err_mv, settle_us, vref_peak_v, startup_ua, startup_peak_ua | settling, settling_code0_high, settling_high, settling_samples, settling_samples_aim (stretch), vref_peak, vref_peak_high, vref_peak_samples, startup_current |
 | hung | settle_err_mv, settle_us (released from the core's degenerate state) | hung_start, hung_start_samples |
-| release | release_v, release_injection_v, release_override_v (start-up alone) | startup_release |
-| powerdown | off_na, off_vref_mv, wake_err_mv, wake_us, pulse_err_mv, pulse_us | powerdown_current_typical, powerdown_current, powerdown_pulldown, wake, wake_samples, enable_pulse |
+| release | release_v, release_injection_v, release_unbalance_v (start-up alone) | startup_release |
+| powerdown | off_na, off_vref_mv, wake_err_mv, wake_us, wake_peak_v, pulse_err_mv, pulse_us, partial_err_mv, partial_us, partial_peak_v (1 us and 3 us low pulses) | powerdown_current_typical, powerdown_current, powerdown_pulldown, wake, wake_samples, wake_peak, wake_peak_samples, enable_pulse, enable_partial, enable_partial_peak |
+| enable | half_err_mv, half_idd_ua (en at VDD/2), ramp_err_mv, ramp_peak_v, ramp_idd_ua (1 ms en ramp), glitch_err_mv (50 ns low glitch) | enable_half, enable_half_current, enable_ramp, enable_ramp_peak, enable_ramp_current, enable_glitch |
 | codes | vref_step_min_mv, tc_step_min_ppm | vref_monotonic, tc_monotonic |
 | trim | span_up_mv, span_down_mv, step_min_mv, step_max_mv, err_mv, tc_ppm, trim_code | trim_*, trimmed_tc |
 | amp | vref_offset_mv, offset_gain | amp_offset |
@@ -229,10 +235,14 @@ reference. A transient must move less than 0.2 mV over its last 100 us (10 uV
 over 10 us in the command benches), and the ramp bench also needs the
 start-up current under 1 uA at the end. A ramp that ends outside its window
 has not started, so the ramp bench prints its distance from the window as the
-settling error, and the hung and power-down benches do the same. The hung
-bench's operating point holds the degenerate state (vref = 0.700 V,
-va = vb = sense = 0.604 V, kick 2.11 V, hold 1.25 V, nbias 0.65 V), and the
-bench gives no figure unless vref and va start within 5 mV of it.
+settling error, and the hung, power-down and enable benches do the same. A
+transient deck gives no figure unless the run reached its end. The
+power-down bench gives its power-down figures only when VREF was settled
+inside its window before en fell, and judges each wake-up against both the
+final VREF and VREF before power-down. The hung bench's operating point
+holds the degenerate state (vref = 0.700 V, va = vb = sense = 0.604 V, kick
+2.11 V, first-stage output 1.25 V, nbias 0.65 V), and the bench gives no
+figure unless vref and va start within 5 mV of it.
 
 The loop bench judges every crossing of 0 dB and keeps the least margin. A
 power-up that ends in a sustained oscillation of VREF (a swing over 5 mV that
@@ -244,16 +254,17 @@ step with 100 ns edges into the 5 pF load. A second-order loop of 55 degrees
 rings by about 13 %. The ringing reads 0 % at every corner and code, in line
 with margins of 84 degrees and more.
 
-Five planted faults, each a patch in `tests/cases/faults/` applied to a copy
+Six planted faults, each a patch in `tests/cases/faults/` applied to a copy
 of the project, must turn a passing item into a failing one.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| startup_injector_cut | the start-up injector's source wired to a stub net | settling, both ramps |
+| startup_injector_cut | the sources of both start-up injectors (XINJ and XUNB) wired to a stub net | settling, both ramps |
 | compensation_third | Cc drawn at a third of its area (0.83 pF) | phase_margin |
 | q2_unit_open | the emitter stub of one Q2 unit not drawn | lvs of bgr_core |
 | trim_bits_swapped | the drivers of trim bits 3 and 4 swapped in schematic and layout script alike, so LVS matches | model_agreement |
 | startup_pullup_uncut | the gate of the start-up's cut switch wired to vss, so the pull-up stack stays connected in power-down | powerdown_current_typical |
+| enable_filter_fast | the weak pull-up of the amplifier's enable filter drawn at minimum length, so the filter no longer holds off a 50 ns glitch on en | enable_glitch |
 
 The design review of the plan and of the first circuit, and the failures met
 during design, are kept in `doc/design_review.rst` and `doc/failures.rst`.
@@ -265,25 +276,31 @@ Four make targets run longer sweeps and write their records under
 
 | Target | Record | Contents |
 |---|---|---|
-| `make crossings` | doc/runs/crossings.md | function, ramp (10 us), loop, psrr, amp, hung, powerdown and release at slow_cold with 3.6 V, fast_hot with 2.7 V, and typical transistors with the slow and with the fast passives |
+| `make crossings` | doc/runs/crossings.md | function, ramp (10 us), loop, psrr, amp, hung, powerdown, enable and release at slow_cold with 3.6 V, fast_hot with 2.7 V, and typical transistors with the slow and with the fast passives |
 | `make startup-samples` | doc/runs/startup_samples.md | the ramp bench over 20 mismatch samples at slow_cold with 2.7 V and 3.6 V, with a 1 ms ramp, at typical and at fast_hot with both supplies, and the power-down bench over 20 samples at slow_cold |
 | `make trim-large` | doc/runs/trim_large.md, trim_large_samples.csv | the trim bench on the extracted core over many samples at fast_hot and slow_cold, seeds other than CI's |
 | `make spread` | doc/runs/spread.md | 10,000 samples a corner on the Verilog-A model, with sigmas from mismatch runs of the blocks: the spread of the trim target, trimmed code, trimmed TC and trim error, compared with the transistor runs |
 
-The first crossings run stopped on the 10 us ramp at slow_cold_high
-(doc/failures.rst, note 16). The record is of the run after the fix, in which
-every bench gave its figures at every crossing, and the case is kept as the
-row settling_high.
+An earlier crossings run stopped on the 10 us ramp at slow_cold_high
+(doc/failures.rst, note 16), and that case is kept as the row settling_high.
+The record is of the run with the present start-up and enable path, in
+which every bench gave its figures at every crossing. One figure misses its
+row there. From the hung bench's degenerate state at fast_hot_low, VREF
+took 157 us to start and was 914 mV low 100 us after the release (the
+row hung_start asks for 2 mV). The case is not a locked corner and has no
+row of its own. A stronger injector wins it but draws more than 60 uA
+during a slow en ramp (doc/failures.rst, note 27).
 
-The start-up record ran 140 ramp samples and 20 power-down samples, all with
-their figures and none missed. The slowest came within 2 mV 8.8 us after a
-10 us ramp (slow_cold, 2.7 V), and the start-up drew at most 18.0 uA
-(slow_cold, 3.6 V).
+The start-up record ran 140 ramp samples and 20 power-down samples with the
+present start-up, all with their figures and none missed. The slowest came
+within 2 mV 16.7 us after a 10 us ramp (slow_cold, 2.7 V), no VREF peak
+rose above 1.2324 V, and the start-up drew at most 64.4 uA (slow_cold,
+3.6 V).
 
 The large-sample run drew 300 samples at fast_hot and 100 at slow_cold at
 seed 7, on the extracted core, and every sample gave its figures. It took 523
 CPU minutes in 67 minutes on 8 cores. It was made before the start-up
-override and the power-down devices were added, so its draws belong to that
+repairs and the power-down devices were added, so its draws belong to that
 netlist, and it has not been run again since. The model spread of `make
 spread` dates from the same netlist. The table below gives the run's worst figures over both
 corners against the rows of section 3.
