@@ -51,10 +51,10 @@ The block diagram below shows the three cells and their nets.
 
             vdd ─────┬─────────────────────┐
                      │                     │
-              ┌──────┴──────┐        ┌─────┴──────┐
-       en ───►│ bgr_startup │  vref  │  bgr_amp   │◄─── en
+              ┌──────┴──────┐  hold  ┌─────┴──────┐
+       en ───►│ bgr_startup │◄──────►│  bgr_amp   │◄─── en
               │             ├───────►│ two-stage  ├──┬─────► VREF, 5 pF
-              └──┬───┬──────┘        │ Miller     │  │
+              └──┬───┬──────┘  vref  │ Miller     │  │
                  │   │ sense         └──▲─────▲───┘  │
                va│   │            inp=va│     │inn=vb│
               ┌──────┴──────────────────┴─────┴──────┴──────┐
@@ -538,13 +538,13 @@ slow_cold and 3.6 V with vref forced to 0.55 V (release bench). The
 start-up current therefore depends on the load on vref, and only 5 pF was
 simulated.
 
-The degenerate state of the hung bench holds the first-stage output at
-1.25 V, so XN6 sinks heavily and XINJ must hold vref up until the amplifier
-wakes. At the crossing of fast transistors, 125 C and 2.7 V the start-up
-lost that contest for 157 us, and VREF was 914 mV low 100 us after the
-release (doc/runs/crossings.md). The case is listed here and in the
-crossing record. It is not a locked corner, and a stronger XINJ, which wins
-it, draws more than 60 uA during a slow en ramp (doc/failures.rst, note 27).
+The degenerate state of the hung bench holds the first-stage output (net
+hold) at 1.25 V, so XN6 sinks heavily. Where vref then falls and starves the
+amplifier, hold floats high and XN6 keeps vref low. XBLEED bleeds hold to
+vss only while it lies a PMOS threshold above vref and kick is high, so it
+never acts on a working first stage. Without it, the start-up took 157 us
+from that state at fast transistors, 125 C and 2.7 V (doc/failures.rst,
+note 30).
 
 8. Power-down
 -------------
@@ -839,11 +839,9 @@ transistor trim bench, a ratio of about 50,000.
 doc/runs/crossings.md records each block's shortest bench at slow_cold with
 3.6 V, fast_hot with 2.7 V, and typical transistors with slow and with fast
 passives, and the enable bench beside them. Every bench gave its figures at
-every crossing. One figure misses its row there. From the degenerate state
-of the hung bench, at fast_hot with 2.7 V, VREF took 157 us to start and was
-914 mV low 100 us after the release (section 7). Every other figure meets
-the limit of its row, with VREF peaks equal to the final VREF and at most
-51 uA during the en ramp.
+every crossing and met the limits of its rows, with VREF peaks equal to the
+final VREF and at most 48 uA during the en ramp. The slowest release from
+the degenerate state took 36 us (fast_hot with 2.7 V).
 
 14. Not built
 -------------

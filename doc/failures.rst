@@ -379,3 +379,19 @@ The bench adds a 3 us pulse, which turns the amplifier off for about a
 microsecond. The core then empties the 5 pF to about 40 mV before the
 amplifier returns, so the start-up restarts the reference. The rows
 enable_partial and enable_partial_peak keep that case.
+
+30. Degenerate state at fast transistors, 125 C and 2.7 V
+---------------------------------------------------------
+
+`make crossings` with the injector of note 27 started the hung bench's
+degenerate state at ff, 125 C and 2.7 V only after 157 us, 914 mV low 100 us
+after the release. vref fell to 0.24 V within a microsecond, the amplifier
+starved, and its first-stage output (hold) and mirror gate floated near
+1.13 V, so XN6 sank the 120 uA that XINJ could give with kick clamped at
+1.65 V. A bleed of hold to vss while kick is high started it, but every
+bleed that acted while vref rose, from a stack of eight 0.3/10 um devices
+to one limited to about 0.1 uA, lifted VREF to 1.44 V in a 1 ms ramp at
+slow_cold, where the starved first stage could not outweigh it. XBLEED1 is
+a PMOS with its gate on vref and its source on hold, so the bleed conducts
+only while hold lies a threshold above vref, which a working first stage
+never does. The crossing then starts in 36 us and every locked row holds.

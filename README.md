@@ -23,10 +23,10 @@ The blocks below are one SPICE subcircuit each, in `cells/`.
 
               vdd ─────┬─────────────────────┐
                        │                     │
-                ┌──────┴──────┐        ┌─────┴──────┐
-         en ───►│ bgr_startup │  vref  │  bgr_amp   │◄─── en
+                ┌──────┴──────┐  hold  ┌─────┴──────┐
+         en ───►│ bgr_startup │◄──────►│  bgr_amp   │◄─── en
                 │             ├───────►│ two-stage  ├──┬─────► VREF, 5 pF
-                └──┬───┬──────┘        │ Miller     │  │
+                └──┬───┬──────┘  vref  │ Miller     │  │
                    │   │ sense         └──▲─────▲───┘  │
                  va│   │            inp=va│     │inn=vb│
                 ┌──────┴──────────────────┴─────┴──────┴──────┐
@@ -40,8 +40,8 @@ The blocks below are one SPICE subcircuit each, in `cells/`.
 |---|---|---|
 | ductrim | vdd vss vref en trim0 trim1 trim2 trim3 trim4 | top level, the three blocks below |
 | bgr_core | vdd vss vref va vb sense trim0..trim4 | divider Ra/Rb (A = 1.157), R1a = R1b, R2, Q1 and Q2 as separate npn13G2 units, RT of five binary segments with binary-scaled transmission gates and their inverters; drawn |
-| bgr_amp | vdd vss inp inn out en | PMOS input pair, stacked long NMOS load with low-voltage cascodes, NMOS second stage, 2.5 pF cap_cmim with a nulling rppd, bias taken from out through rppd; with en low the bias string is broken, XP5 and XP7 are off, the first-stage output is held at vss and out is pulled to vss through a weak NMOS; en passes a filter and a Schmitt trigger of its own |
-| bgr_startup | vdd vss vref sense va en | follower XINJ injecting into vref, and XUNB sourcing current into va so that the amplifier drives vref up, while vref or the core top is low, released through a weak detector on vref in series with one on sense, never latched; with en low the pull-up is cut and kick is held at vss; en passes a filter and a Schmitt trigger whose threshold lies above the amplifier's |
+| bgr_amp | vdd vss inp inn out en right | PMOS input pair, stacked long NMOS load with low-voltage cascodes, NMOS second stage, 2.5 pF cap_cmim with a nulling rppd, bias taken from out through rppd; the first-stage output right is a port for the start-up's bleed; with en low the bias string is broken, XP5 and XP7 are off, the first-stage output is held at vss and out is pulled to vss through a weak NMOS; en passes a filter and a Schmitt trigger of its own |
+| bgr_startup | vdd vss vref sense va en hold | follower XINJ injecting into vref, XUNB sourcing current into va so that the amplifier drives vref up, and XBLEED bleeding hold (the first-stage output) to vss only where it lies above vref, while vref or the core top is low, released through a weak detector on vref in series with one on sense, never latched; with en low the pull-up is cut and kick is held at vss; en passes a filter and a Schmitt trigger whose threshold lies above the amplifier's |
 
 Trim bit i at 1 inserts segment i (2^i r) into RT, so code 31 gives the
 highest VREF and the highest TC. The trim pins are VDD-level inputs. The
@@ -284,17 +284,15 @@ Four make targets run longer sweeps and write their records under
 An earlier crossings run stopped on the 10 us ramp at slow_cold_high
 (doc/failures.rst, note 16), and that case is kept as the row settling_high.
 The record is of the run with the present start-up and enable path, in
-which every bench gave its figures at every crossing. One figure misses its
-row there. From the hung bench's degenerate state at fast_hot_low, VREF
-took 157 us to start and was 914 mV low 100 us after the release (the
-row hung_start asks for 2 mV). The case is not a locked corner and has no
-row of its own. A stronger injector wins it but draws more than 60 uA
-during a slow en ramp (doc/failures.rst, note 27).
+which every bench gave its figures at every crossing and met the limits of
+its rows. A run before the bleed of hold (doc/failures.rst, note 30) left
+the hung bench's degenerate state at fast_hot_low 914 mV low 100 us after
+the release. It now starts in 36 us.
 
 The start-up record ran 140 ramp samples and 20 power-down samples with the
 present start-up, all with their figures and none missed. The slowest came
 within 2 mV 16.7 us after a 10 us ramp (slow_cold, 2.7 V), no VREF peak
-rose above 1.2324 V, and the start-up drew at most 64.4 uA (slow_cold,
+rose above 1.2324 V, and the start-up drew at most 63.2 uA (slow_cold,
 3.6 V).
 
 The large-sample run drew 300 samples at fast_hot and 100 at slow_cold at
