@@ -4,7 +4,9 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/cells/ductrim.spice
 * Options and step limit as in the power-down bench, because the transient
-* stops on a Q2 unit at zero bias without them.
+* stops on a Q2 unit at zero bias without them. It prints at 0.05 us, since
+* at 0.1 us the planted fault enable_filter_fast stopped in the en ramp at
+* slow_cold and then at fast_hot.
 .option method=gear reltol=1e-4 rshunt=1e15 gmin=1e-15 abstol=1e-13 trtol=1
 
 * ----------------------------------------------------------------------------
@@ -44,7 +46,7 @@ Cload    vref    0      5p
 
 .control
 save v(vref) i(vsupply)
-tran 0.1u 2m 0 0.5u
+tran 0.05u 2m 0 0.5u
 let stop_time = time[length(time) - 1]
 meas tran vref_final  avg  v(vref)  from=1.99m  to=2m
 meas tran vref_last   avg  v(vref)  from=1.89m  to=1.9m

@@ -366,8 +366,10 @@ with en high as .nodeset, placed after the instance, since ngspice ignored
 it before. The release sweep also takes 200 tries a point and the gmin,
 abstol and shunt of the transient decks. The power-down and enable benches
 stopped on a Q2 unit at zero bias in one of three corners after the
-circuit changes, and both now print at 0.1 us, which ran every corner and
-60 power-down samples.
+circuit changes. The power-down bench now prints at 0.1 us, which ran every
+corner and 60 power-down samples. The enable bench prints at 0.05 us,
+because at 0.1 us the planted fault enable_filter_fast stopped during the
+en ramp at slow_cold, so signoff could not count its row as failed.
 
 29. A 1 us pulse on en no longer reaches the blocks
 ---------------------------------------------------
