@@ -26,18 +26,18 @@
 * Power-up, ramp bench, extracted core, code 16: VREF peak, time within 2 mV
 * of the final VREF after the end of the ramp, largest start-up current.
 *   corner             ramp    peak       within 2 mV   start-up current
-*   typical            10 us   1.2012 V   10.6 us       47.7 uA
-*   typical            1 ms    1.2017 V   0             12.4 uA
-*   slow_cold          10 us   1.2062 V   15.0 us       34.0 uA
-*   slow_cold          1 ms    1.2063 V   0             13.3 uA
-*   slow_cold, 3.6 V   10 us   1.2061 V   9.3 us        60.9 uA
-*   fast_hot           10 us   1.1927 V   9.7 us        43.6 uA
+*   typical            10 us   1.2012 V   10.6 us       46.9 uA
+*   typical            1 ms    1.2017 V   0             12.1 uA
+*   slow_cold          10 us   1.2062 V   15.0 us       33.3 uA
+*   slow_cold          1 ms    1.2063 V   0             13.0 uA
+*   slow_cold, 3.6 V   10 us   1.2061 V   9.3 us        59.7 uA
+*   fast_hot           10 us   1.1927 V   9.7 us        43.0 uA
 *   fast_hot           1 ms    1.1946 V   0             3.0 uA
 * Over 20 samples at each corner and both ramps no peak lies more than
 * 3.8 mV above its final VREF, and 8.8 to 16.7 us pass after a 10 us ramp.
-* From the degenerate state (bench hung) VREF comes within 2 mV in 8.5 us
-* (typical), 16.6 us (slow_cold) and 22.2 us (fast_hot), at most 25.1 us
-* over 20 samples at each corner.
+* From the degenerate state (bench hung) VREF comes within 2 mV in 8.9 us
+* (typical), 16.6 us (slow_cold) and 16.4 us (fast_hot), and at most 18.1 us
+* over 20 samples at slow_cold.
 *
 * The amplifier keeps control of vref throughout, so VREF rises without
 * overshoot. Until the amplifier's bias from vref has charged the gates of

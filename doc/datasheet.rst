@@ -350,8 +350,8 @@ schematic blocks on an extracted core. The sources are:
    * - Start-up supply current
      - while acting, 10 us and 1 ms ramps
      -
-     - 47.7
-     - 47.7
+     - 46.9
+     - 46.9
      - uA
      - [S] extracted core
    * - Supply current, en low
@@ -521,7 +521,7 @@ release, to the last moment VREF lies more than 2 mV from its final value.
      - 100 us (aim 50 us)
    * - Release from the degenerate state
      - every corner, and 20 samples at slow_cold
-     - 22.2 us
+     - 18.1 us
      - 100 us
 
 `make startup-samples` (doc/runs/startup_samples.md) ran the same 20-sample
@@ -531,9 +531,9 @@ slow_cold. All 140 ramp samples came within 2 mV in at most 16.7 us after
 the ramp with no peak above 1.2324 V, and every wake-up of those 20 samples
 within 14.3 us of en rising.
 
-The start-up draws at most 47.7 uA while it acts into the 5 pF load at the
-locked corners (typical, 10 us ramp) and 66 uA at slow_cold with 3.6 V
-and code 0. With vref held low from outside it sources more, 246 uA at
+The start-up draws at most 46.9 uA while it acts into the 5 pF load at the
+locked corners (typical, 10 us ramp) and 63 uA at slow_cold with 3.6 V
+(doc/runs/startup_samples.md). With vref held low from outside it sources more, 246 uA at
 slow_cold and 3.6 V with vref forced to 0.55 V (release bench). The
 start-up current therefore depends on the load on vref, and only 5 pF was
 simulated.

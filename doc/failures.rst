@@ -349,7 +349,8 @@ vref = 0.41 V with the cascodes starved and took 127 us, and at w=1u l=4u
 every corner stayed dead. A weak pull-down of the first-stage output while kick
 is high, added to the weaker injector, brought back overshoot at slow_cold
 (1.46 to 1.67 V). XINJ is w=4u l=1u, which draws at most 56 uA of supply
-during the en ramp (fast_hot) and leaves every hung sample within 25 us.
+during the en ramp (fast_hot) and, with the bleed of note 30, leaves every
+hung sample within 19 us.
 The row enable_ramp_current holds 60 uA with a margin of 4 uA at fast_hot,
 and it runs without mismatch.
 

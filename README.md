@@ -108,11 +108,11 @@ project's own rows after them.
 | Row | Limit | Worst | Where | Bench, netlist |
 |---|---|---|---|---|
 | function_typical | 1.10 to 1.30 V | 1.2012 V | typical | function, extracted core |
-| function_corners | 1.10 to 1.30 V | 1.1926 V | fast_hot | function, extracted core |
+| function_corners | 1.10 to 1.30 V | 1.1927 V | fast_hot | function, extracted core |
 | supply_current | at most 60 uA | 25.01 uA | typical | function, extracted core |
-| psrr_dc | at least 50 dB | 66.9 dB | fast_hot | psrr, extracted core |
-| psrr_100k (stretch) | at least 30 dB | 43.9 dB | fast_hot | psrr, extracted core |
-| phase_margin | at least 55 deg | 84.5 deg | slow_cold | loop, extracted core |
+| psrr_dc | at least 50 dB | 66.8 dB | fast_hot | psrr, extracted core |
+| psrr_100k (stretch) | at least 30 dB | 43.8 dB | fast_hot | psrr, extracted core |
+| phase_margin | at least 55 deg | 84.6 deg | slow_cold | loop, extracted core |
 | settling | at most 2 mV | 0 mV | every corner, both ramps | ramp, extracted core |
 | vref_monotonic | at least 0.001 mV | 4.82 mV | slow_cold | codes, extracted core |
 | tc_monotonic | at least 0.001 ppm/C | 12.34 ppm/C | slow_cold | codes, extracted core |
@@ -130,17 +130,30 @@ project's own rows after them.
 | settling_code0_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 0 | ramp, extracted core |
 | settling_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 16 | ramp, extracted core |
 | settling_samples | at most 2 mV | 0 mV | slow_cold, 10 us ramp, 20 samples | ramp, extracted core |
-| settling_samples_aim (stretch) | at most 50 us | 8.81 us | slow_cold, sample 1 | ramp, extracted core |
-| startup_current | at most 200 uA | 14.2 uA | typical, 10 us ramp | ramp, extracted core |
-| startup_release | at most 1.0 V | 0.978 V | slow_cold, 3.6 V | release, bgr_startup schematic alone |
+| settling_samples_aim (stretch) | at most 50 us | 16.7 us | slow_cold, sample 1 | ramp, extracted core |
+| startup_current | at most 200 uA | 46.9 uA | typical, 10 us ramp | ramp, extracted core |
+| startup_release | at most 1.0 V | 0.974 V | slow_cold, 3.6 V | release, bgr_startup schematic alone |
 | hung_start | at most 2 mV | 0 mV | every corner | hung, extracted core |
 | hung_start_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | hung, extracted core |
-| powerdown_current_typical | at most 10 nA | 0.039 nA | typical, code 31 | powerdown, extracted core |
-| powerdown_current | at most 1000 nA | 8.6 nA | fast_hot, code 31 | powerdown, extracted core |
-| powerdown_pulldown | at most 10 mV | 0.016 mV | typical | powerdown, extracted core |
+| powerdown_current_typical | at most 10 nA | 0.047 nA | typical, code 31 | powerdown, extracted core |
+| powerdown_current | at most 1000 nA | 8.2 nA | fast_hot, code 31 | powerdown, extracted core |
+| powerdown_pulldown | at most 10 mV | -0.21 mV (VREF just below vss) | slow_cold | powerdown, extracted core |
 | wake | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
 | wake_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | powerdown, extracted core |
 | enable_pulse | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
+| vref_peak | at most 1.32 V | 1.2063 V | slow_cold, 1 ms ramp | ramp, extracted core |
+| vref_peak_high | at most 1.32 V | 1.2063 V | slow_cold, 3.6 V, 1 ms ramp | ramp, extracted core |
+| vref_peak_samples | at most 1.32 V | 1.2293 V | slow_cold, 1 ms ramp, sample 14 | ramp, extracted core |
+| wake_peak | at most 1.32 V | 1.2062 V | slow_cold | powerdown, extracted core |
+| wake_peak_samples | at most 1.32 V | 1.2291 V | slow_cold, sample 14 | powerdown, extracted core |
+| enable_partial | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
+| enable_partial_peak | at most 1.32 V | 1.2062 V | slow_cold | powerdown, extracted core |
+| enable_half | at most 2 mV | 0 mV | every corner | enable, extracted core |
+| enable_half_current | at most 60 uA | 0.64 uA | fast_hot | enable, extracted core |
+| enable_ramp | at most 2 mV | 0.0004 mV | fast_hot | enable, extracted core |
+| enable_ramp_peak | at most 1.32 V | 1.2062 V | slow_cold | enable, extracted core |
+| enable_ramp_current | at most 60 uA | 55.3 uA | fast_hot | enable, extracted core |
+| enable_glitch | at most 2 mV | 0.13 mV | fast_hot | enable, extracted core |
 
 The mismatch samples are not those of runs before the start-up repairs and
 the power-down devices were added, because the kit draws mismatch per device
