@@ -200,7 +200,7 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
 OpenVAF, KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with the packages
 in `requirements.txt`. `.ci/run` installs what is missing, runs `make layout`
 and then `make test`. On a clean clone with an empty HOME it took 21 minutes
-11 seconds on 8 cores (148 CPU minutes), on 2026-12-25, with 163 pytest
+19 seconds on 8 cores (124 CPU minutes), on 2026-12-25, with 164 pytest
 cases passed. Both configurations ended `SIGNOFF PASS` in that run.
 
 ## 5. Verification
