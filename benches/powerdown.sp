@@ -27,8 +27,8 @@
 * is the IP's alone. en is high from the ramp, falls at 150 us, rises at
 * 200 us, and is low again from 400 us to 401 us and from 600 us to 603 us.
 * The filters of en reject the 1 us pulse, while the 3 us pulse turns the
-* amplifier off for about a microsecond and lets XOUTD pull vref part way
-* down. Every edge takes 100 ns.
+* amplifier off for about a microsecond, in which the core empties vref to
+* 60 to 75 mV. Every edge takes 100 ns.
 Vsupply  supply  0      pwl(0 0 10u {vdd})
 Rsupply  supply  vdd    10
 Vpins    pins    0      pwl(0 0 10u {vdd})

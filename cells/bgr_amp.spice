@@ -11,8 +11,9 @@
 * stays between -0.1 and -0.4 degrees at every corner and code.
 *
 * The start-up acts through the core (current into va, the non-inverting
-* input), never on the first-stage output, so Cc's feedback holds the slew of
-* out while it acts. With en low the bias string is broken, XP5 and XP7 are
+* input), so Cc's feedback holds the slew of out while it acts. It bleeds the
+* first-stage output (port right) only while that lies above out, which a
+* working first stage never does. With en low the bias string is broken, XP5 and XP7 are
 * off and out is pulled to vss. Every power-down device takes its gate from
 * one filtered and squared copy of en, so the block switches at one threshold.
 
@@ -111,7 +112,7 @@ XNBD  nbias enb   vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ; mirror off
 * from a 10 um injector. XRD holds it at vss while en is low.
 XRD   right enb   vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ; second stage off at wake-up
 XPBU  pbias enabled vdd vdd   sg13_hv_pmos  w=1u    l=0.45u  ; XP5 and XP7 off, gate from the filter as XOUTD
-XOUTD out   enb   vss   vss   sg13_hv_nmos  w=0.3u  l=8u     ; weak, vref under 10 mV 5 to 7 us after en falls
+XOUTD out   enb   vss   vss   sg13_hv_nmos  w=0.3u  l=8u     ; weak, vref under 10 mV 4.6 to 5.1 us after en falls
 
 * ----------------------------------------------------------------------------
 * enable filter

@@ -9,9 +9,10 @@
 * remains. Nothing is latched. With en low the stack is cut and kick is held
 * at vss.
 *
-* Release with vref forced, sense at 0.82 V and va at 0.72 V, from the bench
-* release (DC sweep of the cell alone, schematic). Released means injection
-* under 1 uA above the idle current and XUNB sourcing under 1 nA into va.
+* Release with vref forced, sense at 0.82 V, va at 0.72 V and hold at 0.7 V,
+* from the bench release (DC sweep of the cell alone, schematic). Released
+* means injection under 1 uA above the idle current, and XUNB sourcing and
+* XBLEED sinking each under 1 nA.
 *   corner      2.7 V      3.6 V      idle at 2.7 V   idle at 3.6 V
 *   typical     0.774 V    0.866 V    0.19 uA         0.37 uA
 *   slow_cold   0.884 V    0.974 V    0.22 uA         0.43 uA
