@@ -4,12 +4,12 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function psrr loop ramp hung release powerdown codes trim amp target model
+BENCHES := function psrr noise loop ramp hung release powerdown codes trim amp target model
 
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: characterise target test pytest signoff gds layout model gmid plots spread crossings trim-large startup-samples clean
+.PHONY: characterise target test pytest signoff gds layout model gmid plots spread crossings trim-large startup-samples noise-record clean
 
 # ---------------------------------------------------------------- main job
 characterise: target model
@@ -78,6 +78,9 @@ startup-samples:
 
 spread: layout model
 	$(PYTHON) -m ductrim.spread
+
+noise-record: layout
+	$(PYTHON) -m ductrim.noise --record
 
 clean:
 	rm -rf build

@@ -163,13 +163,15 @@ class Runner:
             check_settled([point[node] for point in points], f"{node} at {where}")
         return voltages
 
-    def simulate(self, title, circuit, control, code, temperature=None, outputs=(), supply="{vdd}"):
+    def simulate(self, title, circuit, control, code, temperature=None, outputs=(), supply="{vdd}",
+                 options=OPTIONS):
         """One analysis from the power-up state at its code and temperature."""
         for name in outputs:
             (self.folder / name).unlink(missing_ok=True)
         nodeset = self.state(circuit, code, temperature)
         prefix = [f"option temp={temperature}"] if temperature is not None else []
-        deck = self.deck(title, circuit, ["optran 1 0 0 1u 1u 0", *prefix, *control], code, supply, nodeset)
+        deck = self.deck(title, circuit, ["optran 1 0 0 1u 1u 0", *prefix, *control], code, supply, nodeset,
+                         options=options)
         log = spice.run(deck, self.folder, title)
         for name in outputs:
             if not (self.folder / name).is_file():
