@@ -6,8 +6,8 @@ simulation runs, and fails without drawing where a run gives no data.
 
 --reuse keeps the trimmed-sample folders of an earlier run when every sample
 in them holds its sweep and figures. --only NAME[,NAME] draws those figures
-alone (histogram, code, temperature, loop, psrr, power_up, power_down,
-trimmed) and leaves the other PNG files as they are.
+alone (histogram, code, temperature, loop, psrr, noise, power_up,
+power_down, trimmed) and leaves the other PNG files as they are.
 """
 import argparse
 import csv
@@ -28,7 +28,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from PIL import Image, PngImagePlugin  # noqa: E402
 
-from . import bench, large, measure, spice, trim  # noqa: E402
+from . import bench, large, measure, noise, spice, trim  # noqa: E402
 from .runner import NOMINAL_CODE, BenchError, Runner, check_alive, code_schedule, echoed, read_columns  # noqa: E402
 
 DOC           = spice.ROOT / "doc"
@@ -297,6 +297,15 @@ def psrr_response(corner):
     return runner.source, table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
+def noise_density(corner):
+    """Output noise density at the nominal code, as the noise bench takes it."""
+    runner = runner_at("noise", corner)
+    found = noise.run_bands(runner, NOMINAL_CODE, {"spectrum": noise.SPECTRUM}, f"noise_{NOMINAL_CODE}")
+    check_alive(found.vref, f"code {NOMINAL_CODE}, {corner}")
+    spectrum = found.spectra["spectrum"]
+    return runner.source, spectrum.frequency, spectrum.density
+
+
 def power_up(corner, ramp):
     """VREF and VDD of the whole reference from zero through a supply ramp.
 
@@ -482,6 +491,25 @@ def draw_psrr(runs):
     save(figure, "psrr.png", f"Corners without mismatch, extracted bgr_core, {CELLS}")
 
 
+def draw_noise(runs):
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner in CORNERS:
+        _, frequency, density = runs[corner]
+        bands = ", ".join(f"{noise.band_rms(frequency, density, low, high) * 1e6:.1f} uV rms "
+                          f"{noise.band_name(band)}" for band, (low, high) in noise.BANDS.items())
+        axis.loglog(frequency, density * 1e6, color=COLOURS[corner], label=f"{corner}: {bands}")
+    for _, high in noise.BANDS.values():
+        axis.axvline(high, color="grey", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("noise density (uV/sqrt(Hz))")
+    axis.set_title(f"Output noise density of VREF, code {NOMINAL_CODE}, 5 pF load", fontsize=10)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, "noise.png",
+         f"Noise analysis on the Sparse solver from the node voltages of a power-up, band edges dotted, "
+         f"corners without mismatch, extracted bgr_core, {CELLS}")
+
+
 def draw_power_up(runs):
     samples = {key[1]: run for key, run in runs.items() if key[0] == "sample"}
     worst = max(samples, key=lambda sample: samples[sample][4])
@@ -643,6 +671,7 @@ def hand_runs(prepared):
         (draw_temperature, {"typical": (temperature_curves,)}),
         (draw_loop,        {"typical": (loop_response, "typical")}),
         (draw_psrr,        {corner: (psrr_response, corner) for corner in CORNERS}),
+        (draw_noise,       {corner: (noise_density, corner) for corner in CORNERS}),
     ]
     if "ramp" in prepared:
         jobs = {("nominal", corner): (power_up, corner, SLOW_RAMP) for corner in RAMP_CORNERS}
@@ -661,6 +690,7 @@ FIGURE_NAMES = {
     "temperature": draw_temperature,
     "loop":        draw_loop,
     "psrr":        draw_psrr,
+    "noise":       draw_noise,
     "power_up":    draw_power_up,
     "power_down":  draw_power_down,
     "trimmed":     draw_trimmed,

@@ -160,6 +160,17 @@ the power-down devices were added, because the kit draws mismatch per device
 in netlist order. The amplifier offset of 2.28 mV sigma and the earlier
 3.18 mV are two draws of one spread.
 
+The rows noise_low and noise_wide were added after that run. Run on their own
+with `signoff sim signoff/ductrim.toml noise` at the three corners, on the same
+netlists, they read 35.5, 29.2 and 41.1 uV rms from 0.1 to 10 Hz and 73.9,
+61.7 and 85.3 uV rms from 10 Hz to 10 kHz at typical, slow_cold and fast_hot,
+each the worst of codes 0, 16 and 31 and always at code 31.
+
+| Row | Limit | Worst | Where | Bench, netlist |
+|---|---|---|---|---|
+| noise_low | at most 50 uV rms | 41.1 uV | fast_hot, code 31 | noise, extracted core |
+| noise_wide | at most 100 uV rms | 85.3 uV | fast_hot, code 31 | noise, extracted core |
+
 Every open item stands in `signoff/pending`.
 
 The production target, from `make target` on the typical corner without
@@ -209,8 +220,8 @@ Each locked row has one bench. The transient benches `function`, `ramp`,
 `hung` and `powerdown` are plain ngspice decks in `benches/`, and so are
 `release`, a DC sweep of the start-up alone, and `balance`, the core's own
 bench.
-The others are commands of `python3 -m ductrim.bench` and, for the model,
-`python3 -m ductrim.model`, because ngspice finds no operating point of this
+The others are commands of `python3 -m ductrim.bench` and, for the model and
+the noise, `python3 -m ductrim.model` and `python3 -m ductrim.noise`, because ngspice finds no operating point of this
 self-biased loop from scratch: settled DC values come from transient
 power-ups, and the AC benches start their operating point from the node
 voltages of a power-up. Both run ngspice through `ductrim.runner`, which
@@ -228,6 +239,7 @@ prints the worst difference. The whole reference is never used by the fit.
 |---|---|---|
 | function | vref_v, idd_ua | function_typical, function_corners, supply_current |
 | psrr | dc_db, f100k_db (worst of codes 0, 16, 31) | psrr_dc, psrr_100k |
+| noise | low_uv (0.1 to 10 Hz), wide_uv (10 Hz to 10 kHz), density_10hz_uv, density_1khz_uv (uV/sqrt(Hz)), each the worst of codes 0, 16, 31 and per code | noise_low, noise_wide |
 | loop | pm_deg, dc_gain_db, dc_phase_deg_code*, overshoot_pct (Tian probe between bgr_amp out and vref, 2 uA load step) | phase_margin |
 | ramp | settle_err_mv, settle_us, vref_peak_v, startup_ua, startup_peak_ua | settling, settling_code0_high, settling_high, settling_samples, settling_samples_aim (stretch), vref_peak, vref_peak_high, vref_peak_samples, startup_current |
 | hung | settle_err_mv, settle_us (released from the core's degenerate state) | hung_start, hung_start_samples |
@@ -257,6 +269,13 @@ holds the degenerate state (vref = 0.700 V, va = vb = sense = 0.604 V, kick
 2.11 V, first-stage output 1.25 V, nbias 0.65 V), and the bench gives no
 figure unless vref and va start within 5 mV of it.
 
+The noise bench runs one .noise analysis a band on v(vref), with the supply
+source as input, and prints ngspice's onoise_total of each band. ngspice-45 is
+built with KLU, which does not run .noise, so the deck asks for the Sparse
+solver, and the bench refuses a log that names another. It also refuses a
+band whose onoise_total differs by more than 1 % from the integral of
+ngspice's own spectrum in Python, taken as a power law between points.
+
 The loop bench judges every crossing of 0 dB and keeps the least margin. A
 power-up that ends in a sustained oscillation of VREF (a swing over 5 mV that
 crosses its mean four times or more in the last 10 us) has no operating point
@@ -284,7 +303,7 @@ during design, are kept in `doc/design_review.rst` and `doc/failures.rst`.
 
 ## 6. Records outside CI
 
-Four make targets run longer sweeps and write their records under
+Five make targets run longer sweeps and write their records under
 `doc/runs/`, failures included.
 
 | Target | Record | Contents |
@@ -292,6 +311,7 @@ Four make targets run longer sweeps and write their records under
 | `make crossings` | doc/runs/crossings.md | function, ramp (10 us), loop, psrr, amp, hung, powerdown, enable and release at slow_cold with 3.6 V, fast_hot with 2.7 V, and typical transistors with the slow and with the fast passives |
 | `make startup-samples` | doc/runs/startup_samples.md | the ramp bench over 20 mismatch samples at slow_cold with 2.7 V and 3.6 V, with a 1 ms ramp, at typical and at fast_hot with both supplies, and the power-down bench over 20 samples at slow_cold |
 | `make trim-large` | doc/runs/trim_large.md, trim_large_samples.csv | the trim bench on the extracted core over many samples at fast_hot and slow_cold, seeds other than CI's |
+| `make noise-record` | doc/runs/noise.md | the output noise at typical, code 16, by device type and by device in each band, checked against ngspice's total, and one rppd strip alone |
 | `make spread` | doc/runs/spread.md | 10,000 samples a corner on the Verilog-A model, with sigmas from mismatch runs of the blocks: the spread of the trim target, trimmed code, trimmed TC and trim error, compared with the transistor runs |
 
 An earlier crossings run stopped on the 10 us ramp at slow_cold_high
@@ -307,6 +327,17 @@ present start-up, all with their figures and none missed. The slowest came
 within 2 mV 16.7 us after a 10 us ramp (slow_cold, 2.7 V), no VREF peak
 rose above 1.2324 V, and the start-up drew at most 63.2 uA (slow_cold,
 3.6 V).
+
+The noise record, at typical and code 16 on the extracted core, shows the
+amplifier setting the noise. Its sg13_hv_pmos devices, almost all of it the
+input pair, give 70 % of the noise power from 0.1 to 10 Hz and 51 % from
+10 Hz to 10 kHz, and its stacked sg13_hv_nmos load gives 29 % and 30 %. rppd
+gives 0.7 % and 16 % and npn13G2 0.05 % and 3.7 %. The breakdown was
+integrated from each device's own density, because ngspice's per-device
+totals of the OSDI devices are wrong, and its devices add up to ngspice's
+total in both bands. The curves below were made by `make plots`.
+
+![Output noise density](doc/noise.png)
 
 The large-sample run drew 300 samples at fast_hot and 100 at slow_cold at
 seed 7, on the extracted core, and every sample gave its figures. It took 523
