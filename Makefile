@@ -4,7 +4,8 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function psrr noise loop ramp hung release powerdown codes trim amp target model
+EXTRACTED := build/extracted/bgr_core.selft0.spice
+BENCHES   := function psrr noise loop ramp hung release powerdown codes trim amp target model
 
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -12,12 +13,15 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 .PHONY: characterise target test pytest signoff gds layout model gmid plots spread crossings trim-large startup-samples noise-record clean
 
 # ---------------------------------------------------------------- main job
-characterise: target model
+# The target bench prints the production target beside the committed one.
+# Only `make target` rewrites the committed file.
+characterise: $(EXTRACTED) model
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/ductrim.toml $$bench --corner typical || exit 1; \
 	done
+	@echo "characterise: target/production_target.toml is unchanged; \`make target\` rewrites it"
 
-target: layout
+target: layout model
 	$(PYTHON) -m ductrim.bench target --write
 
 # ---------------------------------------------------------------- layout
@@ -35,6 +39,10 @@ layout: gds
 	$(SIGNOFF) extract -D core_netlist= signoff/bgr_core.toml bgr_core
 	$(PYTHON) -m ductrim.extracted
 
+# A fresh clone has no drawn core, so the main job and the tests draw it once.
+$(EXTRACTED): layout/*.py cells/bgr_core.spice signoff/bgr_core.toml
+	$(MAKE) layout
+
 # ---------------------------------------------------------------- model
 OPENVAF ?= openvaf
 
@@ -50,7 +58,7 @@ test: pytest signoff
 pytest: model
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: model
+signoff: $(EXTRACTED) model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p build
 	@for config in $(CONFIGS); do \

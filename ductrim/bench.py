@@ -159,11 +159,13 @@ def extreme_sweeps(runner):
 def target_bench(runner):
     found = trim.target(extreme_sweeps(runner))
     check_alive(found.vref_v, "the production target")
-    goal, _ = committed_target()
+    goal, code = committed_target()
     return {
-        "vref_v":   found.vref_v,
-        "code":     found.code,
-        "shift_mv": abs(found.vref_v - goal) * 1e3,
+        "vref_v":           found.vref_v,
+        "code":             found.code,
+        "committed_vref_v": goal,
+        "committed_code":   code,
+        "shift_mv":         abs(found.vref_v - goal) * 1e3,
     }
 
 

@@ -188,15 +188,19 @@ with the extracted bgr_core, without mismatch. The datasheet
 
 ## 4. Use
 
-Three commands cover the work. The first draws and extracts the core, the
-second runs the main job (the typical-corner characterisation of every bench
-and the production target), and the third passes the tests (pytest on the
-trim procedure, the model's fits, the measurements and the extraction fix-up,
-and `signoff run` on every configuration in `signoff/`):
+Two commands cover the work. The first runs the main job, the
+typical-corner characterisation of every bench, which prints the production
+target found beside the committed one. The second passes the tests (pytest on
+the trim procedure, the model's fits, the measurements and the extraction
+fix-up, and `signoff run` on every configuration in `signoff/`):
 
-    make layout
     make characterise
     make test
+
+Both draw and extract the core first when `build/` holds no extraction of
+the present layout scripts, and both compile the model. Only `make target`
+rewrites the committed production target, and `make layout` draws the core
+again on demand.
 
 `make model` compiles the Verilog-A model `models/ductrim.va` with OpenVAF to
 `build/ductrim.osdi`, and `make test` and `make characterise` call it. The
@@ -209,8 +213,7 @@ has met every row but those listed in `signoff/pending`.
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
 OpenVAF, KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with the packages
-in `requirements.txt`. `.ci/run` installs what is missing, runs `make layout`
-and then `make test`. On a clean clone with an empty HOME it took 21 minutes
+in `requirements.txt`. `.ci/run` installs what is missing and runs `make test`. On a clean clone with an empty HOME it took 21 minutes
 19 seconds on 8 cores (124 CPU minutes), on 2026-12-25, with 164 pytest
 cases passed. Both configurations ended `SIGNOFF PASS` in that run.
 
