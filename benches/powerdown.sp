@@ -4,10 +4,12 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/cells/ductrim.spice
 * signoff refuses a log that holds a stopped transient, so this deck cannot
-* try again. The transient limits its step to 0.5 us, since 1 of 20 mismatch
-* samples at typical stopped on a Q2 unit 90 ns after en rose with a 1 us
-* limit. Its print step is 0.1 us, since the typical corner stopped on a Q2
-* unit 1.2 us after en rose at 0.2 us.
+* try again. The transient limits its step to 0.2 us. With a 1 us limit 1 of
+* 20 mismatch samples at typical stopped on a Q2 unit 90 ns after en rose,
+* and with 0.5 us the typical corner stopped on a Q2 unit 1.4 us after en
+* rose, once the amplifier's output stage had its source boost. Its print
+* step is 0.1 us, since the typical corner stopped on a Q2 unit 1.2 us after
+* en rose at 0.2 us.
 .option method=gear reltol=1e-4 rshunt=1e15 gmin=1e-15 abstol=1e-13 trtol=1
 
 * ----------------------------------------------------------------------------
@@ -53,7 +55,7 @@ Cload    vref    0      5p
 
 .control
 save v(vref) i(vsupply) v(code_s)
-tran 0.1u 800u 0 0.5u
+tran 0.1u 800u 0 0.2u
 let stop_time = time[length(time) - 1]
 meas tran vref_final  avg v(vref)      from=790u   to=800u
 meas tran vref_last   avg v(vref)      from=690u   to=700u

@@ -71,7 +71,7 @@ XN2D  rn2    left  vss   vss  sg13_hv_nmos  w=36u   l=10u    ; stack bottom
 * second stage
 * ----------------------------------------------------------------------------
 XN6   out   right vss   vss   sg13_hv_nmos  w=20u   l=2u     ; gm/ID 12 at 7 uA, VGS 0.68 V sets cascode VDS
-XP7   out   pbias vdd   vdd   sg13_hv_pmos  w=80u   l=2u     ; 8 x bias, 18.6 uA: 9.4 load, 2 bias, 7 stage
+XP7   out   pbias vdd   vdd   sg13_hv_pmos  w=110u  l=2u     ; 11 x bias, 25.6 uA: 9.4 core, 2 bias, 14 stage
 
 * ----------------------------------------------------------------------------
 * compensation
@@ -137,6 +137,23 @@ XSPF   upper    enabled  vss      vdd  sg13_hv_pmos  w=0.3u  l=4u     ; hysteres
 XSNF   lower    enabled  vdd      vss  sg13_hv_nmos  w=0.3u  l=4u     ; hysteresis
 
 * ----------------------------------------------------------------------------
+* source boost
+* ----------------------------------------------------------------------------
+* XSENSE copies a twentieth of XN6's current and takes it from the reference
+* set by XBSET. What XN6 does not take flows through XBDIO and is mirrored
+* twelve times into out, so the stage sources more only when a load starves
+* XN6. With 10 uA sourced at slow_cold XP7 alone runs out. At a current gain
+* of 1.5 (three times the copy) the boost's small-signal gain added to XN6's
+* lifted the loop gain above 0 dB again near 1 MHz, so the gain stays at 0.6.
+* These devices come last to keep the mismatch draws of the devices above.
+XSENSE spare    right    vss      vss  sg13_hv_nmos  w=1u    l=2u     ; XN6 / 20, same length
+XBSET  spare    pbias    vdd      vdd  sg13_hv_pmos  w=4u    l=2u     ; 0.4 x bias, 0.9 uA
+XBDIO  spare    spare    vss      vss  sg13_hv_nmos  w=1u    l=0.5u   ; short, fast mirror
+XBMIR  pboost   spare    vss      vss  sg13_hv_nmos  w=6u    l=0.5u   ; x 6
+XBPDIO pboost   pboost   vdd      vdd  sg13_hv_pmos  w=2u    l=0.5u
+XBOUT  out      pboost   vdd      vdd  sg13_hv_pmos  w=4u    l=0.5u   ; x 2, up to 11 uA into out
+
+* ----------------------------------------------------------------------------
 * wire capacitance
 * ----------------------------------------------------------------------------
 CWTAIL  tail   vss  20f                                      ; pair sources, wide pair
@@ -151,5 +168,7 @@ CWNB    nbias  vss  10f                                      ; NMOS bias gates
 CWPB    pbias  vss  15f                                      ; PMOS bias gates, to XP7
 CWEN    enabled vss  5f                                      ; XBS, XPBU, XENN and XENP gates
 CWENB   enb    vss   5f                                      ; XNBD and XOUTD gates
+CWSPARE spare  vss   5f                                      ; boost mirror input
+CWPBST  pboost vss   5f                                      ; boost output gate
 
 .ends bgr_amp
