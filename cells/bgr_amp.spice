@@ -70,8 +70,8 @@ XN2D  rn2    left  vss   vss  sg13_hv_nmos  w=36u   l=10u    ; stack bottom
 * ----------------------------------------------------------------------------
 * second stage
 * ----------------------------------------------------------------------------
-XN6   out   right vss   vss   sg13_hv_nmos  w=20u   l=2u     ; gm/ID 12 at 7 uA, VGS 0.68 V sets cascode VDS
-XP7   out   pbias vdd   vdd   sg13_hv_pmos  w=110u  l=2u     ; 11 x bias, 25.6 uA: 9.4 core, 2 bias, 14 stage
+XN6   out   right vss   vss   sg13_hv_nmos  w=20u   l=2u     ; 16.4 uA idle, 11 uA with 10 uA sourced, VGS sets cascode VDS
+XP7   out   pbias vdd   vdd   sg13_hv_pmos  w=110u  l=2u     ; 11 x bias, 24.7 uA, 19.0 at slow_cold
 
 * ----------------------------------------------------------------------------
 * compensation
@@ -140,18 +140,21 @@ XSNF   lower    enabled  vdd      vss  sg13_hv_nmos  w=0.3u  l=4u     ; hysteres
 * source boost
 * ----------------------------------------------------------------------------
 * XSENSE copies a twentieth of XN6's current and takes it from the reference
-* set by XBSET. What XN6 does not take flows through XBDIO and is mirrored
-* twelve times into out, so the stage sources more only when a load starves
-* XN6. With 10 uA sourced at slow_cold XP7 alone runs out. At a current gain
-* of 1.5 (three times the copy) the boost's small-signal gain added to XN6's
-* lifted the loop gain above 0 dB again near 1 MHz, so the gain stays at 0.6.
+* set by XBSET. What the copy leaves flows through XBDIO and is mirrored
+* twelve times into out, so the stage sources more as a load starves XN6.
+* The boost idles at 1.3 uA and gives 6 uA with 10 uA sourced (typical).
+* XP7 alone held 10 uA at slow_cold, code 0, only near 150 um, which drew
+* 60 uA at fast_hot, code 31. The reference of the boost comes from pbias,
+* because one drawn from vdd set PSRR at 100 kHz to 26 dB. At a current gain
+* of 1 (a tenth copy) the loop gain with 10 uA sourced rose above 0 dB again
+* near 2.7 MHz at fast_hot, code 31, so the gain is 0.6.
 * These devices come last to keep the mismatch draws of the devices above.
 XSENSE spare    right    vss      vss  sg13_hv_nmos  w=1u    l=2u     ; XN6 / 20, same length
-XBSET  spare    pbias    vdd      vdd  sg13_hv_pmos  w=4u    l=2u     ; 0.4 x bias, 0.9 uA
+XBSET  spare    pbias    vdd      vdd  sg13_hv_pmos  w=4u    l=2u     ; 0.4 x bias, 0.92 uA
 XBDIO  spare    spare    vss      vss  sg13_hv_nmos  w=1u    l=0.5u   ; short, fast mirror
 XBMIR  pboost   spare    vss      vss  sg13_hv_nmos  w=6u    l=0.5u   ; x 6
 XBPDIO pboost   pboost   vdd      vdd  sg13_hv_pmos  w=2u    l=0.5u
-XBOUT  out      pboost   vdd      vdd  sg13_hv_pmos  w=4u    l=0.5u   ; x 2, up to 11 uA into out
+XBOUT  out      pboost   vdd      vdd  sg13_hv_pmos  w=4u    l=0.5u   ; x 2, at most 12 x 0.92 uA into out
 
 * ----------------------------------------------------------------------------
 * wire capacitance
