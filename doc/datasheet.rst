@@ -662,6 +662,92 @@ by up to 79 mV for about 5 us at slow_cold (19 mV at typical, 9 mV at
 fast_hot) and returns to vss. Supply dips were not simulated on this
 circuit.
 
+9. Output noise
+---------------
+
+The output noise of VREF is the flicker noise of the error amplifier,
+carried to VREF by the offset gain of about 14 that also carries its offset.
+The table below gives the noise bench (`python3 -m ductrim.noise`), a .noise
+analysis of v(vref) on the settled reference with 5 pF, from the node
+voltages of a transient power-up, on the Sparse solver. Each run is the
+extracted core with the schematic amplifier and start-up, without mismatch,
+made with `signoff sim signoff/ductrim.toml noise --corner CORNER` on
+2026-12-25. The peak-to-peak figure is an estimate, 6.6 times the rms noise
+from 0.1 to 10 Hz, and assumes Gaussian noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 14 14 14 16 16
+
+   * - Corner
+     - Code
+     - 10 Hz (uV/√Hz)
+     - 1 kHz (uV/√Hz)
+     - 0.1 to 10 Hz (uV rms)
+     - 0.1 to 10 Hz (uV pp, estimate)
+     - 10 Hz to 10 kHz (uV rms)
+   * - typical
+     - 16
+     - 4.02
+     - 0.674
+     - 30.5
+     - 202
+     - 65.4
+   * - typical
+     - 31
+     - 4.67
+     - 0.763
+     - 35.5
+     - 234
+     - 73.9
+   * - slow_cold
+     - 16
+     - 3.33
+     - 0.566
+     - 25.4
+     - 168
+     - 55.0
+   * - slow_cold
+     - 31
+     - 3.82
+     - 0.635
+     - 29.2
+     - 193
+     - 61.7
+   * - fast_hot
+     - 16
+     - 4.66
+     - 0.782
+     - 35.3
+     - 233
+     - 75.8
+   * - fast_hot
+     - 31
+     - 5.41
+     - 0.881
+     - 41.1
+     - 271
+     - 85.3
+
+Noise rises with code and with temperature, and code 0 is the quietest
+(21.4 to 29.0 uV rms from 0.1 to 10 Hz). The rows noise_low (at most 50 uV
+rms from 0.1 to 10 Hz) and noise_wide (at most 100 uV rms from 10 Hz to
+10 kHz) hold the worst of codes 0, 16 and 31 at every corner.
+
+The density falls as 1/f up to about 1 kHz, stays near 0.6 uV/√Hz (typical)
+up to about 50 kHz and then rolls off with the loop. The curve below is
+drawn by `python3 -m ductrim.plots --only noise` at code 16 and the three
+corners.
+
+.. image:: noise.png
+
+doc/runs/noise.md (`make noise-record`, typical, code 16) breaks the noise
+down by device. From 0.1 to 10 Hz the PMOS devices give 70 % of the noise
+power, nearly all of it the input pair, and the NMOS load stacks 29 %. From
+10 Hz to 10 kHz the rppd resistors of the core add 16 % and the npn13G2
+transistors 4 %. The record was made before and after the source boost of
+the output stage was added, and read 30.55 and 65.36 uV rms both times.
+
 9. Production trim procedure
 ----------------------------
 

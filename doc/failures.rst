@@ -398,3 +398,69 @@ slow_cold, where the starved first stage could not outweigh it. XBLEED1 is
 a PMOS with its gate on vref and its source on hold, so the bleed conducts
 only while hold lies a threshold above vref, which a working first stage
 never does. The crossing then starts in 36 us and every locked row holds.
+
+31. Output collapse near 7.5 uA of load
+---------------------------------------
+
+A transient on a copy of the typical psrr deck with 8 uA sourced from vref
+dropped VREF to 0.81 V, and at slow_cold 5 uA was already too much. XP7
+sourced 18.6 uA at typical and 13.7 uA at slow_cold, of which the core and
+the bias string took about 9.6 uA, so a class-A stage had little to give.
+XP7 alone held 10 uA at slow_cold, code 0, only from about 150 um, where
+the supply reached 59.8 uA at fast_hot, code 31, because the bias from vref
+through rppd to a diode is nearly halved at slow_cold by the diode's VGS.
+XP7 is now 110 um and a source boost mirrors what XN6 does not take into
+out (notes 32 and 33).
+
+32. Source boost from a current drawn from vdd
+----------------------------------------------
+
+A boost whose reference came from a long PMOS with its gate at vss gave a
+current nearly flat over the corners (1.1 to 1.5 uA) and started the
+reference into a 10 uA load at slow_cold. Its loop gain rose above 0 dB
+again near 1.6 MHz at typical without a load, with the boost active at idle
+at a current gain of 1.5. Held at a fixed current without the copy of XN6,
+the loop was clean, but PSRR at 100 kHz fell from 47 dB to 26.5 dB, because
+the boost's current followed vdd. The reference of the boost is now taken
+from pbias, so it scales with VREF as XP7 does.
+
+33. Loop gain above 0 dB again with 10 uA sourced
+-------------------------------------------------
+
+With the boost from pbias at a current gain of 1 (a tenth copy of XN6,
+mirrored ten times), the loop gain with 10 uA sourced rose above 0 dB again
+near 2.7 MHz at fast_hot, code 31. At a gain of 0.5 the boost was active at
+idle at typical and fast_hot, which raised the supply current. At a gain of
+0.6 with XP7 at 110 um the loaded margin is 87 to 88 degrees at every corner
+and the supply current at typical is 34.6 uA.
+
+34. Power-up into a constant load at slow_cold
+----------------------------------------------
+
+Every output stage whose current scales with VREF leaves a second state
+under a constant load. At slow_cold, code 16, a power-up with 10 uA drawn
+from vref from the start stays at 0.847 V, where XINJ's follower has reached
+its clamp and the amplifier's bias from vref is nearly zero. With 8 uA it
+starts. Typical and fast_hot start with 10 uA. A load of that size must be
+connected after VREF is up, so the load bench steps it in after the
+power-up. This stays a limit of the design, stated in the datasheet.
+
+35. Power-down bench stopped after the output stage change
+---------------------------------------------------------
+
+The powerdown deck at typical, code 16, stopped with "timestep too small"
+on a Q2 unit 1.4 us after en rose, with the step limited to 0.5 us. Limits
+of 0.2 us and 0.4 us, and print steps of 0.05 us and 0.2 us, each ran
+through. The deck now limits its step to 0.2 us.
+
+36. Noise analysis on KLU and its per-device totals
+---------------------------------------------------
+
+ngspice-45 here is built with KLU, which refuses .noise, so every noise
+deck asks for Sparse and the bench refuses a log that names another solver.
+The spectrum is in the plot before the integrated totals, so the deck
+selects it with `setplot previous` before writing it. ngspice's integrated
+per-device totals came out up to 8592 times the integral of the same
+device's density for the OSDI devices (PSP MOS and the model inside rppd),
+so the record integrates each device's density in Python and checks the
+sum against onoise_total.
