@@ -5,7 +5,7 @@
 ductrim.runner at signoff's corner and sample, or by hand at the typical
 corner:
 
-    python3 -m ductrim.bench codes|trim|target|psrr|loop|amp [--write]
+    python3 -m ductrim.bench codes|trim|target|psrr|loop|loop_loaded|amp [--write]
 """
 import argparse
 import sys
@@ -56,6 +56,10 @@ Iload    vref    0      pulse(0 LOAD_CURRENT LOAD_AT 100n 100n 1 2)
 LOAD_CURRENT = 2e-6
 LOAD_AT      = 10e-6
 LOAD_END     = 60e-6
+
+LOADED_CURRENT = 10e-6
+LOADED_FROM    = 60e-6
+LOADED_RAMP    = 50e-6
 
 # Two copies of the reference, one for each injection of Tian's probe, which
 # sits in series between bgr_amp out and vref so the amplifier keeps its load.
@@ -191,15 +195,40 @@ def loop_bench(runner):
     operating point for the AC analysis and no phase margin, so its margin is
     printed as 0 with the swing of VREF, and no other figure is given.
     """
+    return loop_figures(runner, "loop", TIAN, TIAN, ringing=True)
+
+
+def loop_loaded_bench(runner):
+    """Phase margin and DC gain as loop_bench, with LOADED_CURRENT drawn from vref."""
+    return loop_figures(runner, "loop_loaded", loaded_tian(LOADED_CURRENT, power_up=False),
+                        loaded_tian(LOADED_CURRENT, power_up=True), ringing=False)
+
+
+def loaded_tian(current, power_up):
+    """TIAN with a DC load on each copy's vref.
+
+    In the power-up the load ramps in after the supply. A load present from
+    the start drives vref below vss, and a fast step can leave the reference in
+    a degenerate low state that the load bench judges, not this one.
+    """
+    if power_up:
+        value = f"pwl(0 0 {LOADED_FROM:g} 0 {LOADED_FROM + LOADED_RAMP:g} {current:g})"
+    else:
+        value = f"dc {current:g}"
+    return Circuit(TIAN.body + f"Iload_v   vref_v   0       {value}\n"
+                               f"Iload_i   vref_i   0       {value}\n", TIAN.probes)
+
+
+def loop_figures(runner, bench, circuit, power_up, ringing):
     margins, gains, rings, figures, vref = [], [], [], {}, {}
     for code in LOOP_CODES:
-        name = f"loop_{code}"
+        name = f"{bench}_{code}"
         control = ["op", 'echo "vref_op = $&v(vref_v)"', "ac dec 40 0.1 100meg",
                    f"wrdata {name}.txt v(out_v) v(vref_v) i(vprobe_i)"]
         try:
-            log = runner.simulate(name, TIAN, control, code, outputs=[f"{name}.txt"])
+            log = runner.simulate(name, circuit, control, code, outputs=[f"{name}.txt"], power_up=power_up)
         except Oscillating as error:
-            print(f"loop: {error}", file=sys.stderr)
+            print(f"{bench}: {error}", file=sys.stderr)
             return {f"swing_mv_code{code}": error.swing_v * 1e3, "pm_deg": 0.0}
         vref[code] = echoed(log, "vref_op")
         table = read_columns(runner.folder / f"{name}.txt", 9)
@@ -212,12 +241,14 @@ def loop_bench(runner):
         figures[f"dc_phase_deg_code{code}"] = float(np.degrees(np.angle(loop_gain[0])))
         margins.append(margin)
         gains.append(measure.gain_db_at(frequency, loop_gain, frequency[0]))
-        rings.append(load_step_ringing(runner, code))
-        figures[f"overshoot_pct_code{code}"] = rings[-1]
+        if ringing:
+            rings.append(load_step_ringing(runner, code))
+            figures[f"overshoot_pct_code{code}"] = rings[-1]
     check_codes_alive(vref, "the corner's temperature")
     figures["pm_deg"] = measure.worst(margins)
     figures["dc_gain_db"] = measure.worst(gains)
-    figures["overshoot_pct"] = measure.worst(rings, lowest=False)
+    if ringing:
+        figures["overshoot_pct"] = measure.worst(rings, lowest=False)
     return figures
 
 
@@ -283,7 +314,7 @@ def write_target(runner):
 
 
 BENCHES = {"codes": codes_bench, "trim": trim_bench, "target": target_bench,
-           "psrr": psrr_bench, "loop": loop_bench, "amp": amp_bench}
+           "psrr": psrr_bench, "loop": loop_bench, "loop_loaded": loop_loaded_bench, "amp": amp_bench}
 
 
 def main(argv=None):

@@ -163,11 +163,16 @@ class Runner:
             check_settled([point[node] for point in points], f"{node} at {where}")
         return voltages
 
-    def simulate(self, title, circuit, control, code, temperature=None, outputs=(), supply="{vdd}"):
-        """One analysis from the power-up state at its code and temperature."""
+    def simulate(self, title, circuit, control, code, temperature=None, outputs=(), supply="{vdd}",
+                 power_up=None):
+        """One analysis from the power-up state at its code and temperature.
+
+        power_up is the circuit of the power-up where it differs from that of
+        the analysis, such as a load that ramps in over time.
+        """
         for name in outputs:
             (self.folder / name).unlink(missing_ok=True)
-        nodeset = self.state(circuit, code, temperature)
+        nodeset = self.state(power_up or circuit, code, temperature)
         prefix = [f"option temp={temperature}"] if temperature is not None else []
         deck = self.deck(title, circuit, ["optran 1 0 0 1u 1u 0", *prefix, *control], code, supply, nodeset)
         log = spice.run(deck, self.folder, title)
