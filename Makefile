@@ -4,12 +4,12 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function psrr loop ramp hung release powerdown codes trim amp target model
+BENCHES := function psrr loop loop_loaded ramp hung release powerdown load codes trim amp target model
 
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: characterise target test pytest signoff gds layout model gmid plots spread crossings trim-large startup-samples clean
+.PHONY: characterise target test pytest signoff gds layout model gmid plots spread crossings trim-large startup-samples load-record clean
 
 # ---------------------------------------------------------------- main job
 characterise: target model
@@ -78,6 +78,9 @@ startup-samples:
 
 spread: layout model
 	$(PYTHON) -m ductrim.spread
+
+load-record: layout
+	$(PYTHON) -m ductrim.load
 
 clean:
 	rm -rf build

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
-# make_cases.py: writes the synthetic sweep cases of the trim tests
+# make_cases.py: writes the synthetic cases of the trim and load tests
 # ----------------------------------------------------------------------------
 """Run from this folder: python3 make_cases.py. Every *.csv here but the
-hand-written broken ones is its output."""
+hand-written broken ones is its output, and so is every load_*.txt."""
 import numpy as np
 
 MIDDLE      = 42.5
@@ -44,3 +44,65 @@ def write(name, temperature, columns):
 
 for name, (*parameters, temperature) in CASES.items():
     write(name, temperature, {code: vref(temperature, *parameters, code) for code in (0, 31)})
+
+
+# ----------------------------------------------------------------------------
+# load tables, in the column layout of ngspice's wrdata
+# ----------------------------------------------------------------------------
+# Loads step in at 200 us and every 80 us after, each held 40 us. Of the six
+# steps, the third drifts under its load, the fourth leaves VREF near 0.8 V
+# until it is released, and the fifth leaves it there for good. The staircase
+# rises by 0.2 uA every 15 us from 200 us and falls to 0.8 V at 7 uA.
+LOAD_STEP   = 1e-6
+LOAD_TIME   = np.arange(0.0, 680e-6 + LOAD_STEP / 2, LOAD_STEP)
+LOAD_VREF   = 1.2
+LOAD_LOW    = 0.8
+LOAD_SLOPE  = -30.0
+LOAD_TAU    = 1e-6
+
+
+def steps_vref(time):
+    vref = np.full(time.shape, LOAD_VREF)
+    for index, load in enumerate((1e-6, 2e-6, 3e-6, 4e-6)):
+        begin = 200e-6 + index * 80e-6
+        held = (time > begin) & (time <= begin + 40e-6)
+        since = time[held] - begin
+        settle = 1 - np.exp(-since / LOAD_TAU)
+        if index < 2:
+            vref[held] += LOAD_SLOPE * load * settle
+        elif index == 2:
+            vref[held] += LOAD_SLOPE * load * settle - 10.0 * since
+        else:
+            vref[held] = LOAD_VREF + (LOAD_LOW - LOAD_VREF) * settle
+    dead_from = 200e-6 + 4 * 80e-6
+    after = time > dead_from
+    vref[after] = LOAD_VREF + (LOAD_LOW - LOAD_VREF) * (1 - np.exp(-(time[after] - dead_from) / LOAD_TAU))
+    return vref
+
+
+def stairs_vref(time):
+    load = np.clip(np.ceil((time - 200e-6) / 15e-6 - 1e-9), 0, None) * 0.2e-6
+    return np.where(load < 6.9e-6, LOAD_VREF + LOAD_SLOPE * load, LOAD_LOW)
+
+
+def short_columns(time):
+    shorted = (time > 200e-6) & (time <= 600e-6)
+    vref = np.where(shorted, 5e-3, LOAD_VREF)
+    supply = np.where(shorted, -500e-6, -25e-6)
+    supply[np.argmax(shorted)] = -520e-6
+    startup = np.where(shorted, 499e-6, 0.3e-6)
+    return vref, supply, startup, np.where(shorted, vref, 0.0)
+
+
+def write_table(name, time, columns):
+    with open(name, "w") as handle:
+        for index, moment in enumerate(time):
+            handle.write(" ".join(f"{moment:.6e} {column[index]:.9e}" for column in columns) + "\n")
+
+
+write_table("load_steps.txt", LOAD_TIME, [steps_vref(LOAD_TIME)])
+write_table("load_steps_stopped.txt", LOAD_TIME[LOAD_TIME <= 400e-6], [steps_vref(LOAD_TIME[LOAD_TIME <= 400e-6])])
+STAIRS_TIME = np.arange(0.0, 950e-6 + LOAD_STEP / 2, LOAD_STEP)
+write_table("load_stairs.txt", STAIRS_TIME, [stairs_vref(STAIRS_TIME)])
+SHORT_TIME = np.arange(0.0, 800e-6 + LOAD_STEP, 2 * LOAD_STEP)
+write_table("load_short.txt", SHORT_TIME, list(short_columns(SHORT_TIME)))

@@ -155,6 +155,15 @@ project's own rows after them.
 | enable_ramp_current | at most 60 uA | 55.3 uA | fast_hot | enable, extracted core |
 | enable_glitch | at most 2 mV | 0.13 mV | fast_hot | enable, extracted core |
 
+The rows load_source, load_sink and load_phase_margin were added after that
+run. `signoff sim signoff/ductrim.toml load loop_loaded` at the three corners
+on 2026-12-25, with the extracted core, shows that the present output stage
+does not hold 10 uA drawn from vref. The step leaves VREF at 0.80 V at
+typical, 0.83 V at slow_cold and 0.68 V at fast_hot at every code, so
+load_source reads 317 to 615 mV, and loop_loaded gives no margin because its
+loaded power-up ends in the same low state. load_sink is met with 0.573 mV at
+worst (fast_hot, code 0).
+
 The mismatch samples are not those of runs before the start-up repairs and
 the power-down devices were added, because the kit draws mismatch per device
 in netlist order. The amplifier offset of 2.28 mV sigma and the earlier
@@ -206,8 +215,8 @@ cases passed. Both configurations ended `SIGNOFF PASS` in that run.
 ## 5. Verification
 
 Each locked row has one bench. The transient benches `function`, `ramp`,
-`hung` and `powerdown` are plain ngspice decks in `benches/`, and so are
-`release`, a DC sweep of the start-up alone, and `balance`, the core's own
+`hung`, `powerdown` and `load` are plain ngspice decks in `benches/`, and so
+are `release`, a DC sweep of the start-up alone, and `balance`, the core's own
 bench.
 The others are commands of `python3 -m ductrim.bench` and, for the model,
 `python3 -m ductrim.model`, because ngspice finds no operating point of this
@@ -229,10 +238,12 @@ prints the worst difference. The whole reference is never used by the fit.
 | function | vref_v, idd_ua | function_typical, function_corners, supply_current |
 | psrr | dc_db, f100k_db (worst of codes 0, 16, 31) | psrr_dc, psrr_100k |
 | loop | pm_deg, dc_gain_db, dc_phase_deg_code*, overshoot_pct (Tian probe between bgr_amp out and vref, 2 uA load step) | phase_margin |
+| loop_loaded | pm_deg, dc_gain_db, dc_phase_deg_code* (the loop bench's probe with 10 uA drawn from vref) | load_phase_margin |
 | ramp | settle_err_mv, settle_us, vref_peak_v, startup_ua, startup_peak_ua | settling, settling_code0_high, settling_high, settling_samples, settling_samples_aim (stretch), vref_peak, vref_peak_high, vref_peak_samples, startup_current |
 | hung | settle_err_mv, settle_us (released from the core's degenerate state) | hung_start, hung_start_samples |
 | release | release_v, release_injection_v, release_unbalance_v (start-up alone) | startup_release |
 | powerdown | off_na, off_vref_mv, wake_err_mv, wake_us, wake_peak_v, pulse_err_mv, pulse_us, partial_err_mv, partial_us, partial_peak_v (1 us and 3 us low pulses) | powerdown_current_typical, powerdown_current, powerdown_pulldown, wake, wake_samples, wake_peak, wake_peak_samples, enable_pulse, enable_partial, enable_partial_peak |
+| load | vref_v, source_mv, sink_mv (10 uA drawn from vref, then pushed into it, 100 ns edges) | load_source, load_sink |
 | enable | half_err_mv, half_idd_ua (en at VDD/2), ramp_err_mv, ramp_peak_v, ramp_idd_ua (1 ms en ramp), glitch_err_mv (50 ns low glitch) | enable_half, enable_half_current, enable_ramp, enable_ramp_peak, enable_ramp_current, enable_glitch |
 | codes | vref_step_min_mv, tc_step_min_ppm | vref_monotonic, tc_monotonic |
 | trim | span_up_mv, span_down_mv, step_min_mv, step_max_mv, err_mv, tc_ppm, trim_code | trim_*, trimmed_tc |
@@ -267,6 +278,29 @@ step with 100 ns edges into the 5 pF load. A second-order loop of 55 degrees
 rings by about 13 %. The ringing reads 0 % at every corner and code, in line
 with margins of 84 degrees and more.
 
+The load bench draws a DC load of 10 uA from vref from 300 us to 400 us,
+after the power-up, and pushes the same load into vref from 500 us to 600 us.
+Every edge takes 100 ns and the 5 pF stays on vref. Each figure is the mean
+VREF over the last 10 us of its hold against the mean over the 10 us before
+its step. The unloaded VREF must lie inside its window, and every reading must
+span less than 20 uV over the 20 us before it, so a reference that is dead,
+still moving or swinging gives no figure, and neither does a stopped run. The
+load is stepped rather than ramped, because a fast sourced step can leave the
+reference in a low state (0.68 to 0.83 V) that a slowly rising load of the
+same size does not reach (doc/runs/load.md). The sourced load that VREF holds
+rises with code from its least at code 0, so the rows run codes 0, 16 and 31
+as the loop bench does.
+
+The bench loop_loaded is the loop bench with 10 uA drawn from each copy's
+vref, without the load step. In its power-up the load ramps in from 60 us to
+110 us, since a load present from the start pulls vref below vss, and the AC
+analysis holds it as a DC source. Under such a load the loop gain's phase at
+0.1 Hz can lie near -180 degrees, because the amplifier's own bias loop (every
+current in bgr_amp scales with out) then outweighs its second stage at DC.
+The margin is read at every crossing of 0 dB as in the loop bench, with the
+phase taken into -360 to 0 degrees, so a loop whose DC sign is turned reads
+alike.
+
 Six planted faults, each a patch in `tests/cases/faults/` applied to a copy
 of the project, must turn a passing item into a failing one.
 
@@ -284,7 +318,7 @@ during design, are kept in `doc/design_review.rst` and `doc/failures.rst`.
 
 ## 6. Records outside CI
 
-Four make targets run longer sweeps and write their records under
+Five make targets run longer sweeps and write their records under
 `doc/runs/`, failures included.
 
 | Target | Record | Contents |
@@ -292,6 +326,7 @@ Four make targets run longer sweeps and write their records under
 | `make crossings` | doc/runs/crossings.md | function, ramp (10 us), loop, psrr, amp, hung, powerdown, enable and release at slow_cold with 3.6 V, fast_hot with 2.7 V, and typical transistors with the slow and with the fast passives |
 | `make startup-samples` | doc/runs/startup_samples.md | the ramp bench over 20 mismatch samples at slow_cold with 2.7 V and 3.6 V, with a 1 ms ramp, at typical and at fast_hot with both supplies, and the power-down bench over 20 samples at slow_cold |
 | `make trim-large` | doc/runs/trim_large.md, trim_large_samples.csv | the trim bench on the extracted core over many samples at fast_hot and slow_cold, seeds other than CI's |
+| `make load-record` | doc/runs/load.md | DC loads from 30 uA sunk to 30 uA sourced, stepped from zero and raised in a staircase, at codes 0, 16 and 31 at the three corners, the load regulation near zero load, and the supply current with vref shorted to vss through 10 Ohm |
 | `make spread` | doc/runs/spread.md | 10,000 samples a corner on the Verilog-A model, with sigmas from mismatch runs of the blocks: the spread of the trim target, trimmed code, trimmed TC and trim error, compared with the transistor runs |
 
 An earlier crossings run stopped on the 10 us ramp at slow_cold_high
@@ -307,6 +342,18 @@ present start-up, all with their figures and none missed. The slowest came
 within 2 mV 16.7 us after a 10 us ramp (slow_cold, 2.7 V), no VREF peak
 rose above 1.2324 V, and the start-up drew at most 63.2 uA (slow_cold,
 3.6 V).
+
+The load record of 2026-12-25 is of the present output stage. A sourced load
+sets its limit. A step of 3.7 uA (slow_cold, code 0) to 9.8 uA (fast_hot, code
+31) keeps VREF within 1 mV, while a step 0.1 uA larger leaves the reference
+in its low state until the load is released. A staircase of sourced load
+holds 0.3 to 1.1 uA more than a step at every corner and code, so the
+reference is bistable near its limit and the step is the case to judge. Sunk loads up to 30 uA stay within
+1 mV at typical and slow_cold, and up to 18.8 uA at fast_hot (code 0). Near
+zero load VREF falls by 0.022 to 0.070 mV per uA drawn. With vref shorted to
+vss through 10 Ohm the supply current rises to 337 to 555 uA, nearly all of it
+drawn by the start-up and passed into the short, and VREF returns to its value
+once the short is released.
 
 The large-sample run drew 300 samples at fast_hot and 100 at slow_cold at
 seed 7, on the extracted core, and every sample gave its figures. It took 523
