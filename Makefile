@@ -5,12 +5,12 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EXTRACTED := build/extracted/bgr_core.selft0.spice
-BENCHES   := function psrr noise loop ramp hung release powerdown codes trim amp target model
+BENCHES   := function psrr noise loop loop_loaded ramp hung release powerdown load codes trim amp target model
 
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: characterise target test pytest signoff gds layout model gmid plots spread crossings trim-large startup-samples noise-record clean
+.PHONY: characterise target test pytest signoff gds layout model gmid plots spread crossings trim-large startup-samples noise-record load-record clean
 
 # ---------------------------------------------------------------- main job
 # The target bench prints the production target beside the committed one.
@@ -89,6 +89,9 @@ spread: layout model
 
 noise-record: layout
 	$(PYTHON) -m ductrim.noise --record
+
+load-record: layout
+	$(PYTHON) -m ductrim.load
 
 clean:
 	rm -rf build
