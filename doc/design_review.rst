@@ -348,7 +348,55 @@ hung, power-down and enable decks give no figure unless the transient
 reached its end, because a measure over a window past the end of a stopped
 transient read 0.
 
-5. Found sound
+5. Review of the output stage and the output noise
+--------------------------------------------------
+
+The output stage and the noise were reviewed with transients and .noise runs
+on copies of CI's psrr decks (extracted core, schematic amplifier and
+start-up). Both findings are covered by rows of signoff/ductrim.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - RV-19
+     - The datasheet gave no output noise. .noise at typical, code 16 gave
+       4.0 uV/√Hz at 10 Hz, 30.6 uV rms from 0.1 to 10 Hz and 65 uV rms
+       from 10 Hz to 10 kHz, and fast_hot, code 31 gave 41 and 85 uV rms.
+       The input pair's flicker noise, times the offset gain of about 14,
+       dominates.
+     - serious
+     - A noise bench on the Sparse solver at codes 0, 16 and 31, a record
+       of the contributions by device (doc/runs/noise.md) and datasheet
+       section 9. The noise meets its rows with the amplifier as it was,
+       and the output stage change left it unchanged.
+     - rows noise_low and noise_wide (every corner)
+   * - RV-20
+     - VREF collapsed near 7.5 uA of DC load. At typical 7 uA sourced
+       moved VREF by -0.32 mV and 8 uA dropped it to 0.81 V, because XP7's
+       18.6 uA was shared with the core. An operating point from `optran`
+       gave errors of millivolts for the same loads.
+     - serious
+     - XP7 is 110 um, and a source boost mirrors into out what a copy of
+       XN6 leaves of a reference from pbias (doc/failures.rst, notes 31 to
+       33). The load bench steps the load in after the power-up in a
+       transient, and the loaded loop bench takes its operating point
+       from such a power-up.
+     - rows load_source, load_sink and load_phase_margin (every corner,
+       codes 0, 16 and 31); fault output_boost_narrow; doc/runs/load.md
+
+Two limits found in the same runs are not repaired and are stated in the
+datasheet. At slow_cold a power-up with 10 uA drawn from vref from the start
+stays near 0.85 V, because every current of the amplifier scales with VREF
+(note 34). With vref shorted to vss the start-up's injector passes several
+hundred microamperes into the short, since nothing limits it.
+
+6. Found sound
 --------------
 
 Loop polarity (va to the non-inverting input), port wiring, monotonic VREF and
