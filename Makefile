@@ -87,10 +87,10 @@ startup-samples:
 spread: layout model
 	$(PYTHON) -m ductrim.spread
 
-noise-record: layout
+noise-record: $(EXTRACTED)
 	$(PYTHON) -m ductrim.noise --record
 
-load-record: layout
+load-record: $(EXTRACTED)
 	$(PYTHON) -m ductrim.load
 
 clean:

@@ -5,27 +5,37 @@
 * Currents are the typical-corner values with VREF at 1.2 V.
 *
 * The bias current is drawn from out, so the amplifier rests in a zero-current
-* state until a start-up lifts out. Every current, XP7 included, then scales
-* with VREF. Keep the start-up injecting until the core conducts. This inner
-* loop does not turn the sign of the outer loop gain, whose phase at 0.1 Hz
-* stays between -0.1 and -0.4 degrees at every corner and code.
+* state until a start-up lifts out. Every current, XP7 and the boost's
+* reference included, then scales with VREF. Keep the start-up injecting until
+* the core conducts. At code 31, with and without a 10 uA load, the loop
+* gain's phase at 0.1 Hz lies near -180 degrees (-165.6 to -179.9), as if this
+* inner loop turned its sign at DC, so margins are read at every crossing of
+* 0 dB. At codes 0 and 16 the phase at 0.1 Hz stays within 0.13 degrees of
+* zero.
 *
 * The start-up acts through the core (current into va, the non-inverting
 * input), so Cc's feedback holds the slew of out while it acts. It bleeds the
 * first-stage output (port right) only while that lies above out, which a
-* working first stage never does. With en low the bias string is broken, XP5 and XP7 are
-* off and out is pulled to vss. Every power-down device takes its gate from
-* one filtered and squared copy of en, so the block switches at one threshold.
+* working first stage never does. With en low the bias string is broken, XP5
+* and XP7 are off and out is pulled to vss. Every power-down device takes its
+* gate from one filtered and squared copy of en, so the block switches at one
+* threshold.
 
 * ----------------------------------------------------------------------------
 * results in the whole reference
 * ----------------------------------------------------------------------------
-* Extracted bgr_core with this schematic, signoff run of the benches loop and
-* amp, worst of codes 0, 16, 31:
-*   corner        DC loop gain   crossover     phase margin   load-step ringing
-*   typical       72.6 dB        109-124 kHz   85.8 deg       0 %
-*   slow_cold     77.0 dB        107-121 kHz   84.5 deg       0 %
-*   fast_hot      66.5 dB        113-127 kHz   87.7 deg       0 %
+* Extracted bgr_core with this schematic, signoff run of the benches loop,
+* loop_loaded, load and amp, worst of codes 0, 16, 31:
+*   corner        DC loop gain   crossover     phase margin   with 10 uA sourced
+*   typical       54.0 dB        106-122 kHz   85.2 deg       87.8 deg
+*   slow_cold     55.4 dB        104-118 kHz   84.9 deg       87.8 deg
+*   fast_hot      50.0 dB        109-121 kHz   85.7 deg       87.5 deg
+* The ringing after a 2 uA load step is 0 % everywhere. The DC loop gain was
+* 66.5 to 77.0 dB before XP7 grew and the source boost was added.
+*   corner        10 uA sourced    10 uA sunk       supply current
+*   typical       0.122-0.128 mV   0.165-0.172 mV   34.6 uA
+*   slow_cold     0.107-0.109 mV   0.116-0.132 mV   25.9 uA
+*   fast_hot      0.227-0.286 mV   0.295-0.360 mV   46.2 uA
 * Offset at VREF 2.28 mV sigma over 20 samples (typical), offset gain 13.9 to
 * 14.5. The same row read 3.18 mV on the draws before the power-down devices
 * changed the order of the mismatch draws.

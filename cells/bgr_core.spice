@@ -10,10 +10,10 @@
 *
 * Whole reference, typical corner, extracted core (signoff run of the benches
 * codes and target):
-*   VREF at 27 C             1.2012 V at code 16
+*   VREF at 27 C             1.2014 V at code 16
 *   step                     4.84 mV least, every code
-*   TC at 42.5 C             -241 ppm/C at code 0, +198 ppm/C at code 31
-*   zero-slope code          16.031, production target 1.20137 V
+*   TC at 42.5 C             -239 ppm/C at code 0, +200 ppm/C at code 31
+*   zero-slope code          15.904, production target 1.20095 V
 * Same corner, schematic:
 *   code 16 at 27 C          V(T) 0.82 V, va = vb = 0.72 V, 2.50 uA a branch
 *   gate Ron                 1.03 % of its segment at typical, 1.13 % at

@@ -27,18 +27,18 @@
 * Power-up, ramp bench, extracted core, code 16: VREF peak, time within 2 mV
 * of the final VREF after the end of the ramp, largest start-up current.
 *   corner             ramp    peak       within 2 mV   start-up current
-*   typical            10 us   1.2012 V   10.6 us       46.9 uA
-*   typical            1 ms    1.2017 V   0             12.1 uA
-*   slow_cold          10 us   1.2062 V   15.0 us       33.3 uA
-*   slow_cold          1 ms    1.2063 V   0             13.0 uA
-*   slow_cold, 3.6 V   10 us   1.2061 V   9.3 us        59.7 uA
-*   fast_hot           10 us   1.1927 V   9.7 us        43.0 uA
-*   fast_hot           1 ms    1.1946 V   0             3.0 uA
-* Over 20 samples at each corner and both ramps no peak lies more than
-* 3.8 mV above its final VREF, and 8.8 to 16.7 us pass after a 10 us ramp.
-* From the degenerate state (bench hung) VREF comes within 2 mV in 8.9 us
-* (typical), 16.6 us (slow_cold) and 16.4 us (fast_hot), and at most 18.1 us
-* over 20 samples at slow_cold.
+*   typical            10 us   1.2014 V   10.0 us       46.3 uA
+*   typical            1 ms    1.2019 V   0             12.0 uA
+*   slow_cold          10 us   1.2063 V   14.5 us       33.1 uA
+*   slow_cold          1 ms    1.2064 V   0             13.1 uA
+*   slow_cold, 3.6 V   10 us   1.2062 V   9.2 us        58.9 uA
+*   fast_hot           10 us   1.1932 V   9.3 us        42.2 uA
+*   fast_hot           1 ms    1.1953 V   0             2.8 uA
+* Over 20 samples at each corner and both ramps (doc/runs/startup_samples.md)
+* no peak lies more than 0.2 mV above its final VREF, and 8.3 to 16.8 us pass
+* after a 10 us ramp. From the degenerate state (bench hung) VREF comes
+* within 2 mV in 8.2 us (typical), 16.3 us (slow_cold) and 15.9 us
+* (fast_hot), and at most 18.2 us over 20 samples at slow_cold.
 *
 * The amplifier keeps control of vref throughout, so VREF rises without
 * overshoot. Until the amplifier's bias from vref has charged the gates of
@@ -106,7 +106,7 @@ XCLAMP2 clamp clamp vss   vss  sg13_hv_nmos  w=0.5u  l=10u      ; high VGS at 0.
 * output sits high, as in the degenerate state. At w=3u one sample of 20 at
 * typical took 127 us from there. At w=5u and more, XN6 sank enough of its
 * current during an en ramp to take the supply above 60 uA at fast_hot.
-XINJ    vdd   kick  vref  vss  sg13_hv_nmos  w=4u    l=1u       ; 56 uA of supply at most during an en ramp (fast_hot)
+XINJ    vdd   kick  vref  vss  sg13_hv_nmos  w=4u    l=1u       ; 56.7 uA of supply at most during an en ramp (fast_hot)
 
 * ----------------------------------------------------------------------------
 * unbalance of the core

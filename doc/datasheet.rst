@@ -11,14 +11,18 @@ Ductrim: trimmed 1.2 V bandgap reference on IHP SG13G2
 - 1.2 V reference from a 2.7 to 3.6 V supply, -40 to 125 C
 - One trim at 27 C with a 5-bit code, to a production target extracted from
   the circuit itself
-- Trimmed box-method drift at most 19.8 ppm/C over CI's 60 samples and
+- Trimmed box-method drift at most TRIMMED_TC_MAX ppm/C over CI's 60 samples and
   25.7 ppm/C over 400 earlier large-sample draws of the extracted core,
   against a limit of 60 ppm/C
 - Trim span at least 66.9 mV up and 71.4 mV down from code 16, in steps of
   4.1 to 5.9 mV
-- 25.0 uA supply current at typical
-- DC PSRR at least 66.9 dB, 43.9 dB at 100 kHz
-- Stable into 5 pF with at least 84.5 degrees of phase margin
+- 34.6 uA supply current at typical
+- Sources and sinks 10 uA of DC load with VREF within 0.29 mV (sourced) and
+  0.36 mV (sunk), with at least 87.5 degrees of phase margin under load
+- 30.5 uV rms output noise from 0.1 to 10 Hz at typical, code 16, and at
+  most 41.1 uV rms at any corner and code
+- DC PSRR at least 67.4 dB, 44.5 dB at 100 kHz
+- Stable into 5 pF with at least 84.9 degrees of phase margin
 - Level-sensitive start-up for supply ramps of 10 us to 1 ms without
   overshoot, within 2 mV in under 17 us after a 10 us ramp in every one of
   20 mismatch samples at slow_cold
@@ -42,7 +46,7 @@ drives VREF up. With en low every block is off and vref is pulled to vss.
 A first-order bandgap drifts least only when it is trimmed to one voltage at
 room temperature. Ductrim's production target is the VREF at 27 C of the
 fractional code whose slope is zero at 42.5 C, taken from sweeps at codes 0
-and 31 of the typical extracted core. It is 1.201368 V (code 16.031). Each
+and 31 of the typical extracted core. It is 1.200949 V (code 15.904). Each
 part is then trimmed at 27 C to the code nearest this voltage.
 
 The block diagram below shows the three cells and their nets.
@@ -104,7 +108,9 @@ The IP has nine pins, listed below.
 -----------------------
 
 Ductrim is characterised only inside the recommended conditions below, at
-the three corners of section 5 and at the four crossings of section 13.
+the three corners of section 5 and at the four crossings of section 15. A
+sourced DC load above 8 uA must be connected once VREF is up, because at
+slow_cold the reference does not start into a constant 10 uA (section 10).
 Absolute maximum ratings are those of the kit's 3.3 V thick-oxide devices
 (sg13_hv), since every transistor is one. No stress beyond the recommended
 range was simulated.
@@ -133,6 +139,11 @@ range was simulated.
      - 5
      -
      - pF
+   * - DC load on vref, sourced or sunk
+     -
+     -
+     - 10
+     - uA
    * - Supply ramp time
      - 0.01
      -
@@ -195,22 +206,22 @@ schematic blocks on an extracted core. The sources are:
      - Source
    * - VREF
      - code 16, after power-up
-     - 1.1926
-     - 1.2012
-     - 1.2062
+     - 1.1932
+     - 1.2014
+     - 1.2063
      - V
      - [S] extracted core
    * - Production target
      - 27 C, typical, no mismatch
      -
-     - 1.201368
+     - 1.200949
      -
      - V
      - [S] target bench, extracted core
    * - Zero-slope code
      - typical, no mismatch
      -
-     - 16.031
+     - 15.904
      -
      -
      - [S] target bench, extracted core
@@ -272,37 +283,37 @@ schematic blocks on an extracted core. The sources are:
      - [L] 400 samples, extracted core
    * - TC of code 0 and code 31
      - slope at 42.5 C, typical
-     - -241
+     - -239
      -
-     - 198
+     - 200
      - ppm/C
      - [S] codes bench, extracted core
    * - Supply current
      - typical, settled
      -
-     - 25.01
+     - 34.59
      -
      - uA
      - [S] extracted core
    * - DC PSRR
      - codes 0, 16, 31
-     - 66.9
-     - 71.7
+     - 67.4
+     - 71.9
      - 72.6
      - dB
      - [S] extracted core
    * - PSRR at 100 kHz
      - codes 0, 16, 31
-     - 43.9
-     - 47.3
-     - 48.4
+     - 44.5
+     - 47.1
+     - 47.1
      - dB
      - [S] extracted core
    * - Phase margin
      - 5 pF, codes 0, 16, 31
-     - 84.5
-     - 85.8
-     - 87.7
+     - 84.9
+     - 85.2
+     - 85.7
      - deg
      - [S] extracted core
    * - Ringing after a 2 uA load step
@@ -312,6 +323,41 @@ schematic blocks on an extracted core. The sources are:
      - 0
      - %
      - [S] extracted core
+   * - VREF change, 10 uA sourced
+     - 100 ns step, codes 0, 16, 31
+     - 0.107
+     - 0.124
+     - 0.286
+     - mV
+     - [S] load bench, extracted core
+   * - VREF change, 10 uA sunk
+     - 100 ns step, codes 0, 16, 31
+     - 0.116
+     - 0.168
+     - 0.360
+     - mV
+     - [S] load bench, extracted core
+   * - Phase margin, 10 uA sourced
+     - 5 pF, codes 0, 16, 31
+     - 87.5
+     - 87.8
+     - 87.8
+     - deg
+     - [S] loop_loaded bench, extracted core
+   * - Output noise, 0.1 to 10 Hz
+     - codes 0, 16, 31
+     - 21.4
+     - 30.5
+     - 41.1
+     - uV rms
+     - [S] noise bench, extracted core
+   * - Output noise, 10 Hz to 10 kHz
+     - codes 0, 16, 31
+     - 47.7
+     - 65.4
+     - 85.3
+     - uV rms
+     - [S] noise bench, extracted core
    * - Settling error
      - 100 us after a 10 us or 1 ms ramp
      - 0
@@ -321,16 +367,16 @@ schematic blocks on an extracted core. The sources are:
      - [S] extracted core
    * - Settling time
      - to 2 mV after a 10 us ramp, slow_cold
-     - 13.1
+     - 12.9
      -
-     - 16.7
+     - 16.8
      - us
      - [S] 20 samples, extracted core
    * - VREF peak above final VREF
      - 10 us and 1 ms ramps, every corner
      - 0
      - 0.5
-     - 1.9
+     - 2.1
      - mV
      - [S] extracted core
    * - Settling error
@@ -350,22 +396,22 @@ schematic blocks on an extracted core. The sources are:
    * - Start-up supply current
      - while acting, 10 us and 1 ms ramps
      -
-     - 46.9
-     - 46.9
+     - 46.3
+     - 46.3
      - uA
      - [S] extracted core
    * - Supply current, en low
      - codes 0 and 31
      -
-     - 0.04
-     - 8.2
+     - 0.15
+     - 15.6
      - nA
      - [S] extracted core
    * - VREF, en low
      - from 10 us after en falls, 5 pF
      - -0.30
      -
-     - -0.21
+     - 0.18
      - mV
      - [S] extracted core
    * - Wake-up error
@@ -391,9 +437,9 @@ schematic blocks on an extracted core. The sources are:
      - [S] extracted core
    * - VREF change through a 50 ns low glitch on en
      - every corner
-     - 0.06
      - 0.10
-     - 0.13
+     - 0.16
+     - 0.21
      - mV
      - [S] enable bench, extracted core
    * - en threshold, amplifier
@@ -413,8 +459,8 @@ schematic blocks on an extracted core. The sources are:
    * - Supply current during a 1 ms en ramp
      - start-up included
      -
-     - 42.3
-     - 56.0
+     - 42.7
+     - 56.7
      - uA
      - [S] enable bench, extracted core
    * - Amplifier offset at VREF
@@ -434,8 +480,8 @@ schematic blocks on an extracted core. The sources are:
    * - Model against transistors
      - -40 to 125 C, codes 0, 16, 31
      -
-     - 0.18
-     - 0.23
+     - 0.16
+     - 0.20
      - mV
      - [S] model bench, extracted core
 
@@ -443,7 +489,7 @@ The mismatch samples of [S] are not those of earlier runs. The kit draws
 mismatch per device in netlist order, and the start-up repairs and the
 power-down devices changed that order. The amplifier offset at VREF of the
 present 20 samples (2.28 mV sigma) and the 3.18 mV of the earlier 20 are two
-draws of one spread. The 200 amplifier copies of section 12 give 229 to
+draws of one spread. The 200 amplifier copies of section 14 give 229 to
 252 uV of input offset, about 3.2 to 3.6 mV at VREF at an offset gain near
 14.
 
@@ -496,7 +542,7 @@ the cell alone with vref swept, sense at 0.82 V and va at 0.72 V, at both
 supply ends of every corner.
 
 VREF rises without overshoot. Over the three corners, both ramps and the 20
-mismatch samples at slow_cold, no peak lies more than 1.9 mV above the final
+mismatch samples at slow_cold, no peak lies more than 2.1 mV above the final
 VREF (fast_hot, 1 ms ramp, where VREF follows the rising supply), against
 the project's limit of 1.32 V. Until the amplifier's bias from vref has
 charged the gates of its NMOS load, vref waits near 0.7 V while XN6 sinks
@@ -517,26 +563,26 @@ release, to the last moment VREF lies more than 2 mV from its final value.
      - Limit
    * - 10 us ramp, 20 mismatch samples
      - slow_cold
-     - 16.7 us
+     - 16.8 us
      - 100 us (aim 50 us)
    * - Release from the degenerate state
      - every corner, and 20 samples at slow_cold
-     - 18.1 us
+     - 18.2 us
      - 100 us
 
 `make startup-samples` (doc/runs/startup_samples.md) ran the same 20-sample
 ramp at slow_cold with 2.7 V and 3.6 V and with a 1 ms ramp, at typical, and
 at fast_hot with 3.6 V and 2.7 V, and the power-down bench over 20 samples at
-slow_cold. All 140 ramp samples came within 2 mV in at most 16.7 us after
-the ramp with no peak above 1.2324 V, and every wake-up of those 20 samples
-within 14.3 us of en rising.
+slow_cold. All 140 ramp samples came within 2 mV in at most 16.8 us after
+the ramp with no peak above 1.2330 V, and every wake-up of those 20 samples
+within 14.4 us of en rising.
 
-The start-up draws at most 46.9 uA while it acts into the 5 pF load at the
-locked corners (typical, 10 us ramp) and 63 uA at slow_cold with 3.6 V
-(doc/runs/startup_samples.md). With vref held low from outside it sources more, 246 uA at
-slow_cold and 3.6 V with vref forced to 0.55 V (release bench). The
-start-up current therefore depends on the load on vref, and only 5 pF was
-simulated.
+The start-up draws at most 46.3 uA while it acts into the 5 pF load at the
+locked corners (typical, 10 us ramp) and 64.0 uA at slow_cold with 3.6 V
+(code 0, row settling_code0_high). With vref held low from outside it sources
+more, 319 uA at slow_cold and 3.6 V with vref forced to 0.55 V (release
+bench). The start-up current therefore depends on the load on vref, and
+section 10 gives it with vref shorted.
 
 The degenerate state of the hung bench holds the first-stage output (net
 hold) at 1.25 V, so XN6 sinks heavily. Where vref then falls and starves the
@@ -604,10 +650,10 @@ draws the thresholds move by about 3 mV sigma.
 When the amplifier turns off, XRD pulls its first-stage output to vss, and
 Cc takes vref 2 to 8 mV below vss for about 2 us (the worst at fast_hot)
 before the pull-down returns it. The filter rejects low pulses on en of up
-to 1.5 to 2 us at the amplifier. A 50 ns low glitch moves VREF by at most 0.13 mV (enable bench,
-every corner). With en held at VDD/2 the amplifier is enabled and the
+to 1.5 to 2 us at the amplifier. A 50 ns low glitch moves VREF by at most
+0.21 mV (enable bench, every corner). With en held at VDD/2 the amplifier is enabled and the
 start-up is not, so VREF stays below 1 mV and the IP draws under 1 uA. With
-en ramped from 0 to VDD over 1 ms the supply current stays at most 56 uA
+en ramped from 0 to VDD over 1 ms the supply current stays at most 56.7 uA
 (fast_hot), start-up included, and VREF rises to its value without
 overshoot once the start-up's threshold is passed. The enable inverters
 draw under 13 uA for tens of nanoseconds at each edge of their Schmitt
@@ -630,16 +676,16 @@ amplifier off for about a microsecond, the core empties the 5 pF to 60 to
      - Where
      - Limit
    * - Supply current, en low, codes 0 and 31
-     - 0.05 nA
+     - 0.15 nA
      - typical
      - 10 nA
    * - Supply current, en low, codes 0 and 31
-     - 8.2 nA
+     - 15.6 nA
      - fast_hot
      - 1000 nA
    * - VREF from 10 us after en falls
-     - -0.30 mV
-     - typical
+     - -0.30 mV, +0.18 mV
+     - typical, fast_hot
      - 10 mV
    * - VREF error 100 us after en rises
      - 0 mV
@@ -649,13 +695,22 @@ amplifier off for about a microsecond, the core empties the 5 pF to 60 to
      - 0 mV
      - every corner
      - 2 mV
-   * - VREF peak after en rises or after the 3 us pulse
+   * - VREF peak after en rises
      - final VREF + 0.1 mV
      - every corner, 20 samples at slow_cold
      - 1.32 V
+   * - VREF peak after the 3 us pulse
+     - final VREF + 33.7 mV
+     - slow_cold, code 0
+     - 1.32 V
 
-VREF is back within 2 mV at most 13.3 us after en rises (14.3 us over 20
-samples at slow_cold) and 11.6 us after the 3 us pulse. With en held low
+VREF is back within 2 mV at most 14.2 us after en rises (14.4 us over 20
+samples at slow_cold) and 12.2 us after the 3 us pulse. After the 3 us
+pulse at slow_cold and code 0 VREF peaks 33.7 mV above its final value,
+which the output stage before the source boost did not do (doc/failures.rst,
+note 37). Elsewhere the peak lies within 1.4 mV of the final VREF. With en
+low at fast_hot VREF sits 0.18 mV above vss and the supply draws 15.6 nA,
+against 8.2 nA before the output stage change. With en held low
 while the supply ramps up over 10 us, both filters start from the enabled
 state, so the start-up acts until its filter has caught up. VREF then rises
 by up to 79 mV for about 5 us at slow_cold (19 mV at typical, 9 mV at
@@ -748,8 +803,70 @@ power, nearly all of it the input pair, and the NMOS load stacks 29 %. From
 transistors 4 %. The record was made before and after the source boost of
 the output stage was added, and read 30.55 and 65.36 uV rms both times.
 
-9. Production trim procedure
-----------------------------
+10. Output drive
+----------------
+
+The output stage of bgr_amp is the NMOS XN6 with a PMOS source XP7 of 11
+times the bias, and a source boost. A copy of a twentieth of XN6's current
+is taken from a reference current derived from the bias, and what the copy
+leaves is mirrored twelve times into vref. The stage therefore sources more
+as a load starves XN6, and every current of the amplifier scales with VREF.
+At typical the amplifier draws 24.7 uA through XP7, and XN6 carries 16.4 uA
+without a load and 11 uA with 10 uA sourced, while the boost gives 1.3 uA
+and 6 uA.
+
+The table below gives the load record (`make load-record`,
+doc/runs/load.md) of 2026-12-25, extracted core with the schematic amplifier
+and start-up, no mismatch, 5 pF. Each load is stepped in from zero with
+100 ns edges after the power-up. The limits are the largest loads that keep
+VREF within 1 mV, over codes 0, 16 and 31, and the regulation is the fall of
+VREF per uA drawn near zero load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Sourced load within 1 mV, stepped
+     - 17.4 to 23.6 uA
+     - 12.0 to 15.8 uA
+     - 21.9 uA to over 30 uA
+   * - Sunk load within 1 mV, stepped
+     - over 30 uA
+     - over 30 uA
+     - 23.3 uA to over 30 uA
+   * - Load regulation
+     - 0.010 to 0.011 mV/uA
+     - 0.008 to 0.009 mV/uA
+     - 0.021 to 0.026 mV/uA
+   * - Supply current, vref shorted to vss through 10 Ohm
+     - 503.5 uA
+     - 554.5 uA
+     - 337.1 uA
+
+The lowest limit is at code 0, where VREF and with it every current of the
+amplifier is lowest. A sourced step beyond the limit leaves the reference in
+a low state near 0.8 V until the load is released, and a load that rises
+slowly holds 3 to 6 uA more. The rows load_source, load_sink and
+load_phase_margin hold 10 uA in each direction at every corner and code
+(section 5).
+
+With vref shorted to vss the supply current is nearly all the start-up's,
+which injects into vref without a limit and passes its current into the
+short. It reaches 697 uA at slow_cold in the first microseconds of the short.
+VREF returns to its value when the short is released.
+
+A constant load drawn from vref during power-up must stay below 8 uA at
+slow_cold. With 10 uA drawn from the start the reference stays near 0.85 V
+there, because the amplifier's bias from VREF is nearly zero at that
+voltage and the start-up's follower has reached its clamp. Typical and
+fast_hot start with 10 uA. A larger load is to be connected once VREF is up.
+
+11. Production trim procedure
+-----------------------------
 
 The procedure is the same at wafer or final test. The target is committed in
 target/production_target.toml, so no part is swept over temperature.
@@ -758,7 +875,7 @@ target/production_target.toml, so no part is swept over temperature.
    and wait 300 us after the supply has settled.
 2. Measure VREF at every code from 0 to 31, or search the codes, which are
    monotonic.
-3. Choose the code whose VREF lies nearest 1.201368 V and program it on the
+3. Choose the code whose VREF lies nearest 1.200949 V and program it on the
    trim pins.
 
 Each part then has a trim error of at most half a step plus measurement
@@ -780,7 +897,7 @@ target. A local quadratic through exactly three readings cannot show a bad
 one, so a dense sweep is checked only where four or more readings lie
 within 15 C.
 
-10. Verilog-A model
+12. Verilog-A model
 -------------------
 
 models/ductrim.va is a DC and temperature model of VREF, compiled by `make
@@ -832,9 +949,9 @@ extracted core.
 
 The model leaves out the n-well leakage of the gates' PMOS halves (about
 4 nA at 125 C) and the start-up's residual current into vref. `make spread`
-uses it for the large mismatch spread of section 12.
+uses it for the large mismatch spread of section 14.
 
-11. Changes from the published Kuijk form
+13. Changes from the published Kuijk form
 -----------------------------------------
 
 The published core (the calibration paper, section II.A) takes VREF from
@@ -868,12 +985,13 @@ keeps the Kuijk loop and changes six things.
   halves switch, binary-scaled so that Ron is about 1 % of each segment. The
   PMOS wells' leakage is part of every simulation.
 
-12. Spread of the trim target
+14. Spread of the trim target
 -----------------------------
 
 `make spread` (doc/runs/spread.md) draws 10,000 samples at each corner on
-the Verilog-A model. Its block runs were made before the start-up repairs
-and the power-down devices were added and have not been run again. The
+the Verilog-A model. Its block runs were made before the start-up repairs,
+the power-down devices and the output stage change were added, with the
+earlier production target of 1.201368 V, and have not been run again. The
 sigmas come from mismatch runs of the blocks: 2000 npn13G2 units (0.100 to
 0.102 in ln area), 2000 strips of each rppd size (1.0 % small, 0.24 % large)
 and 200 copies of bgr_amp (229 to 252 uV of input offset). The table below
@@ -919,23 +1037,31 @@ above the 35 ppm/C of the stretch row. A sample takes 1.5 ms of CPU time on
 the model (ngspice and the trim in Python) against 1.3 CPU minutes in the
 transistor trim bench, a ratio of about 50,000.
 
-13. Crossings
+15. Crossings
 -------------
 
 doc/runs/crossings.md records each block's shortest bench at slow_cold with
 3.6 V, fast_hot with 2.7 V, and typical transistors with slow and with fast
 passives, and the enable bench beside them. Every bench gave its figures at
-every crossing and met the limits of its rows, with VREF peaks equal to the
-final VREF and at most 48 uA during the en ramp. The slowest release from
-the degenerate state took 36 us (fast_hot with 2.7 V).
+every crossing, with VREF peaks equal to the final VREF and at most 48 uA
+during the en ramp. The slowest release from the degenerate state took 36 us
+(fast_hot with 2.7 V). Every figure met the limits of its rows but one. At
+slow_cold with 3.6 V the loop gain crosses 0 dB near 100 kHz with 85 degrees
+of margin, passes -180 degrees near 0.7 MHz with a gain margin of about
+15 dB, and rises above 0 dB again between 2.1 and 5 MHz, so the loop bench
+reads a margin of -130 degrees there. The power-up settled and a 2 uA load
+step did not ring at that crossing. The item stands in signoff/pending
+(doc/failures.rst, note 38).
 
-14. Not built
+16. Not built
 -------------
 
 The items below are not built. Each stands in signoff/pending.
 
 - bgr_amp and bgr_startup are not drawn. They are simulated from their
   schematics with estimated wire loads.
+- The loop gain at ss, -40 C and 3.6 V rises above 0 dB again between 2.1
+  and 5 MHz (section 15).
 - No script of the project's own checks LU.b or the wide-line spacing of
   Metal1 to TopMetal2. signoff's drc runs the kit's full deck, which holds
   both rules, and the project writes no copy of a check that signoff makes.

@@ -390,11 +390,16 @@ start-up). Both findings are covered by rows of signoff/ductrim.toml.
      - rows load_source, load_sink and load_phase_margin (every corner,
        codes 0, 16 and 31); fault output_boost_narrow; doc/runs/load.md
 
-Two limits found in the same runs are not repaired and are stated in the
-datasheet. At slow_cold a power-up with 10 uA drawn from vref from the start
-stays near 0.85 V, because every current of the amplifier scales with VREF
-(note 34). With vref shorted to vss the start-up's injector passes several
-hundred microamperes into the short, since nothing limits it.
+Four limits found in the runs of the new output stage are not repaired and
+are stated in the datasheet. At slow_cold a power-up with 10 uA drawn from
+vref from the start stays near 0.85 V, because every current of the
+amplifier scales with VREF (note 34). With vref shorted to vss the
+start-up's injector passes several hundred microamperes into the short,
+since nothing limits it. After a 3 us low pulse on en at slow_cold and
+code 0, VREF peaks 33.7 mV above its final value (note 37, now judged by
+enable_partial_peak at codes 0, 16 and 31). At ss, -40 C and 3.6 V the loop
+gain rises above 0 dB again between 2.1 and 5 MHz (note 38), which stands
+in signoff/pending.
 
 6. Found sound
 --------------

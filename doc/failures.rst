@@ -464,3 +464,30 @@ per-device totals came out up to 8592 times the integral of the same
 device's density for the OSDI devices (PSP MOS and the model inside rppd),
 so the record integrates each device's density in Python and checks the
 sum against onoise_total.
+
+37. Overshoot after a 3 us en pulse at code 0
+---------------------------------------------
+
+The powerdown run at slow_cold, code 0, of the CI run with the source boost
+printed a peak of 1.1803 V after the 3 us low pulse on en, 33.7 mV above
+the final VREF of 1.1466 V. The same run with the earlier output stage
+peaked 0.03 mV above. The larger XP7 and the boost are the only change, and
+which of them lifts VREF was not traced. The peak stays far below the
+project's limit of 1.32 V, and the row enable_partial_peak, like wake_peak,
+now judges codes 0, 16 and 31 instead of code 16 alone. The overshoot itself
+is not repaired.
+
+38. Loop gain above 0 dB again at ss, -40 C and 3.6 V
+-----------------------------------------------------
+
+`make crossings` with the source boost read a phase margin of -130 degrees
+at the crossing slow_cold_high. The loop gain crosses 0 dB near 100 kHz with
+85 degrees of margin, falls to -16 dB near 0.7 MHz, where its phase passes
+-180 degrees (a gain margin of about 15 dB), and rises again to +3 dB
+between 2.1 and 5 MHz with its phase near -310 to -435 degrees. The project's
+measure takes the least margin over every crossing of 0 dB and so reads the
+upper one. The power-up settled without a swing and the 2 uA load step rang
+by 0 % there. At the three locked corners and the other crossings the loop
+gain crosses 0 dB once. A current gain of 1 in the boost gave the same rise
+at fast_hot, code 31, under load (note 33). It is not repaired and stands in
+signoff/pending.

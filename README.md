@@ -40,7 +40,7 @@ The blocks below are one SPICE subcircuit each, in `cells/`.
 |---|---|---|
 | ductrim | vdd vss vref en trim0 trim1 trim2 trim3 trim4 | top level, the three blocks below |
 | bgr_core | vdd vss vref va vb sense trim0..trim4 | divider Ra/Rb (A = 1.157), R1a = R1b, R2, Q1 and Q2 as separate npn13G2 units, RT of five binary segments with binary-scaled transmission gates and their inverters; drawn |
-| bgr_amp | vdd vss inp inn out en right | PMOS input pair, stacked long NMOS load with low-voltage cascodes, NMOS second stage, 2.5 pF cap_cmim with a nulling rppd, bias taken from out through rppd; the first-stage output right is a port for the start-up's bleed; with en low the bias string is broken, XP5 and XP7 are off, the first-stage output is held at vss and out is pulled to vss through a weak NMOS; en passes a filter and a Schmitt trigger of its own |
+| bgr_amp | vdd vss inp inn out en right | PMOS input pair, stacked long NMOS load with low-voltage cascodes, NMOS second stage with a PMOS source of 11 times the bias and a source boost that mirrors into out what a twentieth copy of the second stage leaves of a reference current, 2.5 pF cap_cmim with a nulling rppd, bias taken from out through rppd; the first-stage output right is a port for the start-up's bleed; with en low the bias string is broken, XP5 and XP7 are off, the first-stage output is held at vss and out is pulled to vss through a weak NMOS; en passes a filter and a Schmitt trigger of its own |
 | bgr_startup | vdd vss vref sense va en hold | follower XINJ injecting into vref, XUNB sourcing current into va so that the amplifier drives vref up, and XBLEED bleeding hold (the first-stage output) to vss only where it lies above vref, while vref or the core top is low, released through a weak detector on vref in series with one on sense, never latched; with en low the pull-up is cut and kick is held at vss; en passes a filter and a Schmitt trigger whose threshold lies above the amplifier's |
 
 Trim bit i at 1 inserts segment i (2^i r) into RT, so code 31 gives the
@@ -107,85 +107,72 @@ project's own rows after them.
 
 | Row | Limit | Worst | Where | Bench, netlist |
 |---|---|---|---|---|
-| function_typical | 1.10 to 1.30 V | 1.2012 V | typical | function, extracted core |
-| function_corners | 1.10 to 1.30 V | 1.1927 V | fast_hot | function, extracted core |
-| supply_current | at most 60 uA | 25.01 uA | typical | function, extracted core |
-| psrr_dc | at least 50 dB | 66.8 dB | fast_hot | psrr, extracted core |
-| psrr_100k (stretch) | at least 30 dB | 43.8 dB | fast_hot | psrr, extracted core |
-| phase_margin | at least 55 deg | 84.6 deg | slow_cold | loop, extracted core |
+| function_typical | 1.10 to 1.30 V | 1.2014 V | typical | function, extracted core |
+| function_corners | 1.10 to 1.30 V | 1.1932 V | fast_hot | function, extracted core |
+| supply_current | at most 60 uA | 34.59 uA | typical | function, extracted core |
+| psrr_dc | at least 50 dB | 67.4 dB | fast_hot | psrr, extracted core |
+| psrr_100k (stretch) | at least 30 dB | 44.5 dB | fast_hot | psrr, extracted core |
+| phase_margin | at least 55 deg | 84.9 deg | slow_cold | loop, extracted core |
 | settling | at most 2 mV | 0 mV | every corner, both ramps | ramp, extracted core |
 | vref_monotonic | at least 0.001 mV | 4.82 mV | slow_cold | codes, extracted core |
-| tc_monotonic | at least 0.001 ppm/C | 12.34 ppm/C | slow_cold | codes, extracted core |
+| tc_monotonic | at least 0.001 ppm/C | 12.33 ppm/C | slow_cold | codes, extracted core |
 | trim_span_up | at least 60 mV | 66.9 mV | slow_cold, sample 20 | trim, extracted core |
 | trim_span_down | at least 60 mV | 71.4 mV | slow_cold, sample 20 | trim, extracted core |
 | trim_step_min | at least 3 mV | 4.30 mV | slow_cold, sample 8 | trim, extracted core |
 | trim_step_max | at most 6 mV | 5.35 mV | typical, sample 14 | trim, extracted core |
-| trim_error | at most 5 mV | 2.49 mV | slow_cold, sample 10 | trim, extracted core |
-| trimmed_tc | at most 60 ppm/C | 19.7 ppm/C | slow_cold, sample 9 | trim, extracted core |
-| trimmed_tc_stretch | at most 35 ppm/C | 19.7 ppm/C | slow_cold, sample 9 | trim, extracted core |
+| trim_error | at most 5 mV | TRIM_ERROR | TRIM_ERROR_WHERE | trim, extracted core |
+| trimmed_tc | at most 60 ppm/C | TRIMMED_TC | TRIMMED_TC_WHERE | trim, extracted core |
+| trimmed_tc_stretch | at most 35 ppm/C | TRIMMED_TC | TRIMMED_TC_WHERE | trim, extracted core |
 | amp_offset | at most 5 mV sigma | 2.28 mV | typical, 20 samples | amp, extracted core |
-| model_agreement | at most 1.5 mV | 0.226 mV | slow_cold | model, extracted core |
-| target_shift | at most 0.5 mV | 0.001 mV | typical | target, extracted core |
-| target_code | 13.5 to 17.5 | 16.031 | typical | target, extracted core |
+| model_agreement | at most 1.5 mV | 0.197 mV | slow_cold | model, extracted core |
+| target_shift | at most 0.5 mV | TARGET_SHIFT | typical | target, extracted core |
+| target_code | 13.5 to 17.5 | 15.904 | typical | target, extracted core |
+| noise_low | at most 50 uV | 41.1 uV | fast_hot, code 31 | noise, extracted core |
+| noise_wide | at most 100 uV | 85.3 uV | fast_hot, code 31 | noise, extracted core |
 | settling_code0_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 0 | ramp, extracted core |
 | settling_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 16 | ramp, extracted core |
 | settling_samples | at most 2 mV | 0 mV | slow_cold, 10 us ramp, 20 samples | ramp, extracted core |
-| settling_samples_aim (stretch) | at most 50 us | 16.7 us | slow_cold, sample 1 | ramp, extracted core |
-| startup_current | at most 200 uA | 46.9 uA | typical, 10 us ramp | ramp, extracted core |
+| settling_samples_aim (stretch) | at most 50 us | 16.8 us | slow_cold, sample 1 | ramp, extracted core |
+| vref_peak | at most 1.32 V | 1.2064 V | slow_cold, 1 ms ramp | ramp, extracted core |
+| vref_peak_high | at most 1.32 V | 1.2064 V | slow_cold, 3.6 V, 1 ms ramp | ramp, extracted core |
+| vref_peak_samples | at most 1.32 V | 1.2294 V | slow_cold, 1 ms ramp, sample 14 | ramp, extracted core |
+| startup_current | at most 200 uA | 46.3 uA | typical, 10 us ramp | ramp, extracted core |
 | startup_release | at most 1.0 V | 0.974 V | slow_cold, 3.6 V | release, bgr_startup schematic alone |
 | hung_start | at most 2 mV | 0 mV | every corner | hung, extracted core |
 | hung_start_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | hung, extracted core |
-| powerdown_current_typical | at most 10 nA | 0.047 nA | typical, code 31 | powerdown, extracted core |
-| powerdown_current | at most 1000 nA | 8.2 nA | fast_hot, code 31 | powerdown, extracted core |
-| powerdown_pulldown | at most 10 mV | -0.21 mV (VREF just below vss) | slow_cold | powerdown, extracted core |
+| powerdown_current_typical | at most 10 nA | 0.146 nA | typical, code 0 | powerdown, extracted core |
+| powerdown_current | at most 1000 nA | 15.6 nA | fast_hot, code 31 | powerdown, extracted core |
+| powerdown_pulldown | at most 10 mV | 0.18 mV | fast_hot | powerdown, extracted core |
 | wake | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
 | wake_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | powerdown, extracted core |
+| wake_peak | at most 1.32 V | 1.2063 V | slow_cold | powerdown, extracted core |
+| wake_peak_samples | at most 1.32 V | 1.2293 V | slow_cold, sample 14 | powerdown, extracted core |
 | enable_pulse | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
-| vref_peak | at most 1.32 V | 1.2063 V | slow_cold, 1 ms ramp | ramp, extracted core |
-| vref_peak_high | at most 1.32 V | 1.2063 V | slow_cold, 3.6 V, 1 ms ramp | ramp, extracted core |
-| vref_peak_samples | at most 1.32 V | 1.2293 V | slow_cold, 1 ms ramp, sample 14 | ramp, extracted core |
-| wake_peak | at most 1.32 V | 1.2062 V | slow_cold | powerdown, extracted core |
-| wake_peak_samples | at most 1.32 V | 1.2291 V | slow_cold, sample 14 | powerdown, extracted core |
 | enable_partial | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
-| enable_partial_peak | at most 1.32 V | 1.2062 V | slow_cold | powerdown, extracted core |
+| enable_partial_peak | at most 1.32 V | 1.2077 V | slow_cold | powerdown, extracted core |
 | enable_half | at most 2 mV | 0 mV | every corner | enable, extracted core |
-| enable_half_current | at most 60 uA | 0.64 uA | fast_hot | enable, extracted core |
-| enable_ramp | at most 2 mV | 0.0004 mV | fast_hot | enable, extracted core |
-| enable_ramp_peak | at most 1.32 V | 1.2062 V | slow_cold | enable, extracted core |
-| enable_ramp_current | at most 60 uA | 55.3 uA | fast_hot | enable, extracted core |
-| enable_glitch | at most 2 mV | 0.13 mV | fast_hot | enable, extracted core |
-
-The rows load_source, load_sink and load_phase_margin were added after that
-run. `signoff sim signoff/ductrim.toml load loop_loaded` at the three corners
-on 2026-12-25, with the extracted core, shows that the present output stage
-does not hold 10 uA drawn from vref. The step leaves VREF at 0.80 V at
-typical, 0.83 V at slow_cold and 0.68 V at fast_hot at every code, so
-load_source reads 317 to 615 mV, and loop_loaded gives no margin because its
-loaded power-up ends in the same low state. load_sink is met with 0.573 mV at
-worst (fast_hot, code 0).
+| enable_half_current | at most 60 uA | 0.65 uA | fast_hot | enable, extracted core |
+| enable_ramp | at most 2 mV | 0.0004 mV | slow_cold | enable, extracted core |
+| enable_ramp_peak | at most 1.32 V | 1.2063 V | slow_cold | enable, extracted core |
+| enable_ramp_current | at most 60 uA | 56.7 uA | fast_hot | enable, extracted core |
+| enable_glitch | at most 2 mV | 0.21 mV | fast_hot | enable, extracted core |
+| load_source | at most 1 mV | 0.286 mV | fast_hot, code 0 | load, extracted core |
+| load_sink | at most 1 mV | 0.360 mV | fast_hot, code 0 | load, extracted core |
+| load_phase_margin | at least 55 deg | 87.5 deg | fast_hot | loop_loaded, extracted core |
 
 The mismatch samples are not those of runs before the start-up repairs and
 the power-down devices were added, because the kit draws mismatch per device
 in netlist order. The amplifier offset of 2.28 mV sigma and the earlier
 3.18 mV are two draws of one spread.
 
-The rows noise_low and noise_wide were added after that run. Run on their own
-with `signoff sim signoff/ductrim.toml noise` at the three corners, on the same
-netlists, they read 35.5, 29.2 and 41.1 uV rms from 0.1 to 10 Hz and 73.9,
-61.7 and 85.3 uV rms from 10 Hz to 10 kHz at typical, slow_cold and fast_hot,
-each the worst of codes 0, 16 and 31 and always at code 31.
-
-| Row | Limit | Worst | Where | Bench, netlist |
-|---|---|---|---|---|
-| noise_low | at most 50 uV rms | 41.1 uV | fast_hot, code 31 | noise, extracted core |
-| noise_wide | at most 100 uV rms | 85.3 uV | fast_hot, code 31 | noise, extracted core |
-
 Every open item stands in `signoff/pending`.
 
 The production target, from `make target` on the typical corner without
-mismatch and the extracted core, is 1.201368 V at 27 C at the fractional
-code 16.031 (`target/production_target.toml`). On the schematic it was
-1.201420 V at code 16.048, so the drawn core moved the target by -0.052 mV.
+mismatch and the extracted core, is 1.200949 V at 27 C at the fractional
+code 15.904 (`target/production_target.toml`). With the amplifier's earlier
+output stage it was 1.201368 V at code 16.031, so the larger XP7 and the
+source boost moved it by -0.419 mV. On the schematic core it had been
+1.201420 V at code 16.048, 0.052 mV above the drawn core's.
 
 The two curves below were made by `make plots` from typical-corner transients
 with the extracted bgr_core, without mismatch. The datasheet
@@ -294,9 +281,11 @@ The loop bench judges every crossing of 0 dB and keeps the least margin. A
 power-up that ends in a sustained oscillation of VREF (a swing over 5 mV that
 crosses its mean four times or more in the last 10 us) has no operating point
 to analyse, so the bench prints a margin of 0 and the swing. It
-also prints the loop gain's phase at 0.1 Hz, which stays within half a degree
-of zero at every corner and code, and the ringing of VREF after a 2 uA load
-step with 100 ns edges into the 5 pF load. A second-order loop of 55 degrees
+also prints the loop gain's phase at 0.1 Hz, which stays within 0.13 degrees
+of zero at codes 0 and 16 and lies near -180 degrees at code 31 (-165.6 to
+-179.8), and the ringing of VREF after a 2 uA load step with 100 ns edges
+into the 5 pF load. The margin is therefore read at every crossing of 0 dB,
+with the phase taken into -360 to 0 degrees. A second-order loop of 55 degrees
 rings by about 13 %. The ringing reads 0 % at every corner and code, in line
 with margins of 84 degrees and more.
 
@@ -316,14 +305,13 @@ as the loop bench does.
 The bench loop_loaded is the loop bench with 10 uA drawn from each copy's
 vref, without the load step. In its power-up the load ramps in from 60 us to
 110 us, since a load present from the start pulls vref below vss, and the AC
-analysis holds it as a DC source. Under such a load the loop gain's phase at
-0.1 Hz can lie near -180 degrees, because the amplifier's own bias loop (every
-current in bgr_amp scales with out) then outweighs its second stage at DC.
-The margin is read at every crossing of 0 dB as in the loop bench, with the
-phase taken into -360 to 0 degrees, so a loop whose DC sign is turned reads
-alike.
+analysis holds it as a DC source. A load present from the start also leaves
+the reference near 0.85 V at slow_cold (doc/failures.rst, note 34). The AC
+analysis takes its operating point from the loaded power-up. Under the load
+the loop gain's phase at 0.1 Hz lies near -180 degrees at code 31, as without
+it, and the margin is read at every crossing of 0 dB as in the loop bench.
 
-Six planted faults, each a patch in `tests/cases/faults/` applied to a copy
+Seven planted faults, each a patch in `tests/cases/faults/` applied to a copy
 of the project, must turn a passing item into a failing one.
 
 | Fault | Slip | Caught by |
@@ -334,13 +322,14 @@ of the project, must turn a passing item into a failing one.
 | trim_bits_swapped | the drivers of trim bits 3 and 4 swapped in schematic and layout script alike, so LVS matches | model_agreement |
 | startup_pullup_uncut | the gate of the start-up's cut switch wired to vss, so the pull-up stack stays connected in power-down | powerdown_current_typical |
 | enable_filter_fast | the weak pull-up of the amplifier's enable filter drawn at minimum length, so the filter no longer holds off a 50 ns glitch on en | enable_glitch |
+| output_boost_narrow | the boost's output device in the amplifier drawn at a tenth of its width, so the stage sources little beyond XP7 | load_source |
 
 The design review of the plan and of the first circuit, and the failures met
 during design, are kept in `doc/design_review.rst` and `doc/failures.rst`.
 
 ## 6. Records outside CI
 
-Five make targets run longer sweeps and write their records under
+Six make targets run longer sweeps and write their records under
 `doc/runs/`, failures included.
 
 | Target | Record | Contents |
@@ -354,16 +343,19 @@ Five make targets run longer sweeps and write their records under
 
 An earlier crossings run stopped on the 10 us ramp at slow_cold_high
 (doc/failures.rst, note 16), and that case is kept as the row settling_high.
-The record is of the run with the present start-up and enable path, in
-which every bench gave its figures at every crossing and met the limits of
-its rows. A run before the bleed of hold (doc/failures.rst, note 30) left
-the hung bench's degenerate state at fast_hot_low 914 mV low 100 us after
-the release. It now starts in 36 us.
+The record is of the run with the present output stage, in which every
+bench gave its figures at every crossing. Every figure met the limits of its
+rows but the loop's at slow_cold_high, where the loop gain rises above 0 dB
+again between 2.1 and 5 MHz after a gain margin of about 15 dB near 0.7 MHz,
+so the loop bench reads -130 degrees (doc/failures.rst, note 38). That item
+stands in signoff/pending. A run before the bleed of hold (note 30) left the
+hung bench's degenerate state at fast_hot_low 914 mV low 100 us after the
+release. It now starts in 36 us.
 
 The start-up record ran 140 ramp samples and 20 power-down samples with the
-present start-up, all with their figures and none missed. The slowest came
-within 2 mV 16.7 us after a 10 us ramp (slow_cold, 2.7 V), no VREF peak
-rose above 1.2324 V, and the start-up drew at most 63.2 uA (slow_cold,
+present output stage, all with their figures and none missed. The slowest
+came within 2 mV 16.8 us after a 10 us ramp (slow_cold, 2.7 V), no VREF
+peak rose above 1.2330 V, and the start-up drew at most 61.5 uA (slow_cold,
 3.6 V).
 
 The noise record, at typical and code 16 on the extracted core, shows the
@@ -377,17 +369,16 @@ total in both bands. The curves below were made by `make plots`.
 
 ![Output noise density](doc/noise.png)
 
-The load record of 2026-12-25 is of the present output stage. A sourced load
-sets its limit. A step of 3.7 uA (slow_cold, code 0) to 9.8 uA (fast_hot, code
-31) keeps VREF within 1 mV, while a step 0.1 uA larger leaves the reference
-in its low state until the load is released. A staircase of sourced load
-holds 0.3 to 1.1 uA more than a step at every corner and code, so the
-reference is bistable near its limit and the step is the case to judge. Sunk loads up to 30 uA stay within
-1 mV at typical and slow_cold, and up to 18.8 uA at fast_hot (code 0). Near
-zero load VREF falls by 0.022 to 0.070 mV per uA drawn. With vref shorted to
-vss through 10 Ohm the supply current rises to 337 to 555 uA, nearly all of it
-drawn by the start-up and passed into the short, and VREF returns to its value
-once the short is released.
+The load record of 2026-12-25 is of the present output stage. A step of
+12.0 uA (slow_cold, code 0) to over 30 uA (fast_hot, code 31) drawn from vref
+keeps VREF within 1 mV, and a larger step leaves the reference near 0.8 V
+until the load is released. A staircase of sourced load holds 3 to 6 uA more
+than a step. Sunk loads of 30 uA stay within 1 mV at typical and slow_cold,
+and 23.3 uA at fast_hot, code 0. Near zero load VREF falls by 0.008 to
+0.026 mV per uA drawn. With vref shorted to vss through 10 Ohm the supply
+current rises to 337 to 555 uA, nearly all of it drawn by the start-up and
+passed into the short, and VREF returns to its value once the short is
+released.
 
 The large-sample run drew 300 samples at fast_hot and 100 at slow_cold at
 seed 7, on the extracted core, and every sample gave its figures. It took 523
