@@ -160,6 +160,12 @@ project's own rows after them.
 | load_sink | at most 1 mV | 0.360 mV | fast_hot, code 0 | load, extracted core |
 | load_phase_margin | at least 55 deg | 87.5 deg | fast_hot | loop_loaded, extracted core |
 
+The output stage drives 10 uA of DC load in each direction (datasheet
+section 10). Its larger XP7 and source boost raised the supply current at
+typical from 25.0 to 34.6 uA, within the design aim of 35 uA, and to 46.2 uA
+at fast_hot. They left the output noise as it was (30.55 and 65.36 uV rms at
+typical, code 16, in both bands before and after).
+
 The mismatch samples are not those of runs before the start-up repairs and
 the power-down devices were added, because the kit draws mismatch per device
 in netlist order. The amplifier offset of 2.28 mV sigma and the earlier
