@@ -11,7 +11,7 @@ Ductrim: trimmed 1.2 V bandgap reference on IHP SG13G2
 - 1.2 V reference from a 2.7 to 3.6 V supply, -40 to 125 C
 - One trim at 27 C with a 5-bit code, to a production target extracted from
   the circuit itself
-- Trimmed box-method drift at most TRIMMED_TC_MAX ppm/C over CI's 60 samples and
+- Trimmed box-method drift at most 19.2 ppm/C over CI's 60 samples and
   25.7 ppm/C over 400 earlier large-sample draws of the extracted core,
   against a limit of 60 ppm/C
 - Trim span at least 66.9 mV up and 71.4 mV down from code 16, in steps of
@@ -188,8 +188,9 @@ schematic blocks on an extracted core. The sources are:
   bench at each corner on the extracted core.
 - [L] `make trim-large` (doc/runs/trim_large.md), the trim bench on the
   extracted core, 300 samples at fast_hot and 100 at slow_cold, seed 7. It
-  was run before the start-up repairs and the power-down devices were
-  added and has not been run again.
+  was run before the start-up repairs, the power-down devices and the
+  output stage change, with the earlier production target of 1.201368 V,
+  and has not been run again.
 - [C] `signoff run signoff/bgr_core.toml`, the extracted core alone.
 - [M] `make spread` (doc/runs/spread.md), the Verilog-A model.
 
@@ -227,9 +228,9 @@ schematic blocks on an extracted core. The sources are:
      - [S] target bench, extracted core
    * - Trimmed VREF error
      - 27 C, nearest code
-     - 0.017
-     - 0.97
-     - 2.49
+     - 0.001
+     - 1.47
+     - 2.48
      - mV
      - [S] 60 samples, extracted core
    * - Trimmed VREF error
@@ -241,9 +242,9 @@ schematic blocks on an extracted core. The sources are:
      - [L] 400 samples, extracted core
    * - Trimmed TC, box method
      - -40 to 125 C
-     - 5.5
-     - 8.9
-     - 19.8
+     - 4.9
+     - 8.6
+     - 19.2
      - ppm/C
      - [S] 60 samples, extracted core
    * - Trimmed TC, box method
@@ -256,7 +257,7 @@ schematic blocks on an extracted core. The sources are:
    * - Trim span up
      - VREF(31) - VREF(16), 27 C
      - 66.9
-     - 72.1
+     - 72.2
      - 77.0
      - mV
      - [S] 60 samples, extracted core

@@ -488,6 +488,15 @@ between 2.1 and 5 MHz with its phase near -310 to -435 degrees. The project's
 measure takes the least margin over every crossing of 0 dB and so reads the
 upper one. The power-up settled without a swing and the 2 uA load step rang
 by 0 % there. At the three locked corners and the other crossings the loop
-gain crosses 0 dB once. A current gain of 1 in the boost gave the same rise
-at fast_hot, code 31, under load (note 33). It is not repaired and stands in
-signoff/pending.
+gain crosses 0 dB once, and at typical the same peak near 4 MHz stays just
+under 0 dB. A current gain of 1 in the boost gave the same rise at fast_hot,
+code 31, under load (note 33).
+
+The boost's copy of XN6 causes it. At that crossing the loop bench read
+84.6 degrees with XBOUT at a tenth of its width and 83.8 degrees with
+XSENSE's gate at vss (a fixed boost), while there the boost idles with only
+13 nA through XBDIO. Three repairs were tried there and recorded. The
+nulling resistor at 12.5 kOhm instead of 25 kOhm read -148.8 degrees. A
+low-pass of 1 MOhm (rppd) and 2 pF (cap_cmim) ahead of XSENSE's gate read
+16.5 degrees with 21 % ringing after the 2 uA load step, and with 5 pF
+30.0 degrees and 12 % ringing. The item stands in signoff/pending.

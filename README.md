@@ -120,12 +120,12 @@ project's own rows after them.
 | trim_span_down | at least 60 mV | 71.4 mV | slow_cold, sample 20 | trim, extracted core |
 | trim_step_min | at least 3 mV | 4.30 mV | slow_cold, sample 8 | trim, extracted core |
 | trim_step_max | at most 6 mV | 5.35 mV | typical, sample 14 | trim, extracted core |
-| trim_error | at most 5 mV | TRIM_ERROR | TRIM_ERROR_WHERE | trim, extracted core |
-| trimmed_tc | at most 60 ppm/C | TRIMMED_TC | TRIMMED_TC_WHERE | trim, extracted core |
-| trimmed_tc_stretch | at most 35 ppm/C | TRIMMED_TC | TRIMMED_TC_WHERE | trim, extracted core |
+| trim_error | at most 5 mV | 2.48 mV | slow_cold, sample 14 | trim, extracted core |
+| trimmed_tc | at most 60 ppm/C | 19.2 ppm/C | typical, sample 15 | trim, extracted core |
+| trimmed_tc_stretch | at most 35 ppm/C | 19.2 ppm/C | typical, sample 15 | trim, extracted core |
 | amp_offset | at most 5 mV sigma | 2.28 mV | typical, 20 samples | amp, extracted core |
 | model_agreement | at most 1.5 mV | 0.197 mV | slow_cold | model, extracted core |
-| target_shift | at most 0.5 mV | TARGET_SHIFT | typical | target, extracted core |
+| target_shift | at most 0.5 mV | 0.000 mV | typical | target, extracted core |
 | target_code | 13.5 to 17.5 | 15.904 | typical | target, extracted core |
 | noise_low | at most 50 uV | 41.1 uV | fast_hot, code 31 | noise, extracted core |
 | noise_wide | at most 100 uV | 85.3 uV | fast_hot, code 31 | noise, extracted core |
@@ -145,11 +145,11 @@ project's own rows after them.
 | powerdown_pulldown | at most 10 mV | 0.18 mV | fast_hot | powerdown, extracted core |
 | wake | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
 | wake_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | powerdown, extracted core |
-| wake_peak | at most 1.32 V | 1.2063 V | slow_cold | powerdown, extracted core |
+| wake_peak | at most 1.32 V | 1.2910 V | fast_hot, code 31 (its final VREF) | powerdown, extracted core |
 | wake_peak_samples | at most 1.32 V | 1.2293 V | slow_cold, sample 14 | powerdown, extracted core |
 | enable_pulse | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
 | enable_partial | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
-| enable_partial_peak | at most 1.32 V | 1.2077 V | slow_cold | powerdown, extracted core |
+| enable_partial_peak | at most 1.32 V | 1.2911 V | fast_hot, code 31 | powerdown, extracted core |
 | enable_half | at most 2 mV | 0 mV | every corner | enable, extracted core |
 | enable_half_current | at most 60 uA | 0.65 uA | fast_hot | enable, extracted core |
 | enable_ramp | at most 2 mV | 0.0004 mV | slow_cold | enable, extracted core |
