@@ -214,10 +214,13 @@ a last line of `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN`
 has met every row but those listed in `signoff/pending`.
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-OpenVAF, KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with the packages
-in `requirements.txt`. `.ci/run` installs what is missing and runs `make test`. On a clean clone with an empty HOME it took 21 minutes
-19 seconds on 8 cores (124 CPU minutes), on 2026-12-25, with 164 pytest
-cases passed. Both configurations ended `SIGNOFF PASS` in that run.
+OpenVAF, KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with
+the packages in `requirements.txt`. `.ci/run` installs what is missing and
+runs `make test`, which draws the core first. On a clean clone with an empty
+HOME it took 25 minutes 11 seconds on 8 cores (149 CPU minutes), on
+2026-12-25, with 211 pytest cases passed. Both configurations ended
+`SIGNOFF PASS` in that run. signoff/pending also holds one item of the
+project's own that no row judges (loop_resonance), which CI prints as open.
 
 ## 5. Verification
 
