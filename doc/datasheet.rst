@@ -814,7 +814,8 @@ leaves is mirrored twelve times into vref. The stage therefore sources more
 as a load starves XN6, and every current of the amplifier scales with VREF.
 At typical the amplifier draws 24.7 uA through XP7, and XN6 carries 16.4 uA
 without a load and 11 uA with 10 uA sourced, while the boost gives 1.3 uA
-and 6 uA.
+and 6 uA. These currents come from a transient on a copy of bgr_amp with
+0 V sources in series with the devices (extracted core, code 16).
 
 The table below gives the load record (`make load-record`,
 doc/runs/load.md) of 2026-12-25, extracted core with the schematic amplifier
@@ -860,10 +861,11 @@ which injects into vref without a limit and passes its current into the
 short. It reaches 697 uA at slow_cold in the first microseconds of the short.
 VREF returns to its value when the short is released.
 
-A constant load drawn from vref during power-up must stay below 8 uA at
-slow_cold. With 10 uA drawn from the start the reference stays near 0.85 V
-there, because the amplifier's bias from VREF is nearly zero at that
-voltage and the start-up's follower has reached its clamp. Typical and
+A constant load drawn from vref during power-up must stay at or below 8 uA
+at slow_cold. In power-ups at code 16 with the load present from the start
+(transients on the extracted core, outside CI), 8 uA started and 10 uA left
+the reference near 0.85 V there. Every current of the amplifier scales with
+VREF, so near that voltage the stage cannot source such a load. Typical and
 fast_hot start with 10 uA. A larger load is to be connected once VREF is up.
 
 11. Production trim procedure

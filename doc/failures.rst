@@ -439,9 +439,7 @@ and the supply current at typical is 34.6 uA.
 
 Every output stage whose current scales with VREF leaves a second state
 under a constant load. At slow_cold, code 16, a power-up with 10 uA drawn
-from vref from the start stays at 0.847 V, where XINJ's follower has reached
-its clamp and the amplifier's bias from vref is nearly zero. With 8 uA it
-starts. Typical and fast_hot start with 10 uA. A load of that size must be
+from vref from the start stays at 0.847 V. With 8 uA it starts. Typical and fast_hot start with 10 uA. A load of that size must be
 connected after VREF is up, so the load bench steps it in after the
 power-up. This stays a limit of the design, stated in the datasheet.
 
