@@ -498,3 +498,16 @@ nulling resistor at 12.5 kOhm instead of 25 kOhm read -148.8 degrees. A
 low-pass of 1 MOhm (rppd) and 2 pF (cap_cmim) ahead of XSENSE's gate read
 16.5 degrees with 21 % ringing after the 2 uA load step, and with 5 pF
 30.0 degrees and 12 % ringing. The item stands in signoff/pending.
+
+39. Load figures from a ramp and from an operating point
+--------------------------------------------------------
+
+A load rising linearly from 0 to 30 uA over 1.5 ms read -0.31 mV at 1 uA
+(fast_hot, code 0), against -0.07 mV from a step held 2 ms, because above
+its dominant pole the loop's output impedance rises with frequency and a
+ramp offsets VREF by about 0.24 mV. The load record uses a staircase of
+0.2 uA stairs of 15 us, which agrees with the steps within 0.5 uV. An
+operating point found with `optran` from the unloaded state gave errors of
+millivolts, and a loop_loaded power-up with its load present from the start
+drove vref to -0.50 V, so the load ramps in after the supply and the AC
+analysis starts from that loaded power-up.
