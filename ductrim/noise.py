@@ -20,7 +20,8 @@ import numpy as np
 
 from . import measure, spice
 from .bench import LOOP_CODES, TOP
-from .runner import NOMINAL_CODE, OPTIONS, BenchError, Runner, check_alive, check_codes_alive, echoed, report
+from .runner import (NOMINAL_CODE, OPTIONS, BenchError, Runner, check_alive, check_codes_alive, echoed,
+                     read_ascii_raw, report)
 
 CODES     = LOOP_CODES
 POINTS    = 20
@@ -202,16 +203,8 @@ def noise_bench(runner):
 # ----------------------------------------------------------------------------
 def read_noise_raw(path):
     """Names, in order and duplicates kept, and a points-by-vectors table of a real ASCII rawfile."""
-    try:
-        lines = Path(path).read_text().splitlines()
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split()[1] for index in range(count)]
-        values_at = lines.index("Values:") + 1
-        values = [float(line.split()[-1]) for line in lines[values_at:] if line.strip()]
-    except (OSError, StopIteration, ValueError, IndexError) as error:
-        raise BenchError(f"cannot read the rawfile {path}: {error}") from error
+    names, _, points, values = read_ascii_raw(path, "the rawfile")
+    count = len(names)
     if count < 1 or points < 1 or len(values) != count * points:
         raise BenchError(f"{path}: {len(values)} values for {points} points of {count} vectors")
     return names, np.array(values).reshape(points, count)

@@ -255,20 +255,29 @@ def reaches(path, end, columns):
     return table.shape[1] == columns and table.shape[0] >= 2 and table[-1, 0] >= end - 1e-9
 
 
-def read_raw(path):
-    """Node voltages at each point of an ASCII rawfile; device-internal nodes are left out."""
+def read_ascii_raw(path, what):
+    """Vector names and kinds, the stated point count and every value of a real ASCII rawfile."""
     try:
-        lines = path.read_text().splitlines()
+        lines = Path(path).read_text().splitlines()
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
-        names = [lines[start + index].split()[1:3] for index in range(count)]
+        fields = [lines[start + index].split() for index in range(count)]
+        names, kinds = [field[1] for field in fields], [field[2] for field in fields]
         values_at = lines.index("Values:") + 1
         values = [float(line.split()[-1]) for line in lines[values_at:] if line.strip()]
     except (OSError, StopIteration, ValueError, IndexError) as error:
-        raise BenchError(f"cannot read the power-up state {path}: {error}") from error
+        raise BenchError(f"cannot read {what} {path}: {error}") from error
+    return names, kinds, points, values
+
+
+def read_raw(path):
+    """Node voltages at each point of an ASCII rawfile; device-internal nodes are left out."""
+    names, kinds, _, values = read_ascii_raw(path, "the power-up state")
+    count = len(names)
     if not values or len(values) % count:
         raise BenchError(f"{path}: a point is cut short")
-    keep = [(index, name[2:-1]) for index, (name, kind) in enumerate(names)
+    keep = [(index, name[2:-1]) for index, (name, kind) in enumerate(zip(names, kinds))
             if kind == "voltage" and name.startswith("v(") and "#" not in name]
     return [{node: values[offset + index] for index, node in keep} for offset in range(0, len(values), count)]
 
