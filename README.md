@@ -217,7 +217,7 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
 OpenVAF, KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with
 the packages in `requirements.txt`. `.ci/run` installs what is missing and
 runs `make test`, which draws the core first. On a clean clone with an empty
-HOME it took 25 minutes 11 seconds on 8 cores (149 CPU minutes), on
+HOME it took 26 minutes 29 seconds on 8 cores (155 CPU minutes), on
 2026-12-25, with 211 pytest cases passed. Both configurations ended
 `SIGNOFF PASS` in that run. signoff/pending also holds one item of the
 project's own that no row judges (loop_resonance), which CI prints as open.
