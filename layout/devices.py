@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
-# devices.py: kit device cells for the bgr_core layout
+# devices.py: kit device cells for the drawn blocks
 # ----------------------------------------------------------------------------
 """Run in KLayout, one PCell at a time:
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
         klayout -zz -rd output=build/gds/devices.gds -r layout/devices.py
 
-Each device of bgr_core becomes one static cell of a fixed name, so the
+Each device of the drawn blocks becomes one static cell of a fixed name, so the
 gdstk script places the kit's own geometry and draws no device shapes.
 """
 import os
@@ -16,9 +16,9 @@ import pya
 KIT_GDS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 
 # ----------------------------------------------------------------------------
-# device list
+# device lists
 # ----------------------------------------------------------------------------
-PCELLS = {
+CORE = {
     "rppd_unit":   ("rppd",    {"w": "1u",    "l": "3.02u", "b": "0"}),
     "rppd_long":   ("rppd",    {"w": "1u",    "l": "54u",   "b": "0"}),
     "nmos_gate4":  ("nmosHV",  {"w": "10u",   "l": "0.45u", "ng": "1"}),
@@ -36,6 +36,9 @@ PCELLS = {
     "ptap":        ("ptap1",   {"w": "0.78u", "l": "0.78u"}),
     "ntap":        ("ntap1",   {"w": "1u",    "l": "1u"}),
 }
+AMP     = {}
+STARTUP = {}
+PCELLS  = {**CORE, **AMP, **STARTUP}
 FIXED = {"npn13G2": "npn13G2"}
 
 
