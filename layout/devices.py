@@ -36,9 +36,10 @@ CORE = {
     "ptap":        ("ptap1",   {"w": "0.78u", "l": "0.78u"}),
     "ntap":        ("ntap1",   {"w": "1u",    "l": "1u"}),
 }
-AMP     = {}
-STARTUP = {}
-PCELLS  = {**CORE, **AMP, **STARTUP}
+AMP_INPUT = {}
+AMP       = {}
+STARTUP   = {}
+PCELLS    = {**CORE, **AMP_INPUT, **AMP, **STARTUP}
 FIXED = {"npn13G2": "npn13G2"}
 
 
