@@ -4,7 +4,8 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-EXTRACTED := build/extracted/bgr_core.selft0.spice
+DRAWN     := bgr_core
+EXTRACTED := $(DRAWN:%=build/extracted/%.sim.spice)
 BENCHES   := function psrr noise loop loop_loaded ramp hung release powerdown load codes trim amp target model
 
 KLAYOUT ?= klayout
@@ -33,14 +34,16 @@ gds:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd output=build/gds/devices.gds -r layout/devices.py
 	$(PYTHON) layout/bgr_core.py
 
-# The project's netlist is made from signoff's own extraction, so extract
-# with core_netlist empty first; signoff run then judges the project's file.
+# The project's netlists are made from signoff's own extraction, so extract
+# with netlist empty first; signoff run then judges the project's files.
 layout: gds
-	$(SIGNOFF) extract -D core_netlist= signoff/bgr_core.toml bgr_core
-	$(PYTHON) -m ductrim.extracted
+	@for cell in $(DRAWN); do \
+	  $(SIGNOFF) extract -D netlist= signoff/$$cell.toml $$cell || exit 1; \
+	done
+	$(PYTHON) -m ductrim.extracted $(DRAWN)
 
-# A fresh clone has no drawn core, so the main job and the tests draw it once.
-$(EXTRACTED): layout/*.py cells/bgr_core.spice signoff/bgr_core.toml
+# A fresh clone has no drawn block, so the main job and the tests draw them once.
+$(EXTRACTED) &: layout/*.py $(DRAWN:%=cells/%.spice) $(DRAWN:%=signoff/%.toml)
 	$(MAKE) layout
 
 # ---------------------------------------------------------------- model

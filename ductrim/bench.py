@@ -5,7 +5,7 @@
 ductrim.runner at signoff's corner and sample, or by hand at the typical
 corner:
 
-    python3 -m ductrim.bench codes|trim|target|psrr|loop|loop_loaded|amp [--write]
+    python3 -m ductrim.bench codes|trim|target|psrr|loop|loop_loaded|amp|amp_alone [--write]
 """
 import argparse
 import sys
@@ -48,6 +48,30 @@ Cwhold    hold     0      20f
 Cwen      en       0      30f
 Cload     vref     0      5p
 """, ("vref",))
+
+# bgr_amp alone. out drives the core's equivalent at 1.2 V (typical corner,
+# 7.55 uA and 11.3 uA/V, so 88.5 kOhm from 0.532 V) and the 5 pF. inn follows
+# 0.6 x out through a 1 GH choke into 1 F, so the loop holds out at 1.2 V in DC
+# and is open above 10 uHz. The power-up closes the loop through 1 Ohm and
+# lifts out with a current pulse, because the amplifier biases itself from out.
+AMP_ALONE = Circuit("""\
+Vsupply  supply  0      SUPPLY
+Rsupply  supply  vdd    10
+Ren      en      vdd    10k
+Vinp     inp     0      dc 0.72 ac 1
+Efeed    feed    0      out 0  0.6
+Lfeed    feed    inn    1G
+Cfeed    inn     0      1
+Vcore    core    0      0.532
+Rcore    out     core   88.5k
+Cload    out     0      5p
+Xamp     vdd 0 inp inn out en right  bgr_amp
+""", ("out",))
+AMP_ALONE_START = Circuit(AMP_ALONE.body
+                          .replace("Lfeed    feed    inn    1G", "Rfeed    feed    inn    1")
+                          .replace("Cfeed    inn     0      1", "Ikick    0       out    pwl(0 0 10u 0 20u 10u 50u 10u 60u 0)"),
+                          ("out",))
+AMP_ALONE_AT = 0.1
 
 # A small load step drawn from vref with 100 ns edges, the 5 pF kept.
 LOAD_STEP = Circuit(TOP.body + """\
@@ -298,6 +322,22 @@ def amp_bench(runner):
     }
 
 
+def amp_alone_bench(runner):
+    """DC gain and input offset of bgr_amp alone, in the fixture AMP_ALONE."""
+    control = ["op", 'echo "out_op = $&v(out)"', "let offset_mv = (v(inp) - v(inn)) * 1e3",
+               'echo "input_offset_mv = $&offset_mv"',
+               "ac dec 10 0.01 10", f"meas ac gain_db find vdb(out) at={AMP_ALONE_AT:g}"]
+    log = runner.simulate("amp_alone", AMP_ALONE, control, NOMINAL_CODE, power_up=AMP_ALONE_START)
+    out = echoed(log, "out_op")
+    if not WINDOW_V[0] <= out <= WINDOW_V[1]:
+        raise BenchError(f"out {out:.4f} V at the operating point lies outside {WINDOW_V[0]} to {WINDOW_V[1]} V")
+    return {
+        "out_v":           out,
+        "input_offset_mv": echoed(log, "input_offset_mv"),
+        "dc_gain_db":      echoed(log, "gain_db"),
+    }
+
+
 def write_target(runner):
     found = trim.target(extreme_sweeps(runner))
     check_alive(found.vref_v, "the production target")
@@ -316,7 +356,8 @@ def write_target(runner):
 
 
 BENCHES = {"codes": codes_bench, "trim": trim_bench, "target": target_bench,
-           "psrr": psrr_bench, "loop": loop_bench, "loop_loaded": loop_loaded_bench, "amp": amp_bench}
+           "psrr": psrr_bench, "loop": loop_bench, "loop_loaded": loop_loaded_bench, "amp": amp_bench,
+           "amp_alone": amp_alone_bench}
 
 
 def main(argv=None):

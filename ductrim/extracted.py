@@ -1,17 +1,23 @@
 # ----------------------------------------------------------------------------
-# extracted.py: extracted bgr_core with HBT self-heating off
+# extracted.py: extracted blocks in the form the benches simulate
 # ----------------------------------------------------------------------------
-"""Reads signoff's extraction of bgr_core and writes the netlist that the
-benches simulate, with selft=0 on every npn13G2 as in the schematic.
+"""Reads signoff's extraction of each drawn block and writes the netlist that
+the benches simulate, build/extracted/CELL.sim.spice.
 
-    python3 -m ductrim.extracted [SOURCE] [OUTPUT]
+    python3 -m ductrim.extracted [CELL ...]
 
 signoff writes each npn13G2 as `npn13g2 nx=N` with no selft, so the 28
-dummies of the array come back with self-heating on and every terminal at
-vss, which stops the operating point ("timestep too small").
+dummies of the core's array come back with self-heating on and every terminal
+at vss, which stops the operating point ("timestep too small"). Every unit
+gets selft=0, as in the schematic.
 
 Coupling capacitors under 0.1 fF are left out. About 1,300 of them, 5 % of
-the extracted capacitance, slowed a 20 us power-up from 7 s to 380 s.
+the extracted capacitance of the core, slowed a 20 us power-up from 7 s to
+380 s.
+
+Any line that is not a comment, a subcircuit bound, a kit device of the
+blocks, a capacitor or a resistor is refused, so a new form of the extraction
+is looked at before it is simulated.
 """
 import re
 import sys
@@ -19,9 +25,9 @@ from pathlib import Path
 
 from .spice import ROOT
 
-SOURCE = ROOT / "build" / "extracted" / "bgr_core.spice"
-OUTPUT = ROOT / "build" / "extracted" / "bgr_core.selft0.spice"
-UNITS  = 64
+FOLDER = ROOT / "build" / "extracted"
+UNITS  = {"bgr_core": 64, "bgr_amp": 0, "bgr_startup": 0}     # npn13G2 units a block holds
+MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "npn13g2"}
 LEAST  = 0.1e-15         # smallest coupling capacitor kept, F
 
 _NPN = re.compile(r"^(X\S*(?:\s+\S+){4}\s+npn13g2\b.*?)\s*$", re.IGNORECASE)
@@ -31,21 +37,59 @@ class ExtractedError(RuntimeError):
     pass
 
 
+def source_of(cell):
+    return FOLDER / f"{cell}.spice"
+
+
+def output_of(cell):
+    return FOLDER / f"{cell}.sim.spice"
+
+
+# ----------------------------------------------------------------------------
+# line forms
+# ----------------------------------------------------------------------------
+def value_of(line):
+    try:
+        return float(line.split()[3])
+    except ValueError:
+        raise ExtractedError(f"a {line[0]} line of an unknown form: {line}") from None
+
+
 def is_small_coupling(line):
     """A capacitor under LEAST between two nets, neither of them vss."""
     fields = line.split()
-    if len(fields) < 4 or not fields[0].upper().startswith("C") or "vss" in fields[1:3]:
-        return False
-    try:
-        return float(fields[3]) < LEAST
-    except ValueError:
-        raise ExtractedError(f"a capacitor of an unknown form: {line}") from None
+    if len(fields) != 4:
+        raise ExtractedError(f"a capacitor of an unknown form: {line}")
+    return "vss" not in fields[1:3] and value_of(line) < LEAST
 
 
+def check_form(line):
+    """Raises on any line that is not of a known form."""
+    stripped = line.strip()
+    if not stripped or stripped.startswith("*") or stripped.lower().split()[0] in (".subckt", ".ends"):
+        return
+    fields = stripped.split()
+    kind = fields[0][0].upper()
+    if kind == "X":
+        model = [field for field in fields[1:] if "=" not in field][-1:]
+        if not model or model[0].lower() not in MODELS:
+            raise ExtractedError(f"a device of an unknown form: {line}")
+    elif kind == "R":
+        if len(fields) != 4:
+            raise ExtractedError(f"a resistor of an unknown form: {line}")
+        value_of(stripped)
+    elif kind != "C":
+        raise ExtractedError(f"a line of an unknown form: {line}")
+
+
+# ----------------------------------------------------------------------------
+# rewriting
+# ----------------------------------------------------------------------------
 def without_self_heating(text):
     lines, count = [], 0
     for line in text.splitlines():
-        if is_small_coupling(line):
+        check_form(line)
+        if line[:1].upper() == "C" and is_small_coupling(line):
             continue
         match = _NPN.match(line)
         if match:
@@ -59,22 +103,28 @@ def without_self_heating(text):
     return "\n".join(lines) + "\n", count
 
 
-def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
-    source = Path(arguments[0]) if arguments else SOURCE
-    output = Path(arguments[1]) if len(arguments) > 1 else OUTPUT
-    try:
-        text, count = without_self_heating(source.read_text())
-    except (OSError, ExtractedError) as error:
-        print(f"extracted: {error}", file=sys.stderr)
-        return 1
-    if count != UNITS:
-        print(f"extracted: {count} npn13G2 units in {source}, expected {UNITS}", file=sys.stderr)
-        return 1
+def rewrite(cell, source, output):
+    text, count = without_self_heating(source.read_text())
+    if count != UNITS[cell]:
+        raise ExtractedError(f"{count} npn13G2 units in {source}, expected {UNITS[cell]}")
     header = (f"* Generated by python3 -m ductrim.extracted from {source.name}: selft=0 on every\n"
-              "* npn13G2, as in the schematic. Do not edit.\n")
+              f"* npn13G2 and coupling capacitors under {LEAST * 1e15:g} fF left out. Do not edit.\n")
     output.write_text(header + text)
-    print(f"extracted: {count} npn13G2 units with selft=0 in {output}")
+    return count
+
+
+def main(argv=None):
+    cells = (sys.argv[1:] if argv is None else argv) or list(UNITS)
+    for cell in cells:
+        if cell not in UNITS:
+            print(f"extracted: no drawn block {cell!r}; the blocks are {', '.join(UNITS)}", file=sys.stderr)
+            return 1
+        try:
+            count = rewrite(cell, source_of(cell), output_of(cell))
+        except (OSError, ExtractedError) as error:
+            print(f"extracted: {error}", file=sys.stderr)
+            return 1
+        print(f"extracted: {output_of(cell).relative_to(ROOT)}, {count} npn13G2 units with selft=0")
     return 0
 
 

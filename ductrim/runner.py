@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 """Under signoff a run includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works
 in $SIGNOFF_DIR. Run by hand it takes a corner of the locked limits (typical
-unless named), mismatch only for a given seed, the extracted bgr_core of
-`make layout` and the other cells of this tree.
+unless named), mismatch only for a given seed, the extracted blocks of
+`make layout` and the schematics of the blocks not drawn.
 
 Settled DC values come from transient power-ups, because Newton does not find
 this self-biased loop from scratch, the transient operating point of ngspice
@@ -19,9 +19,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice, trim
+from . import extracted, measure, spice, trim
 
-EXTRACTED     = spice.ROOT / "build" / "extracted" / "bgr_core.selft0.spice"
+DRAWN         = ("bgr_core",)
+UNDRAWN       = ("bgr_amp", "bgr_startup")
 WINDOW_V      = (1.10, 1.30)
 EDGE_WINDOW_V = (1.00, 1.40)
 NOMINAL_CODE  = 16
@@ -95,18 +96,20 @@ class Runner:
             self.vdd     = float(os.environ["SIGNOFF_VDD"])
             self.source  = f"{self.corner}, seed {os.environ.get('SIGNOFF_SEED', 'none')}"
         else:
-            if not EXTRACTED.is_file():
-                raise BenchError(f"{EXTRACTED} is missing: run `make layout` first")
+            missing = [str(extracted.output_of(cell)) for cell in DRAWN if not extracted.output_of(cell).is_file()]
+            if missing:
+                raise BenchError(f"{', '.join(missing)} missing: run `make layout` first")
             known = spice.corners()
             if corner not in known:
                 raise BenchError(f"no corner {corner!r}; the corners are {', '.join(known)}")
             self.header  = spice.header(known[corner], seed)
-            self.netlist = f".include {EXTRACTED}\n" + spice.cells_netlist(["bgr_amp", "bgr_startup"])
+            self.netlist = ("".join(f".include {extracted.output_of(cell)}\n" for cell in DRAWN)
+                            + spice.cells_netlist(UNDRAWN))
             self.folder  = Path(folder) if folder else spice.ROOT / "build" / "work" / bench / corner
             self.corner  = corner
             self.vdd     = known[corner].vdd
             self.source  = (f"{corner} corner, " + (f"seed {seed}" if seed is not None else "no mismatch")
-                            + ", extracted bgr_core")
+                            + ", extracted " + ", ".join(DRAWN))
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def deck(self, title, circuit, control, code, supply, nodeset=None, options=OPTIONS, drive=None):

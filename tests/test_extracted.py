@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_extracted.py: selft and small couplings of the extracted core
+# test_extracted.py: selft, small couplings and line forms of extractions
 # ----------------------------------------------------------------------------
 import pytest
 
@@ -46,9 +46,34 @@ def test_a_garbled_unit_or_capacitor_is_refused():
 def test_a_missing_unit_fails(tmp_path):
     source = tmp_path / "bgr_core.spice"
     source.write_text(netlist(units=63))
-    assert extracted.main([str(source), str(tmp_path / "out.spice")]) == 1
+    with pytest.raises(extracted.ExtractedError, match="63 npn13G2 units"):
+        extracted.rewrite("bgr_core", source, tmp_path / "out.spice")
     assert not (tmp_path / "out.spice").exists()
-    assert extracted.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
+    with pytest.raises(OSError):
+        extracted.rewrite("bgr_core", tmp_path / "absent.spice", tmp_path / "out.spice")
+
+
+def test_a_block_without_units_keeps_its_devices(tmp_path):
+    source = tmp_path / "bgr_amp.spice"
+    source.write_text("\n".join([
+        "* bgr_amp, extracted by Magic", ".subckt bgr_amp vdd vss inp inn out en right",
+        "X0 left inn tail tail sg13_hv_pmos ad=1p pd=2u as=1p ps=2u w=100u l=8u pre_layout=0",
+        "X1 right zero vss rppd l=48u w=0.5u b=0", "X2 zero out cap_cmim w=40.8u l=40.8u",
+        "C0 out vss 3.1e-14", "C1 left right 5e-17", "Rfloat0 net_1 0 1e15", ".ends bgr_amp", ""]))
+    assert extracted.rewrite("bgr_amp", source, tmp_path / "out.spice") == 0
+    text = (tmp_path / "out.spice").read_text()
+    assert "sg13_hv_pmos" in text and "cap_cmim" in text and "C0 out vss" in text
+    assert "C1 left right" not in text
+
+
+def test_an_unknown_line_form_is_refused():
+    for line in ("X9 a b vss nfet_unknown w=1u l=1u", "L1 a b 1n", "R9 a b", "Rfloat9 a 0 big"):
+        with pytest.raises(extracted.ExtractedError, match="unknown form"):
+            extracted.without_self_heating(netlist(extra=[line]))
+
+
+def test_an_unknown_block_fails():
+    assert extracted.main(["bgr_unknown"]) == 1
 
 
 # ----------------------------------------------------------------------------
