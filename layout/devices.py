@@ -37,7 +37,40 @@ CORE = {
     "ntap":        ("ntap1",   {"w": "1u",    "l": "1u"}),
 }
 AMP_INPUT = {}
-AMP       = {}
+AMP = {
+    "amp_xn6":    ("nmosHV",  {"w": "20u",   "l": "2u",    "ng": "4"}),
+    "amp_xp7":    ("pmosHV",  {"w": "110u",  "l": "2u",    "ng": "10"}),
+    "amp_xcc":    ("cmim",    {"w": "40.8u", "l": "40.8u"}),
+    "amp_xrz":    ("rppd",    {"w": "0.5u",  "l": "48u",   "b": "0"}),
+    "amp_xrb":    ("rppd",    {"w": "0.5u",  "l": "48u",   "b": "0"}),
+    "amp_xbs":    ("nmosHV",  {"w": "2u",    "l": "0.45u", "ng": "1"}),
+    "amp_xnb":    ("nmosHV",  {"w": "10u",   "l": "2u",    "ng": "2"}),
+    "amp_xnt":    ("nmosHV",  {"w": "10u",   "l": "2u",    "ng": "2"}),
+    "amp_xpb":    ("pmosHV",  {"w": "10u",   "l": "2u",    "ng": "2"}),
+    "amp_xp5":    ("pmosHV",  {"w": "20u",   "l": "2u",    "ng": "4"}),
+    "amp_xenn":   ("nmosHV",  {"w": "0.3u",  "l": "2u",    "ng": "1"}),
+    "amp_xenp":   ("pmosHV",  {"w": "0.6u",  "l": "2u",    "ng": "1"}),
+    "amp_xnbd":   ("nmosHV",  {"w": "1u",    "l": "0.45u", "ng": "1"}),
+    "amp_xrd":    ("nmosHV",  {"w": "1u",    "l": "0.45u", "ng": "1"}),
+    "amp_xpbu":   ("pmosHV",  {"w": "1u",    "l": "0.45u", "ng": "1"}),
+    "amp_xoutd":  ("nmosHV",  {"w": "0.3u",  "l": "8u",    "ng": "1"}),
+    "amp_xenfn":  ("nmosHV",  {"w": "0.3u",  "l": "20u",   "ng": "1"}),
+    "amp_xenfp1": ("pmosHV",  {"w": "0.3u",  "l": "20u",   "ng": "1"}),
+    "amp_xenfp2": ("pmosHV",  {"w": "0.3u",  "l": "20u",   "ng": "1"}),
+    "amp_xenc":   ("cmim",    {"w": "16u",   "l": "16u"}),
+    "amp_xsp1":   ("pmosHV",  {"w": "0.3u",  "l": "10u",   "ng": "1"}),
+    "amp_xsp2":   ("pmosHV",  {"w": "0.3u",  "l": "10u",   "ng": "1"}),
+    "amp_xsn2":   ("nmosHV",  {"w": "0.3u",  "l": "10u",   "ng": "1"}),
+    "amp_xsn1":   ("nmosHV",  {"w": "0.3u",  "l": "10u",   "ng": "1"}),
+    "amp_xspf":   ("pmosHV",  {"w": "0.3u",  "l": "4u",    "ng": "1"}),
+    "amp_xsnf":   ("nmosHV",  {"w": "0.3u",  "l": "4u",    "ng": "1"}),
+    "amp_xsense": ("nmosHV",  {"w": "1u",    "l": "2u",    "ng": "1"}),
+    "amp_xbset":  ("pmosHV",  {"w": "4u",    "l": "2u",    "ng": "1"}),
+    "amp_xbdio":  ("nmosHV",  {"w": "1u",    "l": "0.5u",  "ng": "1"}),
+    "amp_xbmir":  ("nmosHV",  {"w": "6u",    "l": "0.5u",  "ng": "2"}),
+    "amp_xbpdio": ("pmosHV",  {"w": "2u",    "l": "0.5u",  "ng": "1"}),
+    "amp_xbout":  ("pmosHV",  {"w": "4u",    "l": "0.5u",  "ng": "1"}),
+}
 STARTUP   = {}
 PCELLS    = {**CORE, **AMP_INPUT, **AMP, **STARTUP}
 FIXED = {"npn13G2": "npn13G2"}
