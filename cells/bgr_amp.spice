@@ -166,22 +166,4 @@ XBMIR  pboost   spare    vss      vss  sg13_hv_nmos  w=6u    l=0.5u   ; x 6
 XBPDIO pboost   pboost   vdd      vdd  sg13_hv_pmos  w=2u    l=0.5u
 XBOUT  out      pboost   vdd      vdd  sg13_hv_pmos  w=4u    l=0.5u   ; x 2, at most 12 x 0.92 uA into out
 
-* ----------------------------------------------------------------------------
-* wire capacitance
-* ----------------------------------------------------------------------------
-CWTAIL  tail   vss  20f                                      ; pair sources, wide pair
-CWLEFT  left   vss  15f                                      ; mirror gate net, long
-CWRIGHT right  vss  15f                                      ; first-stage output
-CWSL    sleft  vss   5f                                      ; cascode source
-CWSR    sright vss   5f                                      ; cascode source
-CWVCAS  vcas   vss  10f                                      ; cascode gates
-CWZERO  zero   vss   5f                                      ; nulling resistor to Cc
-CWOUT   out    vss  30f                                      ; output to core
-CWNB    nbias  vss  10f                                      ; NMOS bias gates
-CWPB    pbias  vss  15f                                      ; PMOS bias gates, to XP7
-CWEN    enabled vss  5f                                      ; XBS, XPBU, XENN and XENP gates
-CWENB   enb    vss   5f                                      ; XNBD and XOUTD gates
-CWSPARE spare  vss   5f                                      ; boost mirror input
-CWPBST  pboost vss   5f                                      ; boost output gate
-
 .ends bgr_amp
