@@ -36,7 +36,13 @@ CORE = {
     "ptap":        ("ptap1",   {"w": "0.78u", "l": "0.78u"}),
     "ntap":        ("ntap1",   {"w": "1u",    "l": "1u"}),
 }
-AMP_INPUT = {}
+AMP_INPUT = {
+    "amp_input_pair":    ("pmosHV",  {"w": "100u",  "l": "8u",    "ng": "4"}),
+    "amp_input_pdummy":  ("pmosHV",  {"w": "25u",   "l": "8u",    "ng": "1"}),
+    "amp_input_cascode": ("nmosHV",  {"w": "20u",   "l": "4u",    "ng": "2"}),
+    "amp_input_cdummy":  ("nmosHV",  {"w": "10u",   "l": "4u",    "ng": "1"}),
+    "amp_input_load":    ("nmosHV",  {"w": "36u",   "l": "10u",   "ng": "1"}),
+}
 AMP       = {}
 STARTUP   = {}
 PCELLS    = {**CORE, **AMP_INPUT, **AMP, **STARTUP}
