@@ -18,7 +18,8 @@ THICK_OXIDE = (44, 0)
 # rows, bottom to top: (kind, [(device, drain, gate, source)])
 # ----------------------------------------------------------------------------
 # The second stage and its mirrors sit in the top two rows, next to Cc above
-# the part. Both PMOS rows share one NWell.
+# the part, with the boost devices at their left ends, above one another and
+# next to the spine. Both PMOS rows share one NWell.
 ROWS = [
     ("n", [("amp_xoutd",  "out",      "enb",      "vss"),
            ("amp_xenn",   "enb",      "enabled",  "vss"),
@@ -31,18 +32,18 @@ ROWS = [
            ("amp_xenfp1", "filtered", "en",       "enpull"),
            ("amp_xsp1",   "upper",    "filtered", "vdd"),
            ("amp_xsp2",   "enabled",  "filtered", "upper")]),
-    ("p", [("amp_xp7",    "out",      "pbias",    "vdd"),
-           ("amp_xbout",  "out",      "pboost",   "vdd"),
+    ("p", [("amp_xbout",  "out",      "pboost",   "vdd"),
            ("amp_xbpdio", "pboost",   "pboost",   "vdd"),
            ("amp_xbset",  "spare",    "pbias",    "vdd"),
+           ("amp_xp7",    "out",      "pbias",    "vdd"),
            ("amp_xpb",    "pbias",    "pbias",    "vdd"),
            ("amp_xp5",    "tail",     "pbias",    "vdd"),
            ("amp_xpbu",   "pbias",    "enabled",  "vdd"),
            ("amp_xspf",   "upper",    "enabled",  "vss")]),
-    ("n", [("amp_xn6",    "out",      "right",    "vss"),
-           ("amp_xsense", "spare",    "right",    "vss"),
+    ("n", [("amp_xsense", "spare",    "right",    "vss"),
            ("amp_xbdio",  "spare",    "spare",    "vss"),
            ("amp_xbmir",  "pboost",   "spare",    "vss"),
+           ("amp_xn6",    "out",      "right",    "vss"),
            ("amp_xnb",    "nbias",    "nbias",    "vss"),
            ("amp_xnt",    "pbias",    "nbias",    "vss"),
            ("amp_xbs",    "rb11",     "enabled",  "nbias"),
@@ -51,11 +52,17 @@ ROWS = [
 ]
 TIES = {"n": ("ptap", "vss"), "p": ("ntap", "vdd")}
 
-# Spine columns, left to right. The first ones leave the part at its top edge.
-SPINE = ["vss", "vdd", "out", "right", "tail", "en", "rb11", "filtered",
-         "enabled", "enb", "nbias", "pbias", "spare", "pboost", "upper", "lower",
-         "enpull"]
+# Spine columns, left to right. The loop's resonance near 3 MHz grows with
+# the capacitance of spare and pboost and with any signal coupled into pbias:
+# spare and pboost take the columns next to the rows, and pbias runs between
+# vdd shields.
+SPINE = ["vss", "out", "en", "right", "enabled", "tail", "enb", "rb11", "filtered",
+         "upper", "lower", "nbias", "enpull", "vdd", "pbias", "pboost", "spare"]
 PORTS = ["vss", "vdd", "out", "right", "tail", "en", "rb11", "filtered"]
+
+# Tracks of these nets run between vdd shield tracks in every channel.
+SHIELDED = {"pbias"}
+SHIELD = "shield"
 
 # ----------------------------------------------------------------------------
 # geometry (um)
@@ -69,11 +76,11 @@ GATE_CONTACT  = 0.5        # contact centre left of the active
 GATE_BAR      = (-0.58, -0.12)
 STRIP_WIDTH   = 0.16
 TRACK_WIDTH   = 0.3
-TRACK_PITCH   = 0.7
+TRACK_PITCH   = 1.0
 TRACK_MARGIN  = 0.9        # row edge to first track centre
 ROW_GAP       = 1.6        # between the channels of two rows
-SPINE_WIDTH   = 0.6
-SPINE_PITCH   = 1.0
+SPINE_WIDTH   = 0.4
+SPINE_PITCH   = 1.4
 SPINE_LEFT    = RING + 1.2
 WELL_MARGIN   = 1.0
 OXIDE_MARGIN  = 0.7
@@ -149,26 +156,54 @@ def pins(items):
     return result
 
 
+def with_shields(nets):
+    """Track order of one channel, bottom to top, with shields around SHIELDED nets."""
+    order = []
+    for net in nets:
+        if net in SHIELDED and (not order or order[-1] != SHIELD):
+            order.append(SHIELD)
+        order.append(net)
+        if net in SHIELDED:
+            order.append(SHIELD)
+    return order
+
+
+def channel(order, bottom, row_pins, side, row_left):
+    """Track heights of the nets and the (far end, height) of each shield."""
+    heights, shields = {}, []
+    for index, net in enumerate(order):
+        heights.setdefault(net, []).append(bottom + index * TRACK_PITCH)
+    for index, y in enumerate(heights.pop(SHIELD, [])):
+        position = round((y - bottom) / TRACK_PITCH)
+        guarded = {order[i] for i in (position - 1, position + 1) if 0 <= i < len(order)}
+        far = max(row_left + pin[1] for pin in row_pins if pin[2] == side and pin[0] in guarded)
+        shields.append((far, y))
+    return {net: ys[0] for net, ys in heights.items()}, shields
+
+
 def build(devices):
     cell = gdstk.Cell(CELL_NAME)
     spine_x = {net: SPINE_LEFT + SPINE_PITCH * (index + 0.5) for index, net in enumerate(SPINE)}
     row_left = SPINE_LEFT + SPINE_PITCH * len(SPINE) + 1.5
 
     # ------------------------------------------------------------------ stack rows
-    rows, y, right = [], RING + 1.0, 0.0
+    rows, shields, y, right = [], [], RING + 1.0, 0.0
     for kind, entries in ROWS:
         items, length = row_items(kind, entries, devices)
         row_pins = pins(items)
-        low = sorted({pin[0] for pin in row_pins if pin[2] == "low"}, key=SPINE.index)
-        high = sorted({pin[0] for pin in row_pins if pin[2] == "high"}, key=SPINE.index)
-        low_y = {net: y + TRACK_MARGIN + index * TRACK_PITCH for index, net in enumerate(reversed(low))}
+        low = with_shields(sorted({pin[0] for pin in row_pins if pin[2] == "low"},
+                                  key=SPINE.index, reverse=True))
+        high = with_shields(sorted({pin[0] for pin in row_pins if pin[2] == "high"},
+                                   key=SPINE.index))
+        low_y, low_shields = channel(low, y + TRACK_MARGIN, row_pins, "low", row_left)
         base = y + 2 * TRACK_MARGIN + (len(low) - 1) * TRACK_PITCH + 0.5
         height = max(item[1].height if item[0] == "mos" else outline(item[1], ACTIV)[3]
                      for item in items)
         high_top = base + height + TRACK_MARGIN
-        high_y = {net: high_top + index * TRACK_PITCH for index, net in enumerate(high)}
+        high_y, high_shields = channel(high, high_top, row_pins, "high", row_left)
         y = high_top + (len(high) - 1) * TRACK_PITCH + ROW_GAP
         rows.append((kind, items, row_pins, low_y, high_y, base, height))
+        shields += low_shields + high_shields
         right = max(right, row_left + length)
     width = right + 2.0 + RING
     height = y + 0.4 + RING
@@ -192,6 +227,7 @@ def build(devices):
 
     # ------------------------------------------------------------------ rows
     track_ends = {net: [] for net in SPINE}
+    track_ends["vdd"] += shields
     well = None
     for kind, items, row_pins, low_y, high_y, base, row_height in rows:
         for item_kind, part, offset, first, gate, source in items:
@@ -234,7 +270,9 @@ def build(devices):
     rect(cell, NWELL, *well)
 
     # ------------------------------------------------------------------ tracks and spine
-    ports = {}
+    # Only the ports run up to the top edge; an inner net's column spans its
+    # own tracks and carries its label at the top end.
+    ports, labels = {}, {}
     for net in SPINE:
         ends = track_ends[net]
         assert ends, net
@@ -244,17 +282,24 @@ def build(devices):
             rect(cell, METAL2, x - 0.2, track_y - TRACK_WIDTH / 2, far, track_y + TRACK_WIDTH / 2)
             via_stack(cell, x, track_y, 2, 3)
         low = min(y for _, y in ends)
+        high = max(y for _, y in ends)
         if net == "vss":
             low = RING / 2
             via_stack(cell, x, low, 1, 3)
-        rect(cell, METAL3, x - SPINE_WIDTH / 2, low - 0.2, x + SPINE_WIDTH / 2, height)
-        box = (x - SPINE_WIDTH / 2, height - 1.0, x + SPINE_WIDTH / 2, height)
-        ports[net] = [tuple(round(value, 3) for value in box)]
-    return cell, ports
+        if net in PORTS:
+            top = height
+            box = (x - SPINE_WIDTH / 2, height - 1.0, x + SPINE_WIDTH / 2, height)
+            ports[net] = [tuple(round(value, 3) for value in box)]
+        else:
+            top = high + 0.2
+            labels[net] = (x, high, 3)
+        rect(cell, METAL3, x - SPINE_WIDTH / 2, low - 0.2, x + SPINE_WIDTH / 2, top)
+    return cell, ports, labels
 
 
 # ----------------------------------------------------------------------------
 # stand-alone test cell
 # ----------------------------------------------------------------------------
 if __name__ == "__main__":
-    common.write_test(*build(common.devices()), "amp_mos")
+    part, part_ports, part_labels = build(common.devices())
+    common.write_test(part, part_ports, "amp_mos")

@@ -22,8 +22,8 @@ OUTPUT = common.ROOT / "build" / "gds" / "bgr_amp.gds"
 # the passives, with the main channel between them: Metal3 runs vertical and
 # Metal4 horizontal, as in bgr_core. The input part's ports reach the main
 # channel through the side channel between the input part and the rest.
-SIDE_TRACKS    = ["vss", "tail", "right", "vcas"]                        # left to right
-CHANNEL_TRACKS = ["vss", "tail", "right", "vcas", "out", "rb11", "filtered"]  # bottom to top
+SIDE_TRACKS    = ["tail", "vss", "right", "vcas"]                             # left to right
+CHANNEL_TRACKS = ["tail", "vss", "right", "filtered", "vcas", "rb11", "out"]  # bottom to top
 WIRE           = 0.6
 PITCH          = 1.3
 SIDE_MARGIN    = 2.0
@@ -31,9 +31,8 @@ CHANNEL_MARGIN = 1.6
 
 # Labels of the ports and of every named net, each on one pad of its part.
 LABELS = {
-    "input":    ["inp", "inn", "left", "tail", "vcas"],
-    "mos":      ["vdd", "en", "enabled", "enb", "nbias", "pbias", "spare", "pboost",
-                 "upper", "lower", "enpull", "filtered", "rb11"],
+    "input": ["inp", "inn", "left", "tail", "vcas"],
+    "mos":   ["vdd", "en", "filtered", "rb11"],
 }
 
 
@@ -60,7 +59,7 @@ def corner(cell, x, y):
 
 def build():
     devices = common.devices()
-    mos, mos_ports = amp_mos.build(devices)
+    mos, mos_ports, mos_labels = amp_mos.build(devices)
     passives, passive_ports, passive_labels = amp_passives.build(devices)
     input_part, input_ports = amp_input.build(devices)
     parts = {"input": input_part, "mos": mos, "passives": passives}
@@ -121,8 +120,9 @@ def build():
         for net in nets:
             x, y = centre(ports[part][net][0])
             common.label(top, net, 3, x, y)
-    for net, (x, y, metal) in passive_labels.items():
-        common.label(top, net, metal, x + origins["passives"][0], y + origins["passives"][1])
+    for part, part_labels in (("mos", mos_labels), ("passives", passive_labels)):
+        for net, (x, y, metal) in part_labels.items():
+            common.label(top, net, metal, x + origins[part][0], y + origins[part][1])
     return top
 
 
