@@ -74,7 +74,6 @@ DEVICE_GAP    = 1.6        # active to active within a row
 TIE_REACH     = 15.0       # active span between row ties, LU.a and LU.b ask 20
 GATE_CONTACT  = 0.5        # contact centre left of the active
 GATE_BAR      = (-0.58, -0.12)
-STRIP_WIDTH   = 0.16
 TRACK_WIDTH   = 0.3
 TRACK_PITCH   = 1.0
 TRACK_MARGIN  = 0.9        # row edge to first track centre
@@ -142,17 +141,17 @@ def row_items(kind, entries, devices):
 def pins(items):
     """(net, x, side, y) of every connection of a row; y is where the stub starts."""
     result = []
-    for kind, part, x, first, gate, source in items:
+    for kind, part, x, drain, gate, source in items:
         if kind == "tie":
             size = outline(part, ACTIV)[2]
-            result.append((first, x + size / 2, "low", 0.3))
+            result.append((drain, x + size / 2, "low", 0.3))
             continue
         result.append((gate, x - GATE_CONTACT, "low", sum(GATE_BAR) / 2 + 0.13))
         for index, (strip_x, bottom, top) in enumerate(part.strips):
             if index % 2 == 0:
                 result.append((source, x + strip_x, "low", bottom + 0.1))
             else:
-                result.append((first, x + strip_x, "high", top - 0.1))
+                result.append((drain, x + strip_x, "high", top - 0.1))
     return result
 
 
@@ -230,7 +229,7 @@ def build(devices):
     track_ends["vdd"] += shields
     well = None
     for kind, items, row_pins, low_y, high_y, base, row_height in rows:
-        for item_kind, part, offset, first, gate, source in items:
+        for item_kind, part, offset, _, _, _ in items:
             x = row_left + offset
             if item_kind == "tie":
                 cell.add(gdstk.Reference(part, (common.snap(x), common.snap(base))))
