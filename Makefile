@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN     := bgr_core
+DRAWN     := bgr_core bgr_amp
 EXTRACTED := $(DRAWN:%=build/extracted/%.sim.spice)
 BENCHES   := function psrr noise loop loop_loaded ramp hung release powerdown load codes trim amp target model
 

@@ -21,8 +21,8 @@ import numpy as np
 
 from . import extracted, measure, spice, trim
 
-DRAWN         = ("bgr_core",)
-UNDRAWN       = ("bgr_amp", "bgr_startup")
+DRAWN         = ("bgr_core", "bgr_amp")
+UNDRAWN       = ("bgr_startup",)
 WINDOW_V      = (1.10, 1.30)
 EDGE_WINDOW_V = (1.00, 1.40)
 NOMINAL_CODE  = 16
