@@ -32,6 +32,7 @@ gds:
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd output=build/gds/devices.gds -r layout/devices.py
 	$(PYTHON) layout/bgr_core.py
+	$(PYTHON) layout/bgr_startup.py
 
 # The project's netlist is made from signoff's own extraction, so extract
 # with core_netlist empty first; signoff run then judges the project's file.
@@ -73,6 +74,7 @@ gmid:
 plots: layout
 	$(PYTHON) -m ductrim.plots
 	$(KLAYOUT) -zz -rd input=build/gds/bgr_core.gds -rd output=doc/bgr_core_layout.png -r layout/picture.py
+	$(KLAYOUT) -zz -rd input=build/gds/bgr_startup.gds -rd output=doc/bgr_startup_layout.png -r layout/picture.py
 
 # ---------------------------------------------------------------- records outside CI
 crossings:

@@ -166,14 +166,4 @@ XSN1    lower    filtered vss    vss  sg13_hv_nmos  w=0.3u  l=10u
 XSPF    upper    enabled  vss    vdd  sg13_hv_pmos  w=0.3u  l=4u     ; hysteresis
 XSNF    lower    enabled  vdd    vss  sg13_hv_nmos  w=0.3u  l=4u     ; hysteresis
 
-* ----------------------------------------------------------------------------
-* wire capacitance
-* ----------------------------------------------------------------------------
-Cwkick  kick  vss   10f                                         ; short internal net
-Cwclamp clamp vss   5f                                          ; between the clamp diodes
-Cwsense sense vss   20f                                         ; route from core node T
-Cwvref  vref  vss   10f                                         ; stub to the vref route
-Cwen    enabled vss 5f                                          ; XENN and XENP gates, without it the enable bench stopped at slow_cold
-Cwenb   enb   vss   5f                                          ; XCUT and XHOLD gates
-
 .ends bgr_startup

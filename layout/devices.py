@@ -38,7 +38,31 @@ CORE = {
 }
 AMP_INPUT = {}
 AMP       = {}
-STARTUP   = {}
+STARTUP   = {
+    "startup_enn":    ("nmosHV",  {"w": "0.3u",  "l": "2u",    "ng": "1"}),
+    "startup_enp":    ("pmosHV",  {"w": "0.6u",  "l": "2u",    "ng": "1"}),
+    "startup_cut":    ("pmosHV",  {"w": "1u",    "l": "0.45u", "ng": "1"}),
+    "startup_pull":   ("pmosHV",  {"w": "0.3u",  "l": "10u",   "ng": "1"}),
+    "startup_det":    ("nmosHV",  {"w": "0.5u",  "l": "5u",    "ng": "1"}),
+    "startup_sen":    ("nmosHV",  {"w": "10u",   "l": "1u",    "ng": "2"}),
+    "startup_clamp1": ("nmosHV",  {"w": "0.5u",  "l": "10u",   "ng": "1"}),
+    "startup_clamp2": ("nmosHV",  {"w": "0.5u",  "l": "10u",   "ng": "1"}),
+    "startup_inj":    ("nmosHV",  {"w": "4u",    "l": "1u",    "ng": "2"}),
+    "startup_unb":    ("nmosHV",  {"w": "1u",    "l": "4u",    "ng": "1"}),
+    "startup_bleed1": ("pmosHV",  {"w": "0.3u",  "l": "2u",    "ng": "1"}),
+    "startup_bleed2": ("nmosHV",  {"w": "0.3u",  "l": "2u",    "ng": "1"}),
+    "startup_hold":   ("nmosHV",  {"w": "1u",    "l": "0.45u", "ng": "1"}),
+    "startup_enfn1":  ("nmosHV",  {"w": "0.3u",  "l": "20u",   "ng": "1"}),
+    "startup_enfn2":  ("nmosHV",  {"w": "0.3u",  "l": "20u",   "ng": "1"}),
+    "startup_enfp":   ("pmosHV",  {"w": "0.3u",  "l": "4u",    "ng": "1"}),
+    "startup_enc":    ("cmim",    {"w": "24u",   "l": "24u"}),
+    "startup_sp1":    ("pmosHV",  {"w": "0.3u",  "l": "10u",   "ng": "1"}),
+    "startup_sp2":    ("pmosHV",  {"w": "0.3u",  "l": "10u",   "ng": "1"}),
+    "startup_sn2":    ("nmosHV",  {"w": "0.3u",  "l": "10u",   "ng": "1"}),
+    "startup_sn1":    ("nmosHV",  {"w": "0.3u",  "l": "10u",   "ng": "1"}),
+    "startup_spf":    ("pmosHV",  {"w": "0.3u",  "l": "4u",    "ng": "1"}),
+    "startup_snf":    ("nmosHV",  {"w": "0.3u",  "l": "4u",    "ng": "1"}),
+}
 PCELLS    = {**CORE, **AMP_INPUT, **AMP, **STARTUP}
 FIXED = {"npn13G2": "npn13G2"}
 
