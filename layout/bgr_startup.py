@@ -158,10 +158,10 @@ def bounding(boxes, margin):
 class Channel:
     """Metal2 tracks between a row below (facing up) and a row above (facing down)."""
 
-    def __init__(self, below, above):
+    def __init__(self, below, above, spare=()):
         self.below, self.above = below, above
         low = {net for _, net in below.pins()}
-        high = {net for _, net in above.pins()}
+        high = {net for _, net in above.pins()} | set(spare)
 
         # Nets reached from one side only keep to that side. The shared ones
         # take the first order in which no stub from below meets one from above.
@@ -199,7 +199,7 @@ class Channel:
             xs = [x for x, name in self.below.pins() + self.above.pins() if name == net]
             xs += self.extra[net]
             y = self.y(net)
-            rect(top, METAL2, min(xs) - 0.25, y - TRACK / 2, max(xs) + 0.25, y + TRACK / 2)
+            rect(top, METAL2, min(xs) - 0.25, y - TRACK / 2, max(max(xs) + 0.25, min(xs) + 1.0), y + TRACK / 2)
             self.left[net] = min(xs)
 
 
@@ -222,7 +222,9 @@ def build():
     rows = {name: Row(names, devices, 1 if name in ("n_low", "p_high") else -1)
             for name, names in ROWS.items()}
     low = Channel(rows["n_low"], rows["p_low"])
-    high = Channel(rows["p_high"], rows["n_high"])
+    # a port that no device reaches still gets a track and its pad
+    reached = {net for row in rows.values() for _, net in row.pins()}
+    high = Channel(rows["p_high"], rows["n_high"], [net for net in PORTS if net not in reached])
 
     # ------------------------------------------------------------------ rows
     edge = RING + RING_SPACE + rows["n_low"].depth
