@@ -199,7 +199,8 @@ class Channel:
             xs = [x for x, name in self.below.pins() + self.above.pins() if name == net]
             xs += self.extra[net]
             y = self.y(net)
-            rect(top, METAL2, min(xs) - 0.25, y - TRACK / 2, max(max(xs) + 0.25, min(xs) + 1.0), y + TRACK / 2)
+            right = max(max(xs) + 0.25, min(xs) + 1.0)
+            rect(top, METAL2, min(xs) - 0.25, y - TRACK / 2, right, y + TRACK / 2)
             self.left[net] = min(xs)
 
 
@@ -282,14 +283,15 @@ def build():
         via(top, VIA2, PORT_X, y)
         rect(top, METAL3, 0, y - 0.19, PORT_X + 0.25, y + 0.19)
         common.label(top, net, 3, 0.4, y)
+    labelled = set(PORTS)
     for channel in (low, high):
         if "vss" in channel.tracks:
             channel.extra["vss"].append(RING / 2)
             via(top, VIA1, RING / 2, channel.y("vss"))
         channel.draw(top)
-        for net in channel.tracks:
-            if net not in PORTS:
-                common.label(top, net, 2, channel.left[net], channel.y(net))
+        for net in sorted(set(channel.tracks) - labelled):
+            common.label(top, net, 2, channel.left[net], channel.y(net))
+            labelled.add(net)
 
     # ------------------------------------------------------------------ substrate ring
     ring(top, devices["ptap"], width, height)
