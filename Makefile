@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN     := bgr_core bgr_amp
+DRAWN     := bgr_core bgr_amp bgr_startup
 EXTRACTED := $(DRAWN:%=build/extracted/%.sim.spice)
 BENCHES   := function psrr noise loop loop_loaded ramp hung release powerdown load codes trim amp target model
 
@@ -34,6 +34,7 @@ gds:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd output=build/gds/devices.gds -r layout/devices.py
 	$(PYTHON) layout/bgr_core.py
 	$(PYTHON) layout/bgr_amp.py
+	$(PYTHON) layout/bgr_startup.py
 
 # The project's netlists are made from signoff's own extraction, so extract
 # with netlist empty first; signoff run then judges the project's files.
@@ -78,6 +79,7 @@ plots: layout
 	$(PYTHON) -m ductrim.plots
 	$(KLAYOUT) -zz -rd input=build/gds/bgr_core.gds -rd output=doc/bgr_core_layout.png -r layout/picture.py
 	$(KLAYOUT) -zz -rd input=build/gds/bgr_amp.gds -rd output=doc/bgr_amp_layout.png -r layout/picture.py
+	$(KLAYOUT) -zz -rd input=build/gds/bgr_startup.gds -rd output=doc/bgr_startup_layout.png -r layout/picture.py
 
 # ---------------------------------------------------------------- records outside CI
 crossings:
