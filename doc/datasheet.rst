@@ -68,11 +68,20 @@ The block diagram below shows the three cells and their nets.
               └──────────────────────┬──────────────────────┘
                                     vss
 
-The core is drawn (about 19,500 um²) and signed off on its own with zero DRC
-errors and an LVS match. bgr_amp and bgr_startup are schematics with
-estimated wire loads.
+Every block is drawn and signed off on its own with zero DRC errors, an LVS
+match and one row of the project's own on the block alone. bgr_core measures
+about 19,500 um², bgr_amp 231.0 x 155.0 um and bgr_startup 86.6 x 44.2 um.
+The amplifier's input pair is a common-centroid quad of 100 um halves with
+dummies, its load stacks are interdigitated in one row between dummies, and
+Cc sits beside Rz. The top cell that joins the blocks is not drawn, so its
+routes keep their estimated capacitance (50 fF on vref, 20 fF on va and on
+hold, 30 fF on en).
 
 .. image:: bgr_core_layout.png
+
+.. image:: bgr_amp_layout.png
+
+.. image:: bgr_startup_layout.png
 
 3. Pins
 -------
@@ -174,11 +183,12 @@ the three locked corners, typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V,
 and maximum are over corners and, where stated, mismatch samples. Typical is
 the typical corner, or the median of its samples.
 
-Every run of the whole reference simulates the extracted bgr_core with the
-schematics of bgr_amp and bgr_startup, which carry estimated wire loads. Such
-figures are labelled "extracted core" below. The amplifier offset, the phase
-margin, the settling and the power-down figures are therefore set by
-schematic blocks on an extracted core. The sources are:
+Every run of the whole reference simulates the three extracted blocks,
+bgr_core, bgr_amp and bgr_startup, joined by the top cell's estimated route
+capacitance. Such figures are labelled "extracted" below. Figures labelled
+"extracted core" come from earlier runs with the extracted core and the
+schematics of bgr_amp and bgr_startup, which carried estimated wire loads.
+The sources are:
 
 - [S] `signoff run signoff/ductrim.toml` within `.ci/run` on a clean clone
   on 2026-12-25, 20 fixed-seed mismatch samples a corner for the trim rows,
@@ -191,7 +201,8 @@ schematic blocks on an extracted core. The sources are:
   was run before the start-up repairs, the power-down devices and the
   output stage change, with the earlier production target of 1.201368 V,
   and has not been run again.
-- [C] `signoff run signoff/bgr_core.toml`, the extracted core alone.
+- [C] `signoff run signoff/BLOCK.toml` on 2026-12-25, each extracted block
+  alone (bgr_core, bgr_amp in the fixture of README section 2, bgr_startup).
 - [M] `make spread` (doc/runs/spread.md), the Verilog-A model.
 
 .. list-table::
@@ -478,6 +489,20 @@ schematic blocks on an extracted core. The sources are:
      - 1.2063
      - V
      - [C] extracted core alone
+   * - Amplifier DC gain
+     - 0.1 Hz, alone, out loaded as by the core
+     - 108.2
+     - 113.3
+     - 113.3
+     - dB
+     - [C] extracted bgr_amp alone
+   * - Amplifier input offset
+     - one sigma, alone, 20 samples, typical
+     -
+     - 0.291
+     -
+     - mV
+     - [C] extracted bgr_amp alone
    * - Model against transistors
      - -40 to 125 C, codes 0, 16, 31
      -
@@ -1061,8 +1086,6 @@ step did not ring at that crossing. The item stands in signoff/pending
 
 The items below are not built. Each stands in signoff/pending.
 
-- bgr_amp and bgr_startup are not drawn. They are simulated from their
-  schematics with estimated wire loads.
 - The loop gain at ss, -40 C and 3.6 V rises above 0 dB again between 2.1
   and 5 MHz (section 15).
 - No script of the project's own checks LU.b or the wide-line spacing of

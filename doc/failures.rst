@@ -511,3 +511,73 @@ operating point found with `optran` from the unloaded state gave errors of
 millivolts, and a loop_loaded power-up with its load present from the start
 drove vref to -0.50 V, so the load ramps in after the supply and the AC
 analysis starts from that loaded power-up.
+
+40. Thick-oxide and buried-layer rules between separate device cells
+--------------------------------------------------------------------
+
+The first rows of the amplifier's input part placed each NMOS as its own kit
+cell 1 um from the next, so their thick-oxide regions lay 0.46 um apart
+against the 0.86 um of TGO.e (10 errors). One ThickGateOx rectangle now
+covers each NMOS row. In the transistor rows a row's thick-oxide box was
+sized from its tallest transistor, and in the Schmitt-trigger row the 0.78 um
+ptap ties stood taller than the 0.3 um devices, so the box ended 0.22 um past
+a tie's active against 0.27 um (TGO.a). The row height now counts the ties.
+In the pair's n-well every ntap1 draws its own nBuLay square, and at a 2 um
+tie pitch these sat 0.52 um apart (NBL.b, 82 errors) where the well edge ran
+only 0.5 um past the ties. The well now reaches 1.3 um past the outer tie
+rows, so the squares merge into the buried layer grown from the well.
+
+41. Drain strips of the input quad shorted to tail in LVS
+---------------------------------------------------------
+
+The abutted halves of the input pair share their tail strips, and the strip
+positions of two neighbours differed by floating-point noise. The list of
+strips then held duplicates, the drain indices picked tail strips, and
+their vias joined both drain bands to tail ("ports tail and left are
+shorted"). Placed positions are rounded to 1 nm, so shared strips compare
+equal.
+
+42. Labels inside a part cell never reach the extraction
+--------------------------------------------------------
+
+signoff's flat GDS for LVS and extraction keeps only the labels of the top
+cell. The nets labelled inside the amplifier's input part (sleft, sright,
+ln1, ln2, rn1, rn2) came out as generated names. The benches set .ic and
+.nodeset on nbias, kick, filtered, enabled and enb by name, so every net that
+must keep its name is labelled in the block's own cell.
+
+43. Drawn couplings lifted the amplifier's 4 MHz resonance above 0 dB
+---------------------------------------------------------------------
+
+The first extraction of bgr_amp read a phase margin of -86 degrees at
+typical, code 16, with a second crossing of 0 dB at 1.56 to 1.67 MHz and
++10.8 dB at 3 MHz. The schematic holds that resonance 1 to 2 dB under 0 dB
+(note 38). Full-height Metal3 columns and long adjacent tracks coupled live
+nets into pbias (11.4 fF from spare, 8.9 fF from tail, 4.6 fF from out and
+4.1 fF from rb11) and loaded spare and pboost with 25 to 27 fF each, against
+5 fF estimated. Runs of the code-16 loop deck with groups of extracted
+capacitors removed found it: without those on pbias, spare and pboost the
+peak fell to -11 dB. Shielding spare and pboost with vdd as well made it
+worse (+7.8 dB), because their capacitance to vdd matters as much as the
+coupling. The boost devices now sit at the left ends of both analog rows
+beside their own columns, the columns of inner nets span only their own
+tracks, pbias runs between vdd shield tracks and the track pitch is wider.
+pbias then couples under 1 fF to every live net but out (4.6 fF), and the
+peak reads -1.4 dB at typical, code 16, with a phase margin of 84.7 degrees.
+
+44. Start-up extraction that never ended
+----------------------------------------
+
+The stubs from the upper rows of bgr_startup ended 0.15 um short of their
+Via1, so those vias had no Metal1 under them. DRC reported V1.c1 in 75
+places, but Magic's extraction in the LVS step ran over 20 minutes at full
+CPU and wrote an empty netlist before it was stopped. The stubs now end
+0.15 um past their via, and the whole block extracts in about a second.
+
+45. A fault patch left a port without a device
+----------------------------------------------
+
+The patch startup_injector_cut moves the sources of XINJ and XUNB to a stub
+net, so no device of the start-up reaches va any more, and the layout script
+gave va no track (KeyError). A port that no device reaches now gets a spare
+track with its pad, so the patched layout keeps every port and LVS matches.

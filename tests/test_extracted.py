@@ -31,6 +31,15 @@ def test_small_couplings_go_and_the_rest_stay():
     assert "Cw2 e vss 1e-18" in text
 
 
+def test_shorted_dummies_go_and_still_count():
+    dummies = ["X90 vss vss vss vss npn13g2 nx=1", "X91 vss vss vss rppd l=3.02u w=1u b=0",
+               "X92 tail tail tail tail sg13_hv_pmos w=25u l=8u"]
+    text, count = extracted.without_self_heating(netlist(units=63, extra=dummies[:1] + dummies[1:]))
+    assert count == 64
+    assert text.count("selft=0") == 63
+    assert not any(line in text for line in dummies)
+
+
 def test_a_unit_that_sets_selft_is_refused():
     with pytest.raises(extracted.ExtractedError, match="already sets selft"):
         extracted.without_self_heating(netlist(extra=["X99 a a e vss npn13g2 nx=1 selft=1"]))

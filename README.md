@@ -60,38 +60,71 @@ needs no switch, because its current comes from vref, which is held at vss.
 
 ## 2. Layout
 
-bgr_core is drawn by `make layout`, which runs three steps. `layout/devices.py`
-takes the kit's devices from its KLayout PCells (rppd, sg13_hv MOS, ptap1,
-ntap1) and its fixed-cell GDS (npn13G2) into `build/gds/devices.gds`.
-`layout/bgr_core.py` places the three parts below with gdstk and routes
-between them on Metal3 and Metal4. `signoff extract` then writes the
-extracted netlist, and `python3 -m ductrim.extracted` turns it into the one
-that the benches simulate. No GDS or extraction is committed.
+Every block is drawn by `make layout`, which runs three steps.
+`layout/devices.py` takes the kit's devices from its KLayout PCells (rppd,
+sg13_hv MOS, cmim, ptap1, ntap1) and its fixed-cell GDS (npn13G2) into
+`build/gds/devices.gds`. A short gdstk script for each block places its parts
+and routes between them on Metal3 and Metal4. `signoff extract` then writes
+each extracted netlist, and `python3 -m ductrim.extracted` turns each into
+the one that the benches simulate. No GDS or extraction is committed.
 
-| Part | Script | Contents |
-|---|---|---|
-| bipolar array | layout/bipolar.py | 8 x 8 npn13G2 units at 7.2 x 7.6 um: Q1 as a 2 x 2 block at the centre, Q2 as the 32 units around it, 28 dummies in a ring with every terminal at vss, identical stubs on every active unit, a ptap ring |
-| resistor array | layout/resistors.py | 205 rppd strips at 1.9 um pitch: RT and R2 in the bottom rows, R1a and R1b interdigitated and common-centroid in five rows, Ra's unit strips, then Rb and Ra's long strips, a dummy at both ends of every row, a ptap column through every row |
-| trim gates | layout/gates.py | the five bypass gates, one column a bit with the NMOS above its PMOS and the two drive inverters below, one n-well tied to vdd, the bit pins on the bottom edge |
+The parts of each block are listed below.
 
-The core measures about 19,500 um². Its layout is shown below (from
-`make plots`, `layout/picture.py`).
+| Block | Part | Script | Contents |
+|---|---|---|---|
+| bgr_core | bipolar array | layout/bipolar.py | 8 x 8 npn13G2 units at 7.2 x 7.6 um: Q1 as a 2 x 2 block at the centre, Q2 as the 32 units around it, 28 dummies in a ring with every terminal at vss, identical stubs on every active unit, a ptap ring |
+| bgr_core | resistor array | layout/resistors.py | 205 rppd strips at 1.9 um pitch: RT and R2 in the bottom rows, R1a and R1b interdigitated and common-centroid in five rows, Ra's unit strips, then Rb and Ra's long strips, a dummy at both ends of every row, a ptap column through every row |
+| bgr_core | trim gates | layout/gates.py | the five bypass gates, one column a bit with the NMOS above its PMOS and the two drive inverters below, one n-well tied to vdd, the bit pins on the bottom edge |
+| bgr_amp | input part | layout/amp_input.py | the input pair as a common-centroid quad of 100 um halves (A B over B A) with dummies at both row ends in an n-well of its own on tail, the cascodes side by side between dummies, the two load stacks interdigitated in one row (1B 2B 1A 2A 2D 1D) between dummies, a ptap ring |
+| bgr_amp | transistor rows | layout/amp_mos.py | the second stage (XN6 in 4 fingers, XP7 in 10), the bias mirror, the source boost, the power-down devices, the enable filter and the Schmitt trigger in four rows, the two PMOS rows in one n-well on vdd |
+| bgr_amp | passives | layout/amp_passives.py | Cc (2.5 pF) with Rz beside it, the bias string's eleven rppd units side by side between two dummies, the enable filter's capacitor |
+| bgr_startup | rows | layout/bgr_startup.py, layout/startup_parts.py | the enable filter and Schmitt trigger in the lower NMOS and PMOS rows, the cut switch, the ten-device pull-up stack and XBLEED1 (in an n-well of its own on hold) in the upper PMOS row, the detector, clamp, injector and bleed in the upper NMOS row, the 0.86 pF filter capacitor at the right, a ptap ring |
+
+bgr_core measures about 19,500 um², bgr_amp 231.0 x 155.0 um (35,813 um²)
+and bgr_startup 86.6 x 44.2 um (3,823 um²). Their layouts are shown below
+(from `make plots`, `layout/picture.py`).
 
 ![bgr_core layout](doc/bgr_core_layout.png)
 
-`signoff run signoff/bgr_core.toml` signs the drawn core off on its own. It
-shows zero DRC errors on the kit's full deck, an LVS match, and the core's
-balance voltage (VREF where v(va) = v(vb), an ideal source on vref, code 16)
-of 1.2014 V at typical, 1.2063 V at slow_cold and 1.1931 V at fast_hot on the
-extracted core, against the project's own window of 1.10 to 1.30 V.
+![bgr_amp layout](doc/bgr_amp_layout.png)
 
-The extracted netlist differs from signoff's extraction in two ways, both
+![bgr_startup layout](doc/bgr_startup_layout.png)
+
+Each block signs off on its own with `signoff run signoff/BLOCK.toml`. Each
+shows zero DRC errors on the kit's full deck and an LVS match, and holds one
+bench of the project's own on the block alone. The table below lists them
+from the runs of `signoff run` on 2026-12-25, at typical, slow_cold and
+fast_hot, on the extracted blocks.
+
+| Block | Row | Limit | Typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| bgr_core | balance voltage (VREF where v(va) = v(vb), ideal source on vref, code 16) | 1.10 to 1.30 V | 1.2014 V | 1.2063 V | 1.1931 V |
+| bgr_amp | DC gain at 0.1 Hz in the fixture | at least 80 dB | 113.3 dB | 111.2 dB | 108.2 dB |
+| bgr_amp | input offset, one sigma of 20 samples at typical | at most 0.34 mV | 0.291 mV | | |
+| bgr_startup | release voltage at 2.7 V and 3.6 V | 0.6 to 1.0 V | 0.774, 0.866 V | 0.884, 0.974 V | 0.612, 0.714 V |
+
+The amplifier's fixture (`python3 -m ductrim.bench amp_alone`) loads out as
+the core does, with 88.5 kOhm to 0.532 V (7.55 uA at 1.2 V and 11.3 uA/V,
+typical) and 5 pF. inn follows 0.6 times out through a 1 GH choke into 1 F,
+so out sits at 1.2 V in DC and the loop is open at 0.1 Hz. The limit on the
+offset is the locked 5 mV sigma at VREF divided by the offset gain of 14.5.
+The start-up's release is the bench of the whole reference's
+startup_release row on the block alone. Below 0.6 V the amplifier, biased
+from vref, is not yet alive.
+
+The extracted netlists differ from signoff's extraction in two ways, both
 made by `ductrim.extracted`. Every npn13G2 gets selft=0 as in the schematic,
 because signoff writes none and the dummies would return with self-heating
 on. Coupling capacitors under 0.1 fF are left out, about 5 % of the extracted
-capacitance, because they slowed a power-up fifty-fold (doc/failures.rst,
-note 12). signoff matches this netlist against the schematic before it uses
-it.
+capacitance of the core, because they slowed a power-up fifty-fold
+(doc/failures.rst, note 12). The generator refuses any line of a form it
+does not know. signoff matches each netlist against its schematic before it
+uses it.
+
+The top cell that joins the three blocks is not drawn, and it is not listed
+in signoff, because a listed parent hides its children's layout. Its routes
+keep their estimated capacitance in cells/ductrim.spice (50 fF on vref,
+20 fF on va and on hold, 30 fF on en).
 
 ## 3. Results
 
