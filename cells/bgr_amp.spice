@@ -121,6 +121,9 @@ XNBD  nbias enb   vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ; mirror off
 * next wake-up while the first stage was still starved, so XN6 sank 150 uA
 * from a 10 um injector. XRD holds it at vss while en is low.
 XRD   right enb   vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ; second stage off at wake-up
+* left kept its charge through a 3 us low pulse on en, so VREF overshot to
+* 1.36 V at slow_cold, code 31 on wake-up. XLD empties it while en is low.
+XLD   left  enb   vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ; load gates emptied in power-down
 XPBU  pbias enabled vdd vdd   sg13_hv_pmos  w=1u    l=0.45u  ; XP5 and XP7 off, gate from the filter as XOUTD
 XOUTD out   enb   vss   vss   sg13_hv_nmos  w=0.3u  l=8u     ; weak, vref under 10 mV 4.6 to 5.1 us after en falls
 

@@ -290,10 +290,14 @@ def build(devices):
     for dummy in (dummy_left, dummy_right):
         gate_strap(cell, dummy.fingers, y0 - 0.35, dummy.strips[0], dummy.strips[-1])
 
-    # load gates on left
+    # load gates on left, also out to the right edge for XLD
     for slot in (b1, b2, a1, a2, d2, d1):
         gate_strap(cell, slot.fingers, y1 + 0.35)
     rect(cell, METAL1, left_x - RISER / 2, y1 + 0.22, d1.fingers[-1][1], y1 + 0.48)
+    y_gates = y1 + 0.35
+    x_gates = d1.fingers[-1][1] - 0.6
+    via_pair(cell, x_gates, y_gates, across=True)
+    band(cell, y_gates, x_gates, width - 0.5)
 
     # cascode sources down to the stack tops
     y_top = y1 - 1.5
@@ -338,6 +342,7 @@ def build(devices):
     band(cell, y_drain, 0.5, left_x)
     band(cell, y_drain, right_x, width - 0.5)
     ports["left"].append(pad(cell, 0.5, y_drain))
+    ports["left"].append(pad(cell, width - 0.5, y_gates))
     ports["right"].append(pad(cell, width - 0.5, y_drain))
     ports["vcas"].append(pad(cell, 0.5, y_vcas))
     ports["vcas"].append(pad(cell, width - 0.5, y_vcas))

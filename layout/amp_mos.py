@@ -19,50 +19,77 @@ THICK_OXIDE = (44, 0)
 # ----------------------------------------------------------------------------
 # The second stage and its mirrors sit in the top two rows, next to Cc above
 # the part, with the boost devices at their left ends, above one another and
-# next to the spine. Both PMOS rows share one NWell.
+# next to the spine. Both PMOS rows share one NWell. The enable filter and the
+# Schmitt trigger keep to the bottom two rows, and the filter's input devices
+# stand at their right ends, where en comes in. XPBU and XBS stand first in
+# their rows, so enabled runs under no gate of the analog devices.
 ROWS = [
-    ("n", [("amp_xoutd",  "out",      "enb",      "vss"),
-           ("amp_xenn",   "enb",      "enabled",  "vss"),
-           ("amp_xenfn",  "filtered", "en",       "vss"),
+    ("n", [("amp_xenn",   "enb",      "enabled",  "vss"),
            ("amp_xsn1",   "lower",    "filtered", "vss"),
            ("amp_xsn2",   "enabled",  "filtered", "lower"),
-           ("amp_xsnf",   "lower",    "enabled",  "vdd")]),
+           ("amp_xsnf",   "lower",    "enabled",  "vdd"),
+           ("amp_xenfn",  "filtered", "en",       "vss")]),
     ("p", [("amp_xenp",   "enb",      "enabled",  "vdd"),
-           ("amp_xenfp2", "enpull",   "en",       "vdd"),
-           ("amp_xenfp1", "filtered", "en",       "enpull"),
            ("amp_xsp1",   "upper",    "filtered", "vdd"),
-           ("amp_xsp2",   "enabled",  "filtered", "upper")]),
-    ("p", [("amp_xbout",  "out",      "pboost",   "vdd"),
+           ("amp_xsp2",   "enabled",  "filtered", "upper"),
+           ("amp_xspf",   "upper",    "enabled",  "vss"),
+           ("amp_xenfp1", "filtered", "en",       "enpull"),
+           ("amp_xenfp2", "enpull",   "en",       "vdd")]),
+    ("p", [("amp_xpbu",   "pbias",    "enabled",  "vdd"),
+           ("amp_xbout",  "out",      "pboost",   "vdd"),
            ("amp_xbpdio", "pboost",   "pboost",   "vdd"),
            ("amp_xbset",  "spare",    "pbias",    "vdd"),
            ("amp_xp7",    "out",      "pbias",    "vdd"),
            ("amp_xpb",    "pbias",    "pbias",    "vdd"),
-           ("amp_xp5",    "tail",     "pbias",    "vdd"),
-           ("amp_xpbu",   "pbias",    "enabled",  "vdd"),
-           ("amp_xspf",   "upper",    "enabled",  "vss")]),
-    ("n", [("amp_xsense", "spare",    "right",    "vss"),
+           ("amp_xp5",    "tail",     "pbias",    "vdd")]),
+    ("n", [("amp_xbs",    "rb11",     "enabled",  "nbias"),
+           ("amp_xsense", "spare",    "right",    "vss"),
            ("amp_xbdio",  "spare",    "spare",    "vss"),
            ("amp_xbmir",  "pboost",   "spare",    "vss"),
            ("amp_xn6",    "out",      "right",    "vss"),
            ("amp_xnb",    "nbias",    "nbias",    "vss"),
            ("amp_xnt",    "pbias",    "nbias",    "vss"),
-           ("amp_xbs",    "rb11",     "enabled",  "nbias"),
            ("amp_xnbd",   "nbias",    "enb",      "vss"),
-           ("amp_xrd",    "right",    "enb",      "vss")]),
+           ("amp_xrd",    "right",    "enb",      "vss"),
+           ("amp_xoutd",  "out",      "enb",      "vss"),
+           ("amp_xld",    "left",     "enb",      "vss")]),
 ]
 TIES = {"n": ("ptap", "vss"), "p": ("ntap", "vdd")}
 
 # Spine columns, left to right. The loop's resonance near 3 MHz grows with
 # the capacitance of spare and pboost and with any signal coupled into pbias:
 # spare and pboost take the columns next to the rows, and pbias runs between
-# vdd shields.
-SPINE = ["vss", "out", "en", "right", "enabled", "tail", "enb", "rb11", "filtered",
-         "upper", "lower", "nbias", "enpull", "vdd", "pbias", "pboost", "spare"]
-PORTS = ["vss", "vdd", "out", "right", "tail", "en", "rb11", "filtered"]
+# vdd shields. The enable nets keep to the left, with the vss column between
+# them and the analog nets, and the same order stacks the channel tracks.
+SPINE = ["upper", "lower", "enpull", "enabled", "enb", "filtered", "vss",
+         "out", "right", "tail", "rb11", "nbias", "vdd", "pbias", "pboost", "spare"]
+PORTS = ["vss", "vdd", "out", "right", "tail", "rb11", "filtered"]
+
+# en has no spine column. It comes in at the bottom edge, right of every row
+# below its last gate, and its tracks lie nearest the rows, so it runs alone
+# beside supplies and enpull. Coupled into enabled, out and right, a 50 ns
+# glitch on en moved VREF by 2.35 mV (enable bench, extracted layout, typical).
+EDGE  = "en"
+QUIET = {"vss", "vdd", "enpull", EDGE}
+
+# left rises from XLD, the last device of the top row, straight to the top
+# edge, so it passes no track of pbias, pboost or spare. Routed through the
+# spine next to spare, it lifted the loop's resonance near 4 MHz by 0.5 dB
+# (loop bench, extracted layout, typical).
+RISER = "left"
 
 # Tracks of these nets run between vdd shield tracks in every channel.
 SHIELDED = {"pbias"}
 SHIELD = "shield"
+
+
+def rank(net):
+    if net == EDGE:
+        return -1
+    if net == RISER:
+        return len(SPINE)
+    return SPINE.index(net)
+
 
 # ----------------------------------------------------------------------------
 # geometry (um)
@@ -191,9 +218,9 @@ def build(devices):
         items, length = row_items(kind, entries, devices)
         row_pins = pins(items)
         low = with_shields(sorted({pin[0] for pin in row_pins if pin[2] == "low"},
-                                  key=SPINE.index, reverse=True))
+                                  key=rank, reverse=True))
         high = with_shields(sorted({pin[0] for pin in row_pins if pin[2] == "high"},
-                                   key=SPINE.index))
+                                   key=rank))
         low_y, low_shields = channel(low, y + TRACK_MARGIN, row_pins, "low", row_left)
         base = y + 2 * TRACK_MARGIN + (len(low) - 1) * TRACK_PITCH + 0.5
         height = max(item[1].height if item[0] == "mos" else outline(item[1], ACTIV)[3]
@@ -204,7 +231,13 @@ def build(devices):
         rows.append((kind, items, row_pins, low_y, high_y, base, height))
         shields += low_shields + high_shields
         right = max(right, row_left + length)
-    width = right + 2.0 + RING
+
+    # en column, clear of every track but the quiet ones
+    top_row = max(index for index, row in enumerate(rows) if any(pin[0] == EDGE for pin in row[2]))
+    reach = [pin[1] for row in rows[:top_row] for pin in row[2]]
+    reach += [pin[1] for pin in rows[top_row][2] if pin[2] == "low" and pin[0] not in QUIET]
+    edge_x = common.snap(row_left + max(reach) + 1.5)
+    width = max(right, edge_x + 1.0) + 2.0 + RING
     height = y + 0.4 + RING
 
     # ------------------------------------------------------------------ substrate ring
@@ -225,7 +258,7 @@ def build(devices):
             cell.add(gdstk.Reference(devices["ptap"], (common.snap(x), y)))
 
     # ------------------------------------------------------------------ rows
-    track_ends = {net: [] for net in SPINE}
+    track_ends = {net: [] for net in SPINE + [EDGE, RISER]}
     track_ends["vdd"] += shields
     well = None
     for kind, items, row_pins, low_y, high_y, base, row_height in rows:
@@ -293,6 +326,27 @@ def build(devices):
             top = high + 0.2
             labels[net] = (x, high, 3)
         rect(cell, METAL3, x - SPINE_WIDTH / 2, low - 0.2, x + SPINE_WIDTH / 2, top)
+
+    # ------------------------------------------------------------------ left
+    ends = track_ends[RISER]
+    x = max(px for px, _ in ends)
+    low = min(py for _, py in ends)
+    rect(cell, METAL2, min(px for px, _ in ends), low - TRACK_WIDTH / 2, x, low + TRACK_WIDTH / 2)
+    via_stack(cell, x, low, 2, 3)
+    rect(cell, METAL3, x - SPINE_WIDTH / 2, low - 0.2, x + SPINE_WIDTH / 2, height)
+    box = (x - SPINE_WIDTH / 2, height - 1.0, x + SPINE_WIDTH / 2, height)
+    ports[RISER] = [tuple(round(value, 3) for value in box)]
+
+    # ------------------------------------------------------------------ en
+    ends = track_ends[EDGE]
+    for track_y in sorted({y for _, y in ends}):
+        xs = [px for px, py in ends if py == track_y] + [edge_x]
+        rect(cell, METAL2, min(xs), track_y - TRACK_WIDTH / 2, max(xs), track_y + TRACK_WIDTH / 2)
+        via_stack(cell, edge_x, track_y, 2, 3)
+    high = max(y for _, y in ends)
+    rect(cell, METAL3, edge_x - SPINE_WIDTH / 2, 0, edge_x + SPINE_WIDTH / 2, high + 0.2)
+    box = (edge_x - SPINE_WIDTH / 2, 0, edge_x + SPINE_WIDTH / 2, 1.0)
+    ports[EDGE] = [tuple(round(value, 3) for value in box)]
     return cell, ports, labels
 
 

@@ -22,8 +22,10 @@ OUTPUT = common.ROOT / "build" / "gds" / "bgr_amp.gds"
 # the passives, with the main channel between them: Metal3 runs vertical and
 # Metal4 horizontal, as in bgr_core. The input part's ports reach the main
 # channel through the side channel between the input part and the rest.
-SIDE_TRACKS    = ["tail", "vss", "right", "vcas"]                             # left to right
-CHANNEL_TRACKS = ["tail", "vss", "right", "filtered", "vcas", "rb11", "out"]  # bottom to top
+# filtered takes the lowest track, next to vss and away from the analog nets.
+# left comes up at the right end of the transistor rows and takes the top one.
+SIDE_TRACKS    = ["tail", "vss", "right", "vcas", "left"]                             # left to right
+CHANNEL_TRACKS = ["filtered", "vss", "right", "tail", "vcas", "rb11", "out", "left"]  # bottom to top
 WIRE           = 0.6
 PITCH          = 1.3
 SIDE_MARGIN    = 2.0

@@ -58,6 +58,7 @@ AMP = {
     "amp_xenp":   ("pmosHV",  {"w": "0.6u",  "l": "2u",    "ng": "1"}),
     "amp_xnbd":   ("nmosHV",  {"w": "1u",    "l": "0.45u", "ng": "1"}),
     "amp_xrd":    ("nmosHV",  {"w": "1u",    "l": "0.45u", "ng": "1"}),
+    "amp_xld":    ("nmosHV",  {"w": "1u",    "l": "0.45u", "ng": "1"}),
     "amp_xpbu":   ("pmosHV",  {"w": "1u",    "l": "0.45u", "ng": "1"}),
     "amp_xoutd":  ("nmosHV",  {"w": "0.3u",  "l": "8u",    "ng": "1"}),
     "amp_xenfn":  ("nmosHV",  {"w": "0.3u",  "l": "20u",   "ng": "1"}),
