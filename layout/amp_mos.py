@@ -60,10 +60,20 @@ TIES = {"n": ("ptap", "vss"), "p": ("ntap", "vdd")}
 # the capacitance of spare and pboost and with any signal coupled into pbias:
 # spare and pboost take the columns next to the rows, and pbias runs between
 # vdd shields. The enable nets keep to the left, with the vss column between
-# them and the analog nets, and the same order stacks the channel tracks.
-SPINE = ["upper", "lower", "enpull", "enabled", "enb", "filtered", "vss",
+# them and the analog nets.
+SPINE = ["enabled", "enb", "upper", "lower", "enpull", "filtered", "vss",
          "out", "right", "tail", "rb11", "nbias", "vdd", "pbias", "pboost", "spare"]
 PORTS = ["vss", "vdd", "out", "right", "tail", "rb11", "filtered"]
+
+# Track order in the channels, nearest the row first below it and last above.
+# filtered, upper, lower and enpull move with a glitch on en, while enabled
+# and enb must hold still. Coupled into them, a 50 ns glitch moved VREF by
+# 1.03 mV against 0.49 mV without those capacitors (enable bench, extracted
+# layout, typical), so a vdd shield track runs between the two groups.
+STACK = ["en", "upper", "lower", "enpull", "filtered", "enabled", "enb",
+         "vss", "out", "right", "tail", "rb11", "nbias", "vdd", "pbias", "pboost", "spare", "left"]
+MOVING = {"upper", "lower", "enpull", "filtered"}
+HOLDING = {"enabled", "enb"}
 
 # en has no spine column. It comes in at the bottom edge, right of every row
 # below its last gate, and its tracks lie nearest the rows, so it runs alone
@@ -81,14 +91,6 @@ RISER = "left"
 # Tracks of these nets run between vdd shield tracks in every channel.
 SHIELDED = {"pbias"}
 SHIELD = "shield"
-
-
-def rank(net):
-    if net == EDGE:
-        return -1
-    if net == RISER:
-        return len(SPINE)
-    return SPINE.index(net)
 
 
 # ----------------------------------------------------------------------------
@@ -183,10 +185,13 @@ def pins(items):
 
 
 def with_shields(nets):
-    """Track order of one channel, bottom to top, with shields around SHIELDED nets."""
+    """Track order of one channel, bottom to top, with shields around SHIELDED nets
+    and between the MOVING and HOLDING groups."""
     order = []
     for net in nets:
-        if net in SHIELDED and (not order or order[-1] != SHIELD):
+        pair = {order[-1], net} if order else set()
+        split = bool(pair & MOVING and pair & HOLDING)
+        if (net in SHIELDED or split) and (not order or order[-1] != SHIELD):
             order.append(SHIELD)
         order.append(net)
         if net in SHIELDED:
@@ -218,9 +223,9 @@ def build(devices):
         items, length = row_items(kind, entries, devices)
         row_pins = pins(items)
         low = with_shields(sorted({pin[0] for pin in row_pins if pin[2] == "low"},
-                                  key=rank, reverse=True))
+                                  key=STACK.index, reverse=True))
         high = with_shields(sorted({pin[0] for pin in row_pins if pin[2] == "high"},
-                                   key=rank))
+                                   key=STACK.index))
         low_y, low_shields = channel(low, y + TRACK_MARGIN, row_pins, "low", row_left)
         base = y + 2 * TRACK_MARGIN + (len(low) - 1) * TRACK_PITCH + 0.5
         height = max(item[1].height if item[0] == "mos" else outline(item[1], ACTIV)[3]
@@ -326,6 +331,10 @@ def build(devices):
             top = high + 0.2
             labels[net] = (x, high, 3)
         rect(cell, METAL3, x - SPINE_WIDTH / 2, low - 0.2, x + SPINE_WIDTH / 2, top)
+
+    # shields reach back under the spine as well
+    for _, track_y in shields:
+        rect(cell, METAL2, SPINE_LEFT, track_y - TRACK_WIDTH / 2, spine_x["vdd"], track_y + TRACK_WIDTH / 2)
 
     # ------------------------------------------------------------------ left
     ends = track_ends[RISER]
