@@ -581,3 +581,27 @@ The patch startup_injector_cut moves the sources of XINJ and XUNB to a stub
 net, so no device of the start-up reaches va any more, and the layout script
 gave va no track (KeyError). A port that no device reaches now gets a spare
 track with its pad, so the patched layout keeps every port and LVS matches.
+
+46. Overshoot after a short power-down, with the amplifier drawn
+----------------------------------------------------------------
+
+With the three blocks extracted, VREF peaked at 1.356 V after the 3 us low
+pulse on en at slow_cold and code 31 (row enable_partial_peak, at most
+1.32 V). The extracted enable nets of bgr_amp carry about 30 fF more than
+their estimates, so its filter switched off about 0.5 us later and the
+amplifier stayed off for only about a microsecond. Removing those
+capacitors from the netlist brought the peak to 1.263 V, but the schematic
+itself peaked at 1.339 V after a 2.6 us pulse, so the layout had only moved
+a hazard of the circuit into the pulse that the row judges. The cause lies
+in what a short power-down leaves behind. The gates of the NMOS load (left)
+keep their charge, so on wake-up the first stage can pull right, and with
+it XN6, down while the start-up lifts vref through va. XP7 and the boost
+then drive vref on after the start-up lets go, until right has recovered.
+A full power-up starts with left empty, and the first stage cannot act
+before the bias from vref has charged it (the start-up's own comment). XLD
+(1 um by 0.45 um) now empties left while en is low, so every wake-up starts
+from that state. With it, pulses of 2.6 to 3.2 us peak 1.3 to 2 mV above the
+final VREF at slow_cold, typical and fast_hot, codes 0 and 31 (powerdown
+deck with the pulse length changed, extracted blocks with XLD added to the
+amplifier's netlist by hand, before it was drawn). The overshoot of 33.7 mV
+after the 3 us pulse at slow_cold and code 0 (note 37) became 1.3 mV.
