@@ -11,12 +11,11 @@ Ductrim: trimmed 1.2 V bandgap reference on IHP SG13G2
 - 1.2 V reference from a 2.7 to 3.6 V supply, -40 to 125 C
 - One trim at 27 C with a 5-bit code, to a production target extracted from
   the circuit itself
-- Trimmed box-method drift at most 19.2 ppm/C over CI's 60 samples and
-  25.7 ppm/C over 400 earlier large-sample draws of the extracted core,
+- Trimmed box-method drift at most 25.0 ppm/C over CI's 60 samples,
   against a limit of 60 ppm/C
-- Trim span at least 66.9 mV up and 71.4 mV down from code 16, in steps of
-  4.1 to 5.9 mV
-- 34.6 uA supply current at typical
+- Trim span at least 69.6 mV up and 74.2 mV down from code 16, in steps of
+  4.1 to 5.3 mV
+- 34.7 uA supply current at typical
 - Sources and sinks 10 uA of DC load with VREF within 0.29 mV (sourced) and
   0.36 mV (sunk), with at least 87.5 degrees of phase margin under load
 - 30.5 uV rms output noise from 0.1 to 10 Hz at typical, code 16, and at
@@ -46,7 +45,7 @@ drives VREF up. With en low every block is off and vref is pulled to vss.
 A first-order bandgap drifts least only when it is trimmed to one voltage at
 room temperature. Ductrim's production target is the VREF at 27 C of the
 fractional code whose slope is zero at 42.5 C, taken from sweeps at codes 0
-and 31 of the typical extracted core. It is 1.200949 V (code 15.904). Each
+and 31 of the typical extracted blocks. It is 1.200934 V (code 15.900). Each
 part is then trimmed at 27 C to the code nearest this voltage.
 
 The block diagram below shows the three cells and their nets.
@@ -70,7 +69,7 @@ The block diagram below shows the three cells and their nets.
 
 Every block is drawn and signed off on its own with zero DRC errors, an LVS
 match and one row of the project's own on the block alone. bgr_core measures
-about 19,500 um², bgr_amp 231.0 x 155.0 um and bgr_startup 86.6 x 44.2 um.
+about 19,500 um², bgr_amp 241.2 x 158.3 um and bgr_startup 86.6 x 44.2 um.
 The amplifier's input pair is a common-centroid quad of 100 um halves with
 dummies, its load stacks are interdigitated in one row between dummies, and
 Cc sits beside Rz. The top cell that joins the blocks is not drawn, so its
@@ -222,28 +221,28 @@ The sources are:
      - 1.2014
      - 1.2063
      - V
-     - [S] extracted core
+     - [S] extracted
    * - Production target
      - 27 C, typical, no mismatch
      -
-     - 1.200949
+     - 1.200934
      -
      - V
-     - [S] target bench, extracted core
+     - [S] target bench, extracted
    * - Zero-slope code
      - typical, no mismatch
      -
-     - 15.904
+     - 15.900
      -
      -
-     - [S] target bench, extracted core
+     - [S] target bench, extracted
    * - Trimmed VREF error
      - 27 C, nearest code
-     - 0.001
-     - 1.47
-     - 2.48
+     - 0.088
+     - 1.58
+     - 2.47
      - mV
-     - [S] 60 samples, extracted core
+     - [S] 60 samples, extracted
    * - Trimmed VREF error
      - 27 C, nearest code
      - 0.004
@@ -253,11 +252,11 @@ The sources are:
      - [L] 400 samples, extracted core
    * - Trimmed TC, box method
      - -40 to 125 C
-     - 4.9
-     - 8.6
-     - 19.2
+     - 5.2
+     - 7.7
+     - 25.0
      - ppm/C
-     - [S] 60 samples, extracted core
+     - [S] 60 samples, extracted
    * - Trimmed TC, box method
      - -40 to 125 C
      - 4.9
@@ -267,25 +266,25 @@ The sources are:
      - [L] 400 samples, extracted core
    * - Trim span up
      - VREF(31) - VREF(16), 27 C
-     - 66.9
-     - 72.2
-     - 77.0
+     - 69.6
+     - 72.9
+     - 76.5
      - mV
-     - [S] 60 samples, extracted core
+     - [S] 60 samples, extracted
    * - Trim span down
      - VREF(16) - VREF(0), 27 C
-     - 71.4
-     - 76.8
-     - 81.8
+     - 74.2
+     - 77.7
+     - 81.7
      - mV
-     - [S] 60 samples, extracted core
+     - [S] 60 samples, extracted
    * - Trim step
      - adjacent codes, 27 C
-     - 4.30
+     - 4.14
      -
-     - 5.35
+     - 5.29
      - mV
-     - [S] 60 samples, extracted core
+     - [S] 60 samples, extracted
    * - Trim step
      - adjacent codes, 27 C
      - 4.08
@@ -299,133 +298,133 @@ The sources are:
      -
      - 200
      - ppm/C
-     - [S] codes bench, extracted core
+     - [S] codes bench, extracted
    * - Supply current
      - typical, settled
      -
-     - 34.59
+     - 34.70
      -
      - uA
-     - [S] extracted core
+     - [S] extracted
    * - DC PSRR
      - codes 0, 16, 31
-     - 67.4
-     - 71.9
-     - 72.6
+     - 68.7
+     - 73.3
+     - 73.3
      - dB
-     - [S] extracted core
+     - [S] extracted
    * - PSRR at 100 kHz
      - codes 0, 16, 31
-     - 44.5
-     - 47.1
-     - 47.1
+     - 43.4
+     - 45.7
+     - 45.7
      - dB
-     - [S] extracted core
+     - [S] extracted
    * - Phase margin
      - 5 pF, codes 0, 16, 31
-     - 84.9
-     - 85.2
-     - 85.7
+     - 84.4
+     - 84.6
+     - 85.3
      - deg
-     - [S] extracted core
+     - [S] extracted
    * - Ringing after a 2 uA load step
      - 100 ns edges, 5 pF
      -
      - 0
      - 0
      - %
-     - [S] extracted core
+     - [S] extracted
    * - VREF change, 10 uA sourced
      - 100 ns step, codes 0, 16, 31
-     - 0.107
-     - 0.124
-     - 0.286
+     - 0.083
+     - 0.105
+     - 0.264
      - mV
-     - [S] load bench, extracted core
+     - [S] load bench, extracted
    * - VREF change, 10 uA sunk
      - 100 ns step, codes 0, 16, 31
-     - 0.116
-     - 0.168
-     - 0.360
+     - 0.114
+     - 0.167
+     - 0.361
      - mV
-     - [S] load bench, extracted core
+     - [S] load bench, extracted
    * - Phase margin, 10 uA sourced
      - 5 pF, codes 0, 16, 31
-     - 87.5
+     - 87.4
      - 87.8
-     - 87.8
+     - 89.1
      - deg
-     - [S] loop_loaded bench, extracted core
+     - [S] loop_loaded bench, extracted
    * - Output noise, 0.1 to 10 Hz
      - codes 0, 16, 31
      - 21.4
-     - 30.5
-     - 41.1
+     - 29.0
+     - 39.1
      - uV rms
-     - [S] noise bench, extracted core
+     - [S] noise bench, extracted
    * - Output noise, 10 Hz to 10 kHz
      - codes 0, 16, 31
-     - 47.7
-     - 65.4
-     - 85.3
+     - 47.6
+     - 62.1
+     - 81.1
      - uV rms
-     - [S] noise bench, extracted core
+     - [S] noise bench, extracted
    * - Settling error
      - 100 us after a 10 us or 1 ms ramp
      - 0
      - 0
      - 0
      - mV
-     - [S] extracted core
+     - [S] extracted
    * - Settling time
      - to 2 mV after a 10 us ramp, slow_cold
-     - 12.9
+     - 13.6
      -
-     - 16.8
+     - 16.9
      - us
-     - [S] 20 samples, extracted core
+     - [S] 20 samples, extracted
    * - VREF peak above final VREF
      - 10 us and 1 ms ramps, every corner
-     - 0
-     - 0.5
-     - 2.1
+     - 0.0
+     - 0.4
+     - 2.0
      - mV
-     - [S] extracted core
+     - [S] extracted
    * - Settling error
      - 100 us after release from the degenerate state
      -
      - 0
      - 0
      - mV
-     - [S] hung bench, extracted core
+     - [S] hung bench, extracted
    * - Start-up release
      - vref rising, sense at 0.82 V, 2.7 and 3.6 V
      - 0.612
      - 0.774
      - 0.974
      - V
-     - [S] start-up alone, schematic
+     - [S] start-up alone, extracted
    * - Start-up supply current
      - while acting, 10 us and 1 ms ramps
      -
-     - 46.3
-     - 46.3
+     - 49.3
+     - 49.3
      - uA
-     - [S] extracted core
+     - [S] extracted
    * - Supply current, en low
      - codes 0 and 31
      -
-     - 0.15
-     - 15.6
+     - 0.10
+     - 12.2
      - nA
-     - [S] extracted core
+     - [S] extracted
    * - VREF, en low
      - from 10 us after en falls, 5 pF
-     - -0.30
+     - -0.27
      -
-     - 0.18
+     - -0.01
      - mV
-     - [S] extracted core
+     - [S] extracted
    * - Wake-up error
      - 100 us after en rises
      -
@@ -436,10 +435,10 @@ The sources are:
    * - VREF peak above final VREF after en rises
      - every corner, 20 samples at slow_cold
      -
-     - 0
-     - 0.1
+     - 0.0
+     - 0.0
      - mV
-     - [S] extracted core
+     - [S] extracted
    * - Wake-up error after a 1 us or 3 us low pulse on en
      - 100 us after en rises
      -
@@ -449,11 +448,11 @@ The sources are:
      - [S] extracted core
    * - VREF change through a 50 ns low glitch on en
      - every corner
-     - 0.10
-     - 0.16
-     - 0.21
+     - 0.26
+     - 0.37
+     - 0.40
      - mV
-     - [S] enable bench, extracted core
+     - [S] enable bench, extracted
    * - en threshold, amplifier
      - en rising, en falling
      - 1.04
@@ -471,17 +470,17 @@ The sources are:
    * - Supply current during a 1 ms en ramp
      - start-up included
      -
-     - 42.7
-     - 56.7
+     - 58.6
+     - 58.6
      - uA
-     - [S] enable bench, extracted core
+     - [S] enable bench, extracted
    * - Amplifier offset at VREF
      - one sigma, before trim, typical
      -
-     - 2.28
+     - 3.57
      -
      - mV
-     - [S] 20 samples, extracted core
+     - [S] 20 samples, extracted
    * - Core balance voltage
      - code 16, source on vref
      - 1.1931
@@ -491,7 +490,7 @@ The sources are:
      - [C] extracted core alone
    * - Amplifier DC gain
      - 0.1 Hz, alone, out loaded as by the core
-     - 108.2
+     - 111.2
      - 113.3
      - 113.3
      - dB
@@ -499,7 +498,7 @@ The sources are:
    * - Amplifier input offset
      - one sigma, alone, 20 samples, typical
      -
-     - 0.291
+     - 0.255
      -
      - mV
      - [C] extracted bgr_amp alone
@@ -507,24 +506,27 @@ The sources are:
      - -40 to 125 C, codes 0, 16, 31
      -
      - 0.16
-     - 0.20
+     - 0.19
      - mV
-     - [S] model bench, extracted core
+     - [S] model bench, extracted
 
 The mismatch samples of [S] are not those of earlier runs. The kit draws
-mismatch per device in netlist order, and the start-up repairs and the
-power-down devices changed that order. The amplifier offset at VREF of the
-present 20 samples (2.28 mV sigma) and the 3.18 mV of the earlier 20 are two
-draws of one spread. The 200 amplifier copies of section 14 give 229 to
-252 uV of input offset, about 3.2 to 3.6 mV at VREF at an offset gain near
-14.
+mismatch per device in netlist order, and the extracted amplifier holds its
+devices as fingers in another order. On CI's seeds the amplifier offset at
+VREF reads 3.57 mV sigma on the drawn amplifier and 3.12 mV on its schematic
+with XLD (`signoff sim` of the amp bench over the same 20 samples at
+typical, extracted core and start-up in both). Before the amplifier was
+drawn, the schematic read 2.28 mV on its own draws. The amplifier alone
+shows 0.255 mV of input offset sigma, about 3.6 mV at VREF at the offset
+gain of 14.2, and the 200 schematic copies of section 14 gave 229 to 252 uV.
 
 6. Typical characteristics
 --------------------------
 
-The curves below are made by `make plots` (ductrim/plots.py) from
-simulation runs of the extracted bgr_core with the schematics of bgr_amp and
-bgr_startup. A caption line under each names its run and corners. The
+The curves below were made by `make plots` (ductrim/plots.py) before
+bgr_amp and bgr_startup were drawn, from simulation runs of the extracted
+bgr_core with their schematics, and have not been made again. A caption line
+under each names its run and corners. The
 trimmed curves are CI's 20 mismatch samples a corner, and the histogram
 comes from the large-sample record, which predates the start-up repairs
 and the power-down devices.
@@ -603,8 +605,8 @@ slow_cold. All 140 ramp samples came within 2 mV in at most 16.8 us after
 the ramp with no peak above 1.2330 V, and every wake-up of those 20 samples
 within 14.4 us of en rising.
 
-The start-up draws at most 46.3 uA while it acts into the 5 pF load at the
-locked corners (typical, 10 us ramp) and 64.0 uA at slow_cold with 3.6 V
+The start-up draws at most 49.3 uA while it acts into the 5 pF load at the
+locked corners (typical, 10 us ramp, extracted blocks) and 64.0 uA at slow_cold with 3.6 V
 (code 0, row settling_code0_high). With vref held low from outside it sources
 more, 319 uA at slow_cold and 3.6 V with vref forced to 0.55 V (release
 bench). The start-up current therefore depends on the load on vref, and
@@ -622,8 +624,8 @@ note 30).
 -------------
 
 With en low, bgr_amp breaks its bias string, pulls pbias to vdd so that XP5
-and XP7 carry nothing, holds its first-stage output at vss and pulls vref to
-vss through a weak NMOS. bgr_startup cuts its pull-up stack and holds kick
+and XP7 carry nothing, holds its first-stage output and the gates of its
+NMOS load at vss and pulls vref to vss through a weak NMOS. bgr_startup cuts its pull-up stack and holds kick
 at vss, so XINJ and XUNB stay off. bgr_core then carries no current, because
 its current comes from vref. The trim pins may stay at any level.
 
@@ -634,7 +636,9 @@ at one threshold. The start-up's threshold lies above the amplifier's, so
 the start-up never runs while the amplifier is off. The table below gives
 the thresholds and delays, measured with a slow en ramp and with en edges
 on a copy of the enable deck (schematic, no mismatch). Over 20 mismatch
-draws the thresholds move by about 3 mV sigma.
+draws the thresholds move by about 3 mV sigma. The drawn amplifier's filter
+node carries about 30 fF more than the schematic, so on the extracted blocks
+the amplifier turns off about 0.5 us later at slow_cold.
 
 .. list-table::
    :header-rows: 1
@@ -677,11 +681,14 @@ When the amplifier turns off, XRD pulls its first-stage output to vss, and
 Cc takes vref 2 to 8 mV below vss for about 2 us (the worst at fast_hot)
 before the pull-down returns it. The filter rejects low pulses on en of up
 to 1.5 to 2 us at the amplifier. A 50 ns low glitch moves VREF by at most
-0.21 mV (enable bench, every corner). With en held at VDD/2 the amplifier is enabled and the
-start-up is not, so VREF stays below 1 mV and the IP draws under 1 uA. With
-en ramped from 0 to VDD over 1 ms the supply current stays at most 56.7 uA
-(fast_hot), start-up included, and VREF rises to its value without
-overshoot once the start-up's threshold is passed. The enable inverters
+0.40 mV (enable bench, every corner). With en held at VDD/2 the amplifier
+is enabled and the start-up is not, so VREF stays below 1 mV and the IP
+draws under 1 uA. With en ramped from 0 to VDD over 1 ms the supply current
+stays at most 58.6 uA (typical), start-up included, against the limit of
+60 uA, and VREF rises to its value without overshoot once the start-up's
+threshold is passed. The load gates start empty, so XN6 sinks more of the
+injector's current until the bias from vref has charged them (44.2 uA at
+typical before XLD was added). The enable inverters
 draw under 13 uA for tens of nanoseconds at each edge of their Schmitt
 triggers.
 
@@ -690,8 +697,8 @@ When en rises the start-up acts as at a supply ramp, since vref starts from
 in CI. One transient ramps the supply over 10 us, takes en low at 150 us
 and high at 200 us, and pulses it low for 1 us at 400 us and for 3 us at
 600 us. The 1 us pulse is rejected by the filter. The 3 us pulse turns the
-amplifier off for about a microsecond, the core empties the 5 pF to 60 to
-75 mV, and the start-up restarts the reference.
+amplifier off for about a microsecond, the core empties the 5 pF to 24 to
+87 mV, and the start-up restarts the reference.
 
 .. list-table::
    :header-rows: 1
@@ -702,16 +709,16 @@ amplifier off for about a microsecond, the core empties the 5 pF to 60 to
      - Where
      - Limit
    * - Supply current, en low, codes 0 and 31
-     - 0.15 nA
+     - 0.11 nA
      - typical
      - 10 nA
    * - Supply current, en low, codes 0 and 31
-     - 15.6 nA
+     - 12.2 nA
      - fast_hot
      - 1000 nA
    * - VREF from 10 us after en falls
-     - -0.30 mV, +0.18 mV
-     - typical, fast_hot
+     - -0.27 mV, -0.01 mV
+     - lowest and highest of the corners
      - 10 mV
    * - VREF error 100 us after en rises
      - 0 mV
@@ -722,21 +729,21 @@ amplifier off for about a microsecond, the core empties the 5 pF to 60 to
      - every corner
      - 2 mV
    * - VREF peak after en rises
-     - final VREF + 0.1 mV
+     - final VREF + 0.0 mV
      - every corner, 20 samples at slow_cold
      - 1.32 V
    * - VREF peak after the 3 us pulse
-     - final VREF + 33.7 mV
-     - slow_cold, code 0
+     - final VREF + 0.17 mV
+     - fast_hot, code 31
      - 1.32 V
 
-VREF is back within 2 mV at most 14.2 us after en rises (14.4 us over 20
-samples at slow_cold) and 12.2 us after the 3 us pulse. After the 3 us
-pulse at slow_cold and code 0 VREF peaks 33.7 mV above its final value,
-which the output stage before the source boost did not do (doc/failures.rst,
-note 37). Elsewhere the peak lies within 1.4 mV of the final VREF. With en
-low at fast_hot VREF sits 0.18 mV above vss and the supply draws 15.6 nA,
-against 8.2 nA before the output stage change. With en held low
+VREF is back within 2 mV at most 17.7 us after en rises (18.2 us over 20
+samples at slow_cold) and 16.9 us after the 3 us pulse, against 14.2 us and
+12.2 us on the schematic amplifier. After the 3 us pulse VREF peaks at most
+0.17 mV above its final value. Before XLD emptied the load gates in
+power-down, the drawn amplifier peaked at 1.356 V there (slow_cold, code 31)
+and the schematic at 1.339 V after a 2.6 us pulse (doc/failures.rst, notes
+37 and 46). With en low at fast_hot the supply draws 12.2 nA. With en held low
 while the supply ramps up over 10 us, both filters start from the enabled
 state, so the start-up acts until its filter has caught up. VREF then rises
 by up to 79 mV for about 5 us at slow_cold (19 mV at typical, 9 mV at
@@ -751,9 +758,8 @@ carried to VREF by the offset gain of about 14 that also carries its offset.
 The table below gives the noise bench (`python3 -m ductrim.noise`), a .noise
 analysis of v(vref) on the settled reference with 5 pF, from the node
 voltages of a transient power-up, on the Sparse solver. Each run is the
-extracted core with the schematic amplifier and start-up, without mismatch,
-made with `signoff sim signoff/ductrim.toml noise --corner CORNER` on
-2026-12-25. The peak-to-peak figure is an estimate, 6.6 times the rms noise
+three extracted blocks without mismatch, from `signoff run
+signoff/ductrim.toml` on 2026-12-25. The peak-to-peak figure is an estimate, 6.6 times the rms noise
 from 0.1 to 10 Hz, and assumes Gaussian noise.
 
 .. list-table::
@@ -769,56 +775,59 @@ from 0.1 to 10 Hz, and assumes Gaussian noise.
      - 10 Hz to 10 kHz (uV rms)
    * - typical
      - 16
-     - 4.02
-     - 0.674
-     - 30.5
-     - 202
-     - 65.4
+     - 3.82
+     - 0.640
+     - 29.0
+     - 192
+     - 62.1
    * - typical
      - 31
-     - 4.67
-     - 0.763
-     - 35.5
-     - 234
-     - 73.9
+     - 4.39
+     - 0.717
+     - 33.4
+     - 220
+     - 69.5
    * - slow_cold
      - 16
      - 3.33
-     - 0.566
+     - 0.564
      - 25.4
      - 168
-     - 55.0
+     - 54.9
    * - slow_cold
      - 31
      - 3.82
-     - 0.635
+     - 0.634
      - 29.2
      - 193
-     - 61.7
+     - 61.5
    * - fast_hot
      - 16
-     - 4.66
-     - 0.782
-     - 35.3
-     - 233
-     - 75.8
+     - 4.47
+     - 0.750
+     - 33.9
+     - 224
+     - 72.7
    * - fast_hot
      - 31
-     - 5.41
-     - 0.881
-     - 41.1
-     - 271
-     - 85.3
+     - 5.15
+     - 0.837
+     - 39.1
+     - 258
+     - 81.1
 
 Noise rises with code and with temperature, and code 0 is the quietest
-(21.4 to 29.0 uV rms from 0.1 to 10 Hz). The rows noise_low (at most 50 uV
+(21.4 to 28.4 uV rms from 0.1 to 10 Hz). The drawn amplifier reads 29.0 and
+62.1 uV rms at typical, code 16, against 30.5 and 65.4 uV rms on its
+schematic. The rows noise_low (at most 50 uV
 rms from 0.1 to 10 Hz) and noise_wide (at most 100 uV rms from 10 Hz to
 10 kHz) hold the worst of codes 0, 16 and 31 at every corner.
 
 The density falls as 1/f up to about 1 kHz, stays near 0.6 uV/√Hz (typical)
-up to about 50 kHz and then rolls off with the loop. The curve below is
+up to about 50 kHz and then rolls off with the loop. The curve below was
 drawn by `python3 -m ductrim.plots --only noise` at code 16 and the three
-corners.
+corners before bgr_amp and bgr_startup were drawn (schematic amplifier and
+start-up).
 
 .. image:: noise.png
 
@@ -903,14 +912,14 @@ target/production_target.toml, so no part is swept over temperature.
    and wait 300 us after the supply has settled.
 2. Measure VREF at every code from 0 to 31, or search the codes, which are
    monotonic.
-3. Choose the code whose VREF lies nearest 1.200949 V and program it on the
+3. Choose the code whose VREF lies nearest 1.200934 V and program it on the
    trim pins.
 
 Each part then has a trim error of at most half a step plus measurement
 error, 2.58 mV in the worst of 400 large-sample draws.
 
 The target itself is made once per design by `make target`, which sweeps
-codes 0 and 31 from -40 to 125 C on the typical extracted core, finds the
+codes 0 and 31 from -40 to 125 C on the typical extracted blocks, finds the
 fractional code whose slope is zero at 42.5 C, and takes VREF at 27 C at
 that code (the magic voltage of the trim article, section Trim target). The
 procedure in ductrim/trim.py also serves a characterisation lot measured on
@@ -1070,24 +1079,32 @@ transistor trim bench, a ratio of about 50,000.
 
 doc/runs/crossings.md records each block's shortest bench at slow_cold with
 3.6 V, fast_hot with 2.7 V, and typical transistors with slow and with fast
-passives, and the enable bench beside them. Every bench gave its figures at
-every crossing, with VREF peaks equal to the final VREF and at most 48 uA
-during the en ramp. The slowest release from the degenerate state took 36 us
-(fast_hot with 2.7 V). Every figure met the limits of its rows but one. At
-slow_cold with 3.6 V the loop gain crosses 0 dB near 100 kHz with 85 degrees
-of margin, passes -180 degrees near 0.7 MHz with a gain margin of about
-15 dB, and rises above 0 dB again between 2.1 and 5 MHz, so the loop bench
-reads a margin of -130 degrees there. The power-up settled and a 2 uA load
-step did not ring at that crossing. The item stands in signoff/pending
-(doc/failures.rst, note 38).
+passives, and the enable bench beside them, on the three extracted blocks
+(`make crossings`, 2026-12-25). Every bench gave its figures at every
+crossing, with VREF peaks equal to the final VREF. The slowest release from
+the degenerate state took 35 us (fast_hot with 2.7 V). Every figure met the
+limits of its rows but two, and both stand in signoff/pending.
+
+- At slow_cold with 3.6 V the loop gain crosses 0 dB near 100 kHz with 85
+  degrees of margin, passes -180 degrees near 0.7 MHz with a gain margin of
+  about 15 dB, and rises above 0 dB again between 2.1 and 5 MHz, so the loop
+  bench reads a margin of -146 degrees there (-130 degrees before the
+  amplifier was drawn). The power-up settled and a 2 uA load step did not
+  ring at that crossing (doc/failures.rst, note 38).
+- The supply current during a 1 ms en ramp reads 73.4 uA at slow_cold with
+  3.6 V and 65.2 uA at typical transistors with fast passives, above the
+  60 uA that the locked corners hold. It read at most 48 uA before XLD
+  emptied the load gates in power-down (note 48).
 
 16. Not built
 -------------
 
-The items below are not built. Each stands in signoff/pending.
+The items below are open or not built. Each stands in signoff/pending.
 
 - The loop gain at ss, -40 C and 3.6 V rises above 0 dB again between 2.1
   and 5 MHz (section 15).
+- The supply current during a 1 ms en ramp exceeds 60 uA at two crossing
+  corners (section 15).
 - No script of the project's own checks LU.b or the wide-line spacing of
   Metal1 to TopMetal2. signoff's drc runs the kit's full deck, which holds
   both rules, and the project writes no copy of a check that signoff makes.

@@ -390,18 +390,78 @@ start-up). Both findings are covered by rows of signoff/ductrim.toml.
      - rows load_source, load_sink and load_phase_margin (every corner,
        codes 0, 16 and 31); fault output_boost_narrow; doc/runs/load.md
 
-Four limits found in the runs of the new output stage are not repaired and
-are stated in the datasheet. At slow_cold a power-up with 10 uA drawn from
+Four limits were found in the runs of the new output stage and stated in
+the datasheet. At slow_cold a power-up with 10 uA drawn from
 vref from the start stays near 0.85 V, because every current of the
 amplifier scales with VREF (note 34). With vref shorted to vss the
 start-up's injector passes several hundred microamperes into the short,
 since nothing limits it. After a 3 us low pulse on en at slow_cold and
-code 0, VREF peaks 33.7 mV above its final value (note 37, now judged by
-enable_partial_peak at codes 0, 16 and 31). At ss, -40 C and 3.6 V the loop
+code 0, VREF peaked 33.7 mV above its final value (note 37, now judged by
+enable_partial_peak at codes 0, 16 and 31), which XLD later repaired
+(RV-23). At ss, -40 C and 3.6 V the loop
 gain rises above 0 dB again between 2.1 and 5 MHz (note 38), which stands
 in signoff/pending.
 
-6. Found sound
+6. Review of the drawn amplifier and start-up
+---------------------------------------------
+
+The drawn bgr_amp and bgr_startup were reviewed by running every row of
+signoff/ductrim.toml on the three extracted blocks and by removing groups of
+extracted capacitors from copies of the netlists, one group at a time, until
+a failing figure recovered. Each finding below is covered by a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - RV-21
+     - The first extraction of bgr_amp read a phase margin of -86 degrees
+       at typical. Couplings of spare, tail, out and rb11 into pbias, and
+       25 fF on spare and on pboost, lifted the 4 MHz resonance of the
+       loop to +10.8 dB.
+     - serious
+     - The boost devices beside their own columns, short columns for inner
+       nets, pbias between vdd shields (doc/failures.rst, note 43). The
+       resonance reads -1.25 dB at typical, code 31.
+     - row phase_margin (every corner, codes 0, 16 and 31)
+   * - RV-22
+     - A 50 ns low glitch on en moved VREF by 2.35 mV, through 3.07 fF from
+       en to out and 6.3 fF from en to enabled.
+     - serious
+     - en enters at the bottom edge and runs beside supplies only, and a
+       vdd track shields enabled and enb from the nets that move with en
+       (note 47).
+     - row enable_glitch; fault enable_filter_fast
+   * - RV-23
+     - VREF peaked at 1.356 V after the 3 us low pulse on en at slow_cold,
+       code 31, and the schematic peaked at 1.339 V after a 2.6 us pulse.
+       A short power-down left the load gates charged.
+     - serious
+     - XLD empties left while en is low (note 46). Pulses of 2.6 to 3.2 us
+       now peak within 2 mV of the final VREF.
+     - row enable_partial_peak (codes 0, 16 and 31)
+   * - RV-24
+     - The kit's Magic rules count the gate area of every MOS as poly over
+       the substrate or well (87 aF/um²), so the extraction gives left
+       214 fF to vss and inp and inn each 175 fF to tail. That is about
+       2 % of the gates' own capacitance, which the device model carries
+       already.
+     - minor
+     - None. The extra load is on the conservative side, and every row
+       holds with it.
+     - every row of signoff/ductrim.toml
+
+XLD raised the supply current during a 1 ms en ramp from 44.2 to 58.6 uA at
+typical (fast_hot 56.9 uA, limit 60), because the first stage can no longer
+pull right down before the bias from vref has charged left, so XN6 sinks
+more of the injector's current. This is stated in the datasheet.
+
+7. Found sound
 --------------
 
 Loop polarity (va to the non-inverting input), port wiring, monotonic VREF and

@@ -605,3 +605,38 @@ final VREF at slow_cold, typical and fast_hot, codes 0 and 31 (powerdown
 deck with the pulse length changed, extracted blocks with XLD added to the
 amplifier's netlist by hand, before it was drawn). The overshoot of 33.7 mV
 after the 3 us pulse at slow_cold and code 0 (note 37) became 1.3 mV.
+
+47. A 50 ns glitch on en reached vref through the amplifier's wiring
+--------------------------------------------------------------------
+
+The first drawn bgr_amp moved VREF by 2.35 mV after a 50 ns low glitch on en
+at typical (row enable_glitch, at most 2 mV, 0.18 mV on the schematic). The
+pin net en coupled to out by 3.07 fF, to enabled by 6.3 fF, to filtered by
+1.07 fF and to right by 0.78 fF, and 3.3 V across 3 fF into 5 pF alone is
+2 mV. Removing the en to out and en to right capacitors from a copy of the
+netlist left 1.12 mV, so the kick on enabled counted too. en now enters at
+the bottom edge and rises straight to the filter devices at the row ends,
+beside vss, vdd and enpull only. A first redraw that shortened enabled made
+the glitch worse (1.03 mV), because with less capacitance to vdd its
+couplings to filtered, enpull and lower (about 7 fF each) pulled it further.
+A vdd shield track now separates the nets that move with en from enabled and
+enb. The couplings of en to out, enabled and right are now 0, and the glitch
+reads 0.37 mV at typical, 0.26 mV at slow_cold and 0.40 mV at fast_hot. Two
+intermediate placements lifted the loop's 4 MHz resonance (left beside spare
+by 0.54 fF gave -0.99 dB, enabled under the pbias gates gave 1.1 fF), so XLD
+sits last in its row and XPBU first in its own.
+
+48. Supply current of an en ramp with the load gates emptied
+------------------------------------------------------------
+
+XLD (note 46) raised the largest supply current during a 1 ms en ramp from
+44.2 to 58.6 uA at typical and from 26.2 to 41.7 uA at slow_cold (fast_hot
+57.2 and 56.9 uA), against the limit of 60 uA of enable_ramp_current. At
+the crossings it reads 73.4 uA at ss, -40 C and 3.6 V (48.2 uA before) and
+65.2 uA at typical transistors with fast passives (46.7 uA before). The
+likely cause, which no probe run has confirmed, is that without XLD the load
+gates were not held at vss, so the first stage could pull right down as soon
+as the start-up acted. With them empty, right rises with the tail current
+and XN6 sinks the injector's current until the bias from vref has charged
+left, which is what limits the overshoot of a supply ramp. The locked rows hold, and the crossing figures stand in
+signoff/pending as enable_ramp_crossings. No repair was tried.

@@ -350,7 +350,7 @@ def write_target(runner):
         f"code       = {found.code:.3f}   # fractional code with zero slope at {found.middle_c} C\n"
         f"slope_low  = {found.slope_low * 1e6:.3f}   # slope at code {trim.CODE_MIN}, uV/C\n"
         f"slope_high = {found.slope_high * 1e6:.3f}   # slope at code {trim.CODE_MAX}, uV/C\n"
-        'netlist    = "extracted bgr_core"\n'
+        'netlist    = "extracted bgr_core, bgr_amp and bgr_startup"\n'
     )
     return {"vref_v": found.vref_v, "code": found.code}
 

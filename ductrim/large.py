@@ -136,7 +136,7 @@ def main(argv=None):
         "",
         f"Made by `make trim-large` (python3 -m ductrim.large) on {date.today()} with",
         "`signoff sim signoff/ductrim.toml trim --samples N --seed 7`, on the extracted",
-        "bgr_core and the schematics of bgr_amp and bgr_startup. The seed differs from",
+        "bgr_core, bgr_amp and bgr_startup. The seed differs from",
         "CI's, so these draws are not CI's 20 samples. Each sample is trimmed to the",
         "committed production target.",
         "",

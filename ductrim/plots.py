@@ -55,7 +55,7 @@ TALL          = (8, 5.6)
 DPI           = 100
 CAPTION_WIDTH = 150
 PALETTE       = 64
-CELLS         = "schematic bgr_amp and bgr_startup"
+CELLS         = "bgr_amp and bgr_startup"
 MADE_BY       = "`make plots` (python3 -m ductrim.plots)"
 
 

@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from datetime import date
 
 from . import spice
+from .runner import DRAWN
 from .spice import ROOT
 
 CONFIG   = "signoff/ductrim.toml"
@@ -145,10 +146,11 @@ def run(name, bench, corner, at):
     if done.returncode != 0:
         failures.append(f"signoff sim exited {done.returncode}, see {log.relative_to(ROOT)}")
 
-    # The record claims the extracted core, so a run on its schematic fails.
+    # The record claims the extracted blocks, so a run on a schematic fails.
     netlists = folder / "netlists"
-    if not (netlists / "bgr_core.spice").is_file() or (netlists / "bgr_core.schematic.spice").is_file():
-        failures.append("signoff did not simulate the extracted bgr_core")
+    for cell in DRAWN:
+        if not (netlists / f"{cell}.spice").is_file() or (netlists / f"{cell}.schematic.spice").is_file():
+            failures.append(f"signoff did not simulate the extracted {cell}")
 
     try:
         samples = collect(folder, bench, corner)
@@ -222,8 +224,7 @@ def main():
         "",
         f"Made by {MADE_BY} on {date.today()} with",
         f"`signoff sim {CONFIG}` at the default seed, {COUNT} samples a case, on the",
-        "extracted bgr_core and the schematics of bgr_amp and bgr_startup, so the figures",
-        "come from the schematic amplifier and start-up with the extracted core.",
+        "extracted bgr_core, bgr_amp and bgr_startup.",
         "",
         "The first case is the draw of the CI row settling_samples and the last that of",
         "wake_samples. A sample misses when its run printed no figure of its row, or when",

@@ -80,7 +80,7 @@ The parts of each block are listed below.
 | bgr_amp | passives | layout/amp_passives.py | Cc (2.5 pF) with Rz beside it, the bias string's eleven rppd units side by side between two dummies, the enable filter's capacitor |
 | bgr_startup | rows | layout/bgr_startup.py, layout/startup_parts.py | the enable filter and Schmitt trigger in the lower NMOS and PMOS rows, the cut switch, the ten-device pull-up stack and XBLEED1 (in an n-well of its own on hold) in the upper PMOS row, the detector, clamp, injector and bleed in the upper NMOS row, the 0.86 pF filter capacitor at the right, a ptap ring |
 
-bgr_core measures about 19,500 um², bgr_amp 231.0 x 155.0 um (35,813 um²)
+bgr_core measures about 19,500 um², bgr_amp 241.2 x 158.3 um (38,195 um²)
 and bgr_startup 86.6 x 44.2 um (3,823 um²). Their layouts are shown below
 (from `make plots`, `layout/picture.py`).
 
@@ -99,8 +99,8 @@ fast_hot, on the extracted blocks.
 | Block | Row | Limit | Typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | bgr_core | balance voltage (VREF where v(va) = v(vb), ideal source on vref, code 16) | 1.10 to 1.30 V | 1.2014 V | 1.2063 V | 1.1931 V |
-| bgr_amp | DC gain at 0.1 Hz in the fixture | at least 80 dB | 113.3 dB | 111.2 dB | 108.2 dB |
-| bgr_amp | input offset, one sigma of 20 samples at typical | at most 0.34 mV | 0.291 mV | | |
+| bgr_amp | DC gain at 0.1 Hz in the fixture | at least 80 dB | 113.3 dB | 111.2 dB | 113.0 dB |
+| bgr_amp | input offset, one sigma of 20 samples at typical | at most 0.34 mV | 0.255 mV | | |
 | bgr_startup | release voltage at 2.7 V and 3.6 V | 0.6 to 1.0 V | 0.774, 0.866 V | 0.884, 0.974 V | 0.612, 0.714 V |
 
 The amplifier's fixture (`python3 -m ductrim.bench amp_alone`) loads out as
@@ -112,12 +112,15 @@ The start-up's release is the bench of the whole reference's
 startup_release row on the block alone. Below 0.6 V the amplifier, biased
 from vref, is not yet alive.
 
-The extracted netlists differ from signoff's extraction in two ways, both
+The extracted netlists differ from signoff's extraction in three ways, all
 made by `ductrim.extracted`. Every npn13G2 gets selft=0 as in the schematic,
 because signoff writes none and the dummies would return with self-heating
 on. Coupling capacitors under 0.1 fF are left out, about 5 % of the extracted
 capacitance of the core, because they slowed a power-up fifty-fold
-(doc/failures.rst, note 12). The generator refuses any line of a form it
+(doc/failures.rst, note 12). Devices with every terminal on one net (the
+core's 28 dummy npn13G2 units and 20 dummy strips, the amplifier's shorted
+MOS dummies) are left out, as LVS leaves them out. They carry nothing, so the
+figures stay the same, and the trim bench runs 13 % faster. The generator refuses any line of a form it
 does not know. signoff matches each netlist against its schematic before it
 uses it.
 
@@ -131,67 +134,66 @@ keep their estimated capacitance in cells/ductrim.spice (50 fF on vref,
 The table below was made by `signoff run signoff/ductrim.toml` within
 `.ci/run` on a clean clone on 2026-12-25, at the three locked corners:
 typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives and
-HBT) and fast_hot (ff, 3.6 V, 125 C, bcs). Every run simulates
-the extracted bgr_core and the schematics of bgr_amp and bgr_startup.
-signoff's own table marks these rows "on the schematic", because two of the
-three blocks are schematics. Each figure is the worst over the corners and
+HBT) and fast_hot (ff, 3.6 V, 125 C, bcs). Every run simulates the three
+extracted blocks, bgr_core, bgr_amp and bgr_startup, joined by the top
+cell's estimated route capacitance. Each figure is the worst over the corners and
 mismatch samples that the row asks for. The locked rows come first and the
 project's own rows after them.
 
 | Row | Limit | Worst | Where | Bench, netlist |
 |---|---|---|---|---|
-| function_typical | 1.10 to 1.30 V | 1.2014 V | typical | function, extracted core |
-| function_corners | 1.10 to 1.30 V | 1.1932 V | fast_hot | function, extracted core |
-| supply_current | at most 60 uA | 34.59 uA | typical | function, extracted core |
-| psrr_dc | at least 50 dB | 67.4 dB | fast_hot | psrr, extracted core |
-| psrr_100k (stretch) | at least 30 dB | 44.5 dB | fast_hot | psrr, extracted core |
-| phase_margin | at least 55 deg | 84.9 deg | slow_cold | loop, extracted core |
-| settling | at most 2 mV | 0 mV | every corner, both ramps | ramp, extracted core |
-| vref_monotonic | at least 0.001 mV | 4.82 mV | slow_cold | codes, extracted core |
-| tc_monotonic | at least 0.001 ppm/C | 12.33 ppm/C | slow_cold | codes, extracted core |
-| trim_span_up | at least 60 mV | 66.9 mV | slow_cold, sample 20 | trim, extracted core |
-| trim_span_down | at least 60 mV | 71.4 mV | slow_cold, sample 20 | trim, extracted core |
-| trim_step_min | at least 3 mV | 4.30 mV | slow_cold, sample 8 | trim, extracted core |
-| trim_step_max | at most 6 mV | 5.35 mV | typical, sample 14 | trim, extracted core |
-| trim_error | at most 5 mV | 2.48 mV | slow_cold, sample 14 | trim, extracted core |
-| trimmed_tc | at most 60 ppm/C | 19.2 ppm/C | typical, sample 15 | trim, extracted core |
-| trimmed_tc_stretch | at most 35 ppm/C | 19.2 ppm/C | typical, sample 15 | trim, extracted core |
-| amp_offset | at most 5 mV sigma | 2.28 mV | typical, 20 samples | amp, extracted core |
-| model_agreement | at most 1.5 mV | 0.197 mV | slow_cold | model, extracted core |
-| target_shift | at most 0.5 mV | 0.000 mV | typical | target, extracted core |
-| target_code | 13.5 to 17.5 | 15.904 | typical | target, extracted core |
-| noise_low | at most 50 uV | 41.1 uV | fast_hot, code 31 | noise, extracted core |
-| noise_wide | at most 100 uV | 85.3 uV | fast_hot, code 31 | noise, extracted core |
-| settling_code0_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 0 | ramp, extracted core |
-| settling_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 16 | ramp, extracted core |
-| settling_samples | at most 2 mV | 0 mV | slow_cold, 10 us ramp, 20 samples | ramp, extracted core |
-| settling_samples_aim (stretch) | at most 50 us | 16.8 us | slow_cold, sample 1 | ramp, extracted core |
-| vref_peak | at most 1.32 V | 1.2064 V | slow_cold, 1 ms ramp | ramp, extracted core |
-| vref_peak_high | at most 1.32 V | 1.2064 V | slow_cold, 3.6 V, 1 ms ramp | ramp, extracted core |
-| vref_peak_samples | at most 1.32 V | 1.2294 V | slow_cold, 1 ms ramp, sample 14 | ramp, extracted core |
-| startup_current | at most 200 uA | 46.3 uA | typical, 10 us ramp | ramp, extracted core |
-| startup_release | at most 1.0 V | 0.974 V | slow_cold, 3.6 V | release, bgr_startup schematic alone |
-| hung_start | at most 2 mV | 0 mV | every corner | hung, extracted core |
-| hung_start_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | hung, extracted core |
-| powerdown_current_typical | at most 10 nA | 0.146 nA | typical, code 0 | powerdown, extracted core |
-| powerdown_current | at most 1000 nA | 15.6 nA | fast_hot, code 31 | powerdown, extracted core |
-| powerdown_pulldown | at most 10 mV | 0.18 mV | fast_hot | powerdown, extracted core |
-| wake | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
-| wake_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | powerdown, extracted core |
-| wake_peak | at most 1.32 V | 1.2910 V | fast_hot, code 31 (its final VREF) | powerdown, extracted core |
-| wake_peak_samples | at most 1.32 V | 1.2293 V | slow_cold, sample 14 | powerdown, extracted core |
-| enable_pulse | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
-| enable_partial | at most 2 mV | 0 mV | every corner | powerdown, extracted core |
-| enable_partial_peak | at most 1.32 V | 1.2911 V | fast_hot, code 31 | powerdown, extracted core |
-| enable_half | at most 2 mV | 0 mV | every corner | enable, extracted core |
-| enable_half_current | at most 60 uA | 0.65 uA | fast_hot | enable, extracted core |
-| enable_ramp | at most 2 mV | 0.0004 mV | slow_cold | enable, extracted core |
-| enable_ramp_peak | at most 1.32 V | 1.2063 V | slow_cold | enable, extracted core |
-| enable_ramp_current | at most 60 uA | 56.7 uA | fast_hot | enable, extracted core |
-| enable_glitch | at most 2 mV | 0.21 mV | fast_hot | enable, extracted core |
-| load_source | at most 1 mV | 0.286 mV | fast_hot, code 0 | load, extracted core |
-| load_sink | at most 1 mV | 0.360 mV | fast_hot, code 0 | load, extracted core |
-| load_phase_margin | at least 55 deg | 87.5 deg | fast_hot | loop_loaded, extracted core |
+| function_typical | 1.10 to 1.30 V | 1.2014 V | typical | function, extracted |
+| function_corners | 1.10 to 1.30 V | 1.1932 V | fast_hot | function, extracted |
+| supply_current | at most 60 uA | 34.7 uA | typical | function, extracted |
+| psrr_dc | at least 50 dB | 68.7 dB | fast_hot | psrr, extracted |
+| psrr_100k (stretch) | at least 30 dB | 43.4 dB | fast_hot | psrr, extracted |
+| phase_margin | at least 55 deg | 84.4 deg | slow_cold | loop, extracted |
+| settling | at most 2 mV | 0 mV | every corner, both ramps | ramp, extracted |
+| vref_monotonic | at least 0.001 mV | 4.82 mV | slow_cold | codes, extracted |
+| tc_monotonic | at least 0.001 ppm/C | 12.3 ppm/C | slow_cold | codes, extracted |
+| trim_span_up | at least 60 mV | 69.6 mV | slow_cold, sample 15 | trim, extracted |
+| trim_span_down | at least 60 mV | 74.2 mV | slow_cold, sample 15 | trim, extracted |
+| trim_step_min | at least 3 mV | 4.14 mV | slow_cold, sample 14 | trim, extracted |
+| trim_step_max | at most 6 mV | 5.29 mV | typical, sample 5 | trim, extracted |
+| trim_error | at most 5 mV | 2.46 mV | fast_hot, sample 4 | trim, extracted |
+| trimmed_tc | at most 60 ppm/C | 25.0 ppm/C | fast_hot, sample 5 | trim, extracted |
+| trimmed_tc_stretch | at most 35 ppm/C | 25.0 ppm/C | fast_hot, sample 5 | trim, extracted |
+| amp_offset | at most 5 mV sigma | 3.57 mV | typical, 20 samples | amp, extracted |
+| model_agreement | at most 1.5 mV | 0.193 mV | slow_cold | model, extracted |
+| target_shift | at most 0.5 mV | 0.015 mV | typical | target, extracted |
+| target_code | 13.5 to 17.5 | 15.9 | typical | target, extracted |
+| noise_low | at most 50 uV | 39.1 uV | fast_hot, code 31 | noise, extracted |
+| noise_wide | at most 100 uV | 81.1 uV | fast_hot, code 31 | noise, extracted |
+| settling_code0_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 0 | ramp, extracted |
+| settling_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 16 | ramp, extracted |
+| settling_samples | at most 2 mV | 0 mV | slow_cold, 10 us ramp, 20 samples | ramp, extracted |
+| settling_samples_aim (stretch) | at most 50 us | 16.9 us | slow_cold, 10 us ramp, sample 19 | ramp, extracted |
+| vref_peak | at most 1.32 V | 1.2064 V | slow_cold, 1 ms ramp | ramp, extracted |
+| vref_peak_high | at most 1.32 V | 1.2064 V | slow_cold, 1 ms ramp, 3.6 V | ramp, extracted |
+| vref_peak_samples | at most 1.32 V | 1.2252 V | slow_cold, 1 ms ramp, sample 12 | ramp, extracted |
+| startup_current | at most 200 uA | 49.3 uA | typical, 10 us ramp | ramp, extracted |
+| startup_release | at most 1.0 V | 0.9740 V | slow_cold, 3.6 V | release, bgr_startup alone, extracted |
+| hung_start | at most 2 mV | 0 mV | every corner | hung, extracted |
+| hung_start_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | hung, extracted |
+| powerdown_current_typical | at most 10 nA | 0.113 nA | typical, code 31 | powerdown, extracted |
+| powerdown_current | at most 1000 nA | 12.2 nA | fast_hot, code 31 | powerdown, extracted |
+| powerdown_pulldown | at most 10 mV | -0.0061 mV | fast_hot | powerdown, extracted |
+| wake | at most 2 mV | 0 mV | every corner | powerdown, extracted |
+| wake_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | powerdown, extracted |
+| wake_peak | at most 1.32 V | 1.2910 V | fast_hot, code 31 | powerdown, extracted |
+| wake_peak_samples | at most 1.32 V | 1.2250 V | slow_cold, sample 12 | powerdown, extracted |
+| enable_pulse | at most 2 mV | 0 mV | every corner | powerdown, extracted |
+| enable_partial | at most 2 mV | 0 mV | every corner | powerdown, extracted |
+| enable_partial_peak | at most 1.32 V | 1.2911 V | fast_hot, code 31 | powerdown, extracted |
+| enable_half | at most 2 mV | 0 mV | every corner | enable, extracted |
+| enable_half_current | at most 60 uA | 0.648 uA | fast_hot | enable, extracted |
+| enable_ramp | at most 2 mV | 0.0004 mV | fast_hot | enable, extracted |
+| enable_ramp_peak | at most 1.32 V | 1.2063 V | slow_cold | enable, extracted |
+| enable_ramp_current | at most 60 uA | 58.6 uA | typical | enable, extracted |
+| enable_glitch | at most 2 mV | 0.398 mV | fast_hot | enable, extracted |
+| load_source | at most 1 mV | 0.264 mV | fast_hot, code 0 | load, extracted |
+| load_sink | at most 1 mV | 0.361 mV | fast_hot, code 0 | load, extracted |
+| load_phase_margin | at least 55 deg | 87.4 deg | fast_hot | loop_loaded, extracted |
 
 The output stage drives 10 uA of DC load in each direction (datasheet
 section 10). Its larger XP7 and source boost raised the supply current at
@@ -199,19 +201,22 @@ typical from 25.0 to 34.6 uA, within the design aim of 35 uA, and to 46.2 uA
 at fast_hot. They left the output noise as it was (30.55 and 65.36 uV rms at
 typical, code 16, in both bands before and after).
 
-The mismatch samples are not those of runs before the start-up repairs and
-the power-down devices were added, because the kit draws mismatch per device
-in netlist order. The amplifier offset of 2.28 mV sigma and the earlier
-3.18 mV are two draws of one spread.
+The mismatch samples are not those of earlier runs, because the kit draws
+mismatch per device in netlist order, and the extracted amplifier holds its
+devices as fingers in another order. On the same seeds the amplifier offset
+at VREF reads 3.57 mV sigma on the drawn amplifier and 3.12 mV on its
+schematic (extracted core and start-up in both), against 2.28 mV in the run
+before the amplifier was drawn and XLD added. The amplifier alone shows
+0.255 mV of input offset sigma (section 2), about 3.6 mV at VREF at an offset
+gain of 14.2.
 
 Every open item stands in `signoff/pending`.
 
 The production target, from `make target` on the typical corner without
-mismatch and the extracted core, is 1.200949 V at 27 C at the fractional
-code 15.904 (`target/production_target.toml`). With the amplifier's earlier
-output stage it was 1.201368 V at code 16.031, so the larger XP7 and the
-source boost moved it by -0.419 mV. On the schematic core it had been
-1.201420 V at code 16.048, 0.052 mV above the drawn core's.
+mismatch and the three extracted blocks, is 1.200934 V at 27 C at the
+fractional code 15.900 (`target/production_target.toml`). With the
+schematics of bgr_amp and bgr_startup it was 1.200949 V at code 15.904, and
+with the amplifier's earlier output stage 1.201368 V at code 16.031.
 
 The two curves below were made by `make plots` from typical-corner transients
 with the extracted bgr_core, without mismatch. The datasheet
@@ -358,13 +363,13 @@ of the project, must turn a passing item into a failing one.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| startup_injector_cut | the sources of both start-up injectors (XINJ and XUNB) wired to a stub net | settling, both ramps |
-| compensation_third | Cc drawn at a third of its area (0.83 pF) | phase_margin |
+| startup_injector_cut | the sources of both start-up injectors (XINJ and XUNB) wired to a stub net, in schematic and layout script alike | settling, both ramps |
+| compensation_third | Cc drawn at a third of its area (0.83 pF), in schematic and device list alike | phase_margin |
 | q2_unit_open | the emitter stub of one Q2 unit not drawn | lvs of bgr_core |
 | trim_bits_swapped | the drivers of trim bits 3 and 4 swapped in schematic and layout script alike, so LVS matches | model_agreement |
-| startup_pullup_uncut | the gate of the start-up's cut switch wired to vss, so the pull-up stack stays connected in power-down | powerdown_current_typical |
-| enable_filter_fast | the weak pull-up of the amplifier's enable filter drawn at minimum length, so the filter no longer holds off a 50 ns glitch on en | enable_glitch |
-| output_boost_narrow | the boost's output device in the amplifier drawn at a tenth of its width, so the stage sources little beyond XP7 | load_source |
+| startup_pullup_uncut | the gate of the start-up's cut switch wired to vss in schematic and layout script alike, so the pull-up stack stays connected in power-down | powerdown_current_typical |
+| enable_filter_fast | the weak pull-up of the amplifier's enable filter drawn at minimum length in schematic and device list alike, so the filter no longer holds off a 50 ns glitch on en | enable_glitch |
+| output_boost_narrow | the boost's output device in the amplifier drawn at a tenth of its width in schematic and device list alike, so the stage sources little beyond XP7 | load_source |
 
 The design review of the plan and of the first circuit, and the failures met
 during design, are kept in `doc/design_review.rst` and `doc/failures.rst`.
@@ -446,10 +451,13 @@ lies closest to its limit. The trimmed code spans 11 to 24 at fast_hot and
 
 ## 7. Not built
 
-These parts are not built, and each stands in `signoff/pending`:
+These items are open, and each stands in `signoff/pending`:
 
-- the layouts of bgr_amp and bgr_startup, which are simulated from their
-  schematics with estimated wire loads,
+- the loop gain at ss, -40 C and 3.6 V, which rises above 0 dB again
+  between 2 and 5 MHz (`make crossings`, doc/runs/crossings.md),
+- the supply current during a 1 ms en ramp at two crossing corners, 73.4 uA
+  at ss, -40 C and 3.6 V and 65.2 uA at typical transistors with fast
+  passives, above the 60 uA that the locked corners hold,
 - the specification's script of the project's own for LU.b and the wide-line
   spacing of Metal1 to TopMetal2. signoff's drc runs the kit's full deck,
   which holds both rules, and the project writes no copy of a check that
