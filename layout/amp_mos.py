@@ -97,7 +97,6 @@ SHIELD = "shield"
 # geometry (um)
 # ----------------------------------------------------------------------------
 RING          = 1.2        # ptap ring band
-TAP_SIZE      = 0.78
 TAP_STEP      = 3.0
 DEVICE_GAP    = 1.6        # active to active within a row
 TIE_REACH     = 15.0       # active span between row ties, LU.a and LU.b ask 20
@@ -246,21 +245,7 @@ def build(devices):
     height = y + 0.4 + RING
 
     # ------------------------------------------------------------------ substrate ring
-    rect(cell, METAL1, 0, 0, width, RING)
-    rect(cell, METAL1, 0, height - RING, width, height)
-    rect(cell, METAL1, 0, 0, RING, height)
-    rect(cell, METAL1, width - RING, 0, width, height)
-    inset = (RING - TAP_SIZE) / 2
-    count = int((width - RING) // TAP_STEP)
-    for index in range(count + 1):
-        x = common.snap(inset + index * (width - RING) / count)
-        for y in (inset, height - RING + inset):
-            cell.add(gdstk.Reference(devices["ptap"], (x, common.snap(y))))
-    count = int((height - RING) // TAP_STEP)
-    for index in range(1, count):
-        y = common.snap(inset + index * (height - RING) / count)
-        for x in (inset, width - RING + inset):
-            cell.add(gdstk.Reference(devices["ptap"], (common.snap(x), y)))
+    common.substrate_ring(cell, devices["ptap"], width, height, RING, TAP_STEP)
 
     # ------------------------------------------------------------------ rows
     track_ends = {net: [] for net in SPINE + [EDGE, RISER]}

@@ -22,7 +22,6 @@ TOPMETAL1 = (126, 0)
 # geometry (um)
 # ----------------------------------------------------------------------------
 RING         = 1.2
-TAP_SIZE     = 0.78
 TAP_STEP     = 3.0
 MARGIN       = 3.0       # ring to the devices
 PITCH        = 1.5       # strip to strip, Sal.b sets 1.32
@@ -118,21 +117,7 @@ def build(devices):
     filtered_x = enc_at[0] + enc_plate[2] + PLATE_SPACE + 0.31 + 0.2
     width = filtered_x + 0.82 + MARGIN + RING
     height = max(cc_at[1] + cc_plate[3], strip_y + strip_high, enc_at[1] + enc_plate[3]) + MARGIN + RING
-    rect(cell, METAL1, 0, 0, width, RING)
-    rect(cell, METAL1, 0, height - RING, width, height)
-    rect(cell, METAL1, 0, 0, RING, height)
-    rect(cell, METAL1, width - RING, 0, width, height)
-    inset = (RING - TAP_SIZE) / 2
-    count = int((width - RING) // TAP_STEP)
-    for index in range(count + 1):
-        x = common.snap(inset + index * (width - RING) / count)
-        for y in (inset, height - RING + inset):
-            cell.add(gdstk.Reference(devices["ptap"], (x, common.snap(y))))
-    count = int((height - RING) // TAP_STEP)
-    for index in range(1, count):
-        y = common.snap(inset + index * (height - RING) / count)
-        for x in (inset, width - RING + inset):
-            cell.add(gdstk.Reference(devices["ptap"], (common.snap(x), y)))
+    common.substrate_ring(cell, devices["ptap"], width, height, RING, TAP_STEP)
 
     # ------------------------------------------------------------------ Cc plates
     out_x = plate_right - 3.0

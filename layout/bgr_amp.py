@@ -11,7 +11,7 @@ import amp_input
 import amp_mos
 import amp_passives
 import common
-from common import METAL3, METAL4, rect, via_stack
+from common import METAL3, METAL4, centre, moved, rect, via_stack
 
 OUTPUT = common.ROOT / "build" / "gds" / "bgr_amp.gds"
 
@@ -36,15 +36,6 @@ LABELS = {
     "input": ["inp", "inn", "left", "tail", "vcas"],
     "mos":   ["vdd", "en", "filtered", "rb11"],
 }
-
-
-def moved(box, origin):
-    x0, y0, x1, y1 = box
-    return (x0 + origin[0], y0 + origin[1], x1 + origin[0], y1 + origin[1])
-
-
-def centre(box):
-    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
 def vertical(cell, x, y0, y1):
@@ -129,13 +120,7 @@ def build():
 
 
 def main():
-    top = build()
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUTPUT))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"bgr_amp: wrote {OUTPUT.relative_to(common.ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    common.write_top(build(), OUTPUT)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import bipolar
 import common
 import gates
 import resistors
-from common import METAL3, METAL4, rect, via_stack
+from common import METAL3, METAL4, centre, moved, rect, via_stack
 
 OUTPUT = common.ROOT / "build" / "gds" / "bgr_core.gds"
 
@@ -32,15 +32,6 @@ SIDE_TRACKS  = ["vss", "e", "q2", "va"]                # side channel, left to r
 PORTS        = {"vdd": "gates", "vss": "gates", "vref": "resistors", "va": "bipolar",
                 "vb": "resistors", "sense": "resistors", "trim0": "gates", "trim1": "gates",
                 "trim2": "gates", "trim3": "gates", "trim4": "gates"}
-
-
-def moved(box, origin):
-    x0, y0, x1, y1 = box
-    return (x0 + origin[0], y0 + origin[1], x1 + origin[0], y1 + origin[1])
-
-
-def centre(box):
-    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
 def vertical(cell, x, y0, y1):
@@ -131,12 +122,7 @@ def build():
 
 
 def main():
-    top = build()
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUTPUT))
-    print(f"bgr_core: wrote {OUTPUT.relative_to(common.ROOT)}")
+    common.write_top(build(), OUTPUT)
 
 
 if __name__ == "__main__":

@@ -294,36 +294,12 @@ def build():
             labelled.add(net)
 
     # ------------------------------------------------------------------ substrate ring
-    ring(top, devices["ptap"], width, height)
+    common.substrate_ring(top, devices["ptap"], width, height, RING, 2.0)
     return top
 
 
-def ring(top, tap, width, height):
-    for box in ((0, 0, width, RING), (0, height - RING, width, height),
-                (0, 0, RING, height), (width - RING, 0, width, height)):
-        rect(top, METAL1, *box)
-    size, step = 0.78, 2.0
-    inset = (RING - size) / 2
-    count = int((width - RING) // step)
-    for index in range(count + 1):
-        x = common.snap(inset + index * (width - RING) / count)
-        for y in (inset, height - RING + inset):
-            top.add(gdstk.Reference(tap, (x, common.snap(y))))
-    count = int((height - RING) // step)
-    for index in range(1, count):
-        y = common.snap(inset + index * (height - RING) / count)
-        for x in (inset, width - RING + inset):
-            top.add(gdstk.Reference(tap, (common.snap(x), y)))
-
-
 def main():
-    top = build()
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUTPUT))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"bgr_startup: wrote {OUTPUT.relative_to(common.ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    common.write_top(build(), OUTPUT)
 
 
 if __name__ == "__main__":

@@ -58,6 +58,43 @@ def label(cell, text, metal, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=texttype))
 
 
+def moved(box, origin):
+    x0, y0, x1, y1 = box
+    return (x0 + origin[0], y0 + origin[1], x1 + origin[0], y1 + origin[1])
+
+
+def centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def substrate_ring(cell, tap, width, height, band, step):
+    """Metal1 ring of width band round the cell, with ptap cells at about step apart."""
+    for box in ((0, 0, width, band), (0, height - band, width, height),
+                (0, 0, band, height), (width - band, 0, width, height)):
+        rect(cell, METAL1, *box)
+    inset = (band - 0.78) / 2
+    count = int((width - band) // step)
+    for index in range(count + 1):
+        x = snap(inset + index * (width - band) / count)
+        for y in (inset, height - band + inset):
+            cell.add(gdstk.Reference(tap, (x, snap(y))))
+    count = int((height - band) // step)
+    for index in range(1, count):
+        y = snap(inset + index * (height - band) / count)
+        for x in (inset, width - band + inset):
+            cell.add(gdstk.Reference(tap, (snap(x), y)))
+
+
+def write_top(top, output):
+    """The block's cell and every cell below it, as one GDS."""
+    library = gdstk.Library()
+    library.add(top, *top.dependencies(True))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{top.name}: wrote {output.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
 def devices():
     """The kit device cells written by layout/devices.py, by name."""
     if not DEVICES.is_file():
