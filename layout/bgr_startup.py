@@ -10,14 +10,12 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common
 import startup_parts as parts
-from common import METAL1, METAL2, METAL3, NWELL, VIA1, VIA2, rect
+from common import METAL1, METAL2, METAL3, METAL4, NWELL, VIA1, VIA2, VIA3, rect
 from startup_parts import PIN_Y, STUB
 
 OUTPUT = common.ROOT / "build" / "gds" / "bgr_startup.gds"
 
 THICK_OX   = (44, 0)
-VIA3       = (49, 0)
-METAL4     = (50, 0)
 VIA4       = (66, 0)
 METAL5     = (67, 0)
 TOP_VIA1   = (125, 0)
