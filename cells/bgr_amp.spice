@@ -24,21 +24,21 @@
 * ----------------------------------------------------------------------------
 * results in the whole reference
 * ----------------------------------------------------------------------------
-* Extracted bgr_core with this schematic, signoff run of the benches loop,
-* loop_loaded, load and amp, worst of codes 0, 16, 31:
+* The three blocks extracted, signoff run of the benches loop, loop_loaded,
+* load and amp, worst of codes 0, 16, 31:
 *   corner        DC loop gain   crossover     phase margin   with 10 uA sourced
-*   typical       54.0 dB        106-122 kHz   85.2 deg       87.8 deg
-*   slow_cold     55.4 dB        104-118 kHz   84.9 deg       87.8 deg
-*   fast_hot      50.0 dB        109-121 kHz   85.7 deg       87.5 deg
+*   typical       54.3 dB        110-121 kHz   84.6 deg       87.8 deg
+*   slow_cold     53.6 dB        101-114 kHz   84.4 deg       89.1 deg
+*   fast_hot      50.6 dB        111-120 kHz   85.3 deg       87.4 deg
 * The ringing after a 2 uA load step is 0 % everywhere. The DC loop gain was
 * 66.5 to 77.0 dB before XP7 grew and the source boost was added.
 *   corner        10 uA sourced    10 uA sunk       supply current
-*   typical       0.122-0.128 mV   0.165-0.172 mV   34.6 uA
-*   slow_cold     0.107-0.109 mV   0.116-0.132 mV   25.9 uA
-*   fast_hot      0.227-0.286 mV   0.295-0.360 mV   46.2 uA
-* Offset at VREF 2.28 mV sigma over 20 samples (typical), offset gain 13.9 to
-* 14.5. The same row read 3.18 mV on the draws before the power-down devices
-* changed the order of the mismatch draws.
+*   typical       0.103-0.108 mV   0.163-0.172 mV   34.7 uA
+*   slow_cold     0.083-0.084 mV   0.114-0.132 mV   26.0 uA
+*   fast_hot      0.210-0.264 mV   0.298-0.361 mV   46.2 uA
+* Offset at VREF 3.57 mV sigma over 20 samples (typical), offset gain 14.0 to
+* 14.3, and 3.12 mV with this schematic in place of the drawn block. The
+* drawn block holds its devices as fingers, so the draws differ.
 
 .subckt bgr_amp vdd vss inp inn out en right
 

@@ -10,7 +10,7 @@
 * at vss.
 *
 * Release with vref forced, sense at 0.82 V, va at 0.72 V and hold at 0.7 V,
-* from the bench release (DC sweep of the cell alone, schematic). Released
+* from the bench release (DC sweep of the cell alone, drawn). Released
 * means injection under 1 uA above the idle current, and XUNB sourcing and
 * XBLEED sinking each under 1 nA.
 *   corner      2.7 V      3.6 V      idle at 2.7 V   idle at 3.6 V
@@ -24,8 +24,8 @@
 * moves the release by 0.1 V, so the window between fast start-up at 2.7 V
 * and release below 1.0 V at 3.6 V is narrow at slow_cold.
 *
-* Power-up, ramp bench, extracted core, code 16: VREF peak, time within 2 mV
-* of the final VREF after the end of the ramp, largest start-up current.
+* Power-up, ramp bench, extracted core with the schematic amplifier and
+* start-up, code 16: VREF peak, time to within 2 mV, start-up current.
 *   corner             ramp    peak       within 2 mV   start-up current
 *   typical            10 us   1.2014 V   10.0 us       46.3 uA
 *   typical            1 ms    1.2019 V   0             12.0 uA
