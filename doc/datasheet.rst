@@ -11,8 +11,8 @@ Ductrim: trimmed 1.2 V bandgap reference on IHP SG13G2
 - 1.2 V reference from a 2.7 to 3.6 V supply, -40 to 125 C
 - One trim at 27 C with a 5-bit code, to a production target extracted from
   the circuit itself
-- Trimmed box-method drift at most 25.0 ppm/C over CI's 60 samples,
-  against a limit of 60 ppm/C
+- Trimmed box-method drift at most 25.0 ppm/C over CI's 60 samples and
+  32.8 ppm/C over 140 large-sample draws, against a limit of 60 ppm/C
 - Trim span at least 69.6 mV up and 74.2 mV down from code 16, in steps of
   4.1 to 5.3 mV
 - 34.7 uA supply current at typical
@@ -195,11 +195,9 @@ The sources are:
   wake-up samples.
 - [V] `signoff sim signoff/ductrim.toml model --corner CORNER`, the model
   bench at each corner on the extracted core.
-- [L] `make trim-large` (doc/runs/trim_large.md), the trim bench on the
-  extracted core, 300 samples at fast_hot and 100 at slow_cold, seed 7. It
-  was run before the start-up repairs, the power-down devices and the
-  output stage change, with the earlier production target of 1.201368 V,
-  and has not been run again.
+- [L] `make trim-large` (doc/runs/trim_large.md) on 2026-12-25, the trim
+  bench on the three extracted blocks, 100 samples at fast_hot and 40 at
+  slow_cold, seed 7, trimmed to the production target of 1.200934 V.
 - [C] `signoff run signoff/BLOCK.toml` on 2026-12-25, each extracted block
   alone (bgr_core, bgr_amp in the fixture of README section 2, bgr_startup).
 - [M] `make spread` (doc/runs/spread.md), the Verilog-A model.
@@ -245,11 +243,11 @@ The sources are:
      - [S] 60 samples, extracted
    * - Trimmed VREF error
      - 27 C, nearest code
-     - 0.004
-     - 1.23
-     - 2.58
+     - 0.002
+     - 1.20
+     - 2.60
      - mV
-     - [L] 400 samples, extracted core
+     - [L] 140 samples, extracted
    * - Trimmed TC, box method
      - -40 to 125 C
      - 5.2
@@ -259,11 +257,11 @@ The sources are:
      - [S] 60 samples, extracted
    * - Trimmed TC, box method
      - -40 to 125 C
-     - 4.9
-     - 8.7
-     - 25.7
+     - 4.8
+     - 8.5
+     - 32.8
      - ppm/C
-     - [L] 400 samples, extracted core
+     - [L] 140 samples, extracted
    * - Trim span up
      - VREF(31) - VREF(16), 27 C
      - 69.6
@@ -287,11 +285,11 @@ The sources are:
      - [S] 60 samples, extracted
    * - Trim step
      - adjacent codes, 27 C
-     - 4.08
+     - 3.84
      -
-     - 5.88
+     - 5.83
      - mV
-     - [L] 400 samples, extracted core
+     - [L] 140 samples, extracted
    * - TC of code 0 and code 31
      - slope at 42.5 C, typical
      - -239
@@ -525,11 +523,11 @@ gain of 14.2, and the 200 schematic copies of section 14 gave 229 to 252 uV.
 
 The curves below were made by `make plots` (ductrim/plots.py) before
 bgr_amp and bgr_startup were drawn, from simulation runs of the extracted
-bgr_core with their schematics, and have not been made again. A caption line
-under each names its run and corners. The
-trimmed curves are CI's 20 mismatch samples a corner, and the histogram
-comes from the large-sample record, which predates the start-up repairs
-and the power-down devices.
+bgr_core with their schematics, and have not been made again. The histogram
+of the trimmed TC is the exception. It was drawn with
+`python3 -m ductrim.plots --only histogram` from the large-sample record of
+the three extracted blocks (2026-12-25). A caption line under each names its
+run and corners. The trimmed curves are CI's 20 mismatch samples a corner.
 
 The power-up curves show CI's 20 mismatch samples at slow_cold after a 10 us
 ramp, where the start-up is weakest, and section 7 gives their settling.
@@ -916,7 +914,7 @@ target/production_target.toml, so no part is swept over temperature.
    trim pins.
 
 Each part then has a trim error of at most half a step plus measurement
-error, 2.58 mV in the worst of 400 large-sample draws.
+error, 2.60 mV in the worst of 140 large-sample draws.
 
 The target itself is made once per design by `make target`, which sweeps
 codes 0 and 31 from -40 to 125 C on the typical extracted blocks, finds the

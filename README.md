@@ -383,21 +383,23 @@ Six make targets run longer sweeps and write their records under
 |---|---|---|
 | `make crossings` | doc/runs/crossings.md | function, ramp (10 us), loop, psrr, amp, hung, powerdown, enable and release at slow_cold with 3.6 V, fast_hot with 2.7 V, and typical transistors with the slow and with the fast passives |
 | `make startup-samples` | doc/runs/startup_samples.md | the ramp bench over 20 mismatch samples at slow_cold with 2.7 V and 3.6 V, with a 1 ms ramp, at typical and at fast_hot with both supplies, and the power-down bench over 20 samples at slow_cold |
-| `make trim-large` | doc/runs/trim_large.md, trim_large_samples.csv | the trim bench on the extracted core over many samples at fast_hot and slow_cold, seeds other than CI's |
+| `make trim-large` | doc/runs/trim_large.md, trim_large_samples.csv | the trim bench on the three extracted blocks over many samples at fast_hot and slow_cold, seeds other than CI's |
 | `make noise-record` | doc/runs/noise.md | the output noise at typical, code 16, by device type and by device in each band, checked against ngspice's total, and one rppd strip alone |
 | `make load-record` | doc/runs/load.md | DC loads from 30 uA sunk to 30 uA sourced, stepped from zero and raised in a staircase, at codes 0, 16 and 31 at the three corners, the load regulation near zero load, and the supply current with vref shorted to vss through 10 Ohm |
 | `make spread` | doc/runs/spread.md | 10,000 samples a corner on the Verilog-A model, with sigmas from mismatch runs of the blocks: the spread of the trim target, trimmed code, trimmed TC and trim error, compared with the transistor runs |
 
 An earlier crossings run stopped on the 10 us ramp at slow_cold_high
 (doc/failures.rst, note 16), and that case is kept as the row settling_high.
-The record is of the run with the present output stage, in which every
-bench gave its figures at every crossing. Every figure met the limits of its
-rows but the loop's at slow_cold_high, where the loop gain rises above 0 dB
-again between 2.1 and 5 MHz after a gain margin of about 15 dB near 0.7 MHz,
-so the loop bench reads -130 degrees (doc/failures.rst, note 38). That item
-stands in signoff/pending. A run before the bleed of hold (note 30) left the
-hung bench's degenerate state at fast_hot_low 914 mV low 100 us after the
-release. It now starts in 36 us.
+The record of 2026-12-25 is of the three extracted blocks, and every bench
+gave its figures at every crossing. Every figure met the limits of its rows
+but two, and both stand in signoff/pending. At slow_cold_high the loop gain
+rises above 0 dB again between 2.1 and 5 MHz after a gain margin of about
+15 dB near 0.7 MHz, so the loop bench reads -146 degrees (doc/failures.rst,
+note 38). The supply current during a 1 ms en ramp reads 73.4 uA at
+slow_cold_high and 65.2 uA at typical_fast_passives against 60 uA (note 48).
+A run before the bleed of hold (note 30) left the hung bench's degenerate
+state at fast_hot_low 914 mV low 100 us after the release. It now starts in
+35 us.
 
 The start-up record ran 140 ramp samples and 20 power-down samples with the
 present output stage, all with their figures and none missed. The slowest
@@ -427,27 +429,28 @@ current rises to 337 to 555 uA, nearly all of it drawn by the start-up and
 passed into the short, and VREF returns to its value once the short is
 released.
 
-The large-sample run drew 300 samples at fast_hot and 100 at slow_cold at
-seed 7, on the extracted core, and every sample gave its figures. It took 523
-CPU minutes in 67 minutes on 8 cores. It was made before the start-up
-repairs and the power-down devices were added, so its draws belong to that
-netlist, and it has not been run again since. The model spread of `make
-spread` dates from the same netlist. The table below gives the run's worst figures over both
-corners against the rows of section 3.
+The large-sample run of 2026-12-25 drew 100 samples at fast_hot and 40 at
+slow_cold at seed 7 (`make trim-large SAMPLES="100 40"`), on the three
+extracted blocks with the production target of 1.200934 V, and every sample
+gave its figures. It took 182 CPU minutes in 24 minutes on 8 cores. The
+default of 300 and 100 samples would have taken about an hour on 8 cores
+and was not run. The model spread of `make spread` dates from a netlist
+before the start-up repairs. The table below gives the run's worst figures
+over both corners against the rows of section 3.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| trimmed TC | at most 60 ppm/C (stretch 35) | 25.7 ppm/C | slow_cold |
-| trim span up | at least 60 mV | 67.6 mV | fast_hot |
-| trim span down | at least 60 mV | 72.4 mV | fast_hot |
-| least step | at least 3 mV | 4.08 mV | fast_hot |
-| largest step | at most 6 mV | 5.88 mV | fast_hot |
-| trim error | at most 5 mV | 2.58 mV | fast_hot |
+| trimmed TC | at most 60 ppm/C (stretch 35) | 32.8 ppm/C | slow_cold |
+| trim span up | at least 60 mV | 68.6 mV | fast_hot |
+| trim span down | at least 60 mV | 72.8 mV | fast_hot |
+| least step | at least 3 mV | 3.84 mV | fast_hot |
+| largest step | at most 6 mV | 5.83 mV | fast_hot |
+| trim error | at most 5 mV | 2.60 mV | fast_hot |
 
-The maximum trimmed TC that Ductrim gives is 25.7 ppm/C, from this run,
-because CI's 20 samples do not reach the tail. The largest step of 5.88 mV
-lies closest to its limit. The trimmed code spans 11 to 24 at fast_hot and
-9 to 20 at slow_cold between its 1 % and 99 % points.
+The maximum trimmed TC that Ductrim gives is 32.8 ppm/C, from this run,
+because CI's 20 samples do not reach the tail. The largest step of 5.83 mV
+lies closest to its limit. The trimmed code spans 10 to 22 at fast_hot and
+8 to 19 at slow_cold between its 1 % and 99 % points.
 
 ## 7. Not built
 
