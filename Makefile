@@ -29,9 +29,14 @@ target: layout model
 # Rebuilt on every call, so a patched copy of the scripts always takes effect.
 # signoff extract refuses a layout that does not match, so a layout fault
 # builds the GDS alone.
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder and deletes them, so parallel builds (the copies of
+# the fault runs) broke each other. Each tree gets a folder of its own, and
+# the old device file goes first, so a failed KLayout run stops the build.
 gds:
-	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd output=build/gds/devices.gds -r layout/devices.py
+	@mkdir -p build/gds build/klayout-tmp
+	rm -f build/gds/devices.gds
+	TMPDIR=$(CURDIR)/build/klayout-tmp KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd output=build/gds/devices.gds -r layout/devices.py
 	$(PYTHON) layout/bgr_core.py
 	$(PYTHON) layout/bgr_amp.py
 	$(PYTHON) layout/bgr_startup.py

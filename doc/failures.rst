@@ -640,3 +640,18 @@ as the start-up acted. With them empty, right rises with the tail current
 and XN6 sinks the injector's current until the bias from vref has charged
 left, which is what limits the overshoot of a supply ramp. The locked rows hold, and the crossing figures stand in
 signoff/pending as enable_ramp_crossings. No repair was tried.
+
+49. Fault builds that broke each other's device cells
+-----------------------------------------------------
+
+In the clean-clone CI run the faults output_boost_narrow and
+enable_filter_fast failed to build. signoff builds the layout faults in
+parallel copies of the project, and the kit's PCell library writes each
+preprocessed module to the temporary folder under a fixed name and deletes
+it after loading. One KLayout run deleted /tmp/via_stack_code_pre.py while
+another read it, KLayout reported the error and still exited 0, and the
+copy kept its unpatched device file, so LVS refused the patched schematic.
+The earlier full run in the working tree had passed by luck. `make gds` now
+gives KLayout a temporary folder inside the tree (TMPDIR) and removes the old
+device file first, so a failed KLayout run stops the build. Three parallel
+`make gds` in separate copies then ran without an error.
