@@ -155,13 +155,13 @@ project's own rows after them.
 | trim_span_down | at least 60 mV | 74.2 mV | slow_cold, sample 15 | trim, extracted |
 | trim_step_min | at least 3 mV | 4.14 mV | slow_cold, sample 14 | trim, extracted |
 | trim_step_max | at most 6 mV | 5.29 mV | typical, sample 5 | trim, extracted |
-| trim_error | at most 5 mV | 2.46 mV | fast_hot, sample 4 | trim, extracted |
+| trim_error | at most 5 mV | 2.47 mV | fast_hot, sample 4 | trim, extracted |
 | trimmed_tc | at most 60 ppm/C | 25.0 ppm/C | fast_hot, sample 5 | trim, extracted |
 | trimmed_tc_stretch | at most 35 ppm/C | 25.0 ppm/C | fast_hot, sample 5 | trim, extracted |
 | amp_offset | at most 5 mV sigma | 3.57 mV | typical, 20 samples | amp, extracted |
 | model_agreement | at most 1.5 mV | 0.193 mV | slow_cold | model, extracted |
-| target_shift | at most 0.5 mV | 0.015 mV | typical | target, extracted |
-| target_code | 13.5 to 17.5 | 15.9 | typical | target, extracted |
+| target_shift | at most 0.5 mV | 0.0004 mV | typical | target, extracted |
+| target_code | 13.5 to 17.5 | 15.900 | typical | target, extracted |
 | noise_low | at most 50 uV | 39.1 uV | fast_hot, code 31 | noise, extracted |
 | noise_wide | at most 100 uV | 81.1 uV | fast_hot, code 31 | noise, extracted |
 | settling_code0_high | at most 2 mV | 0 mV | slow_cold, 3.6 V, code 0 | ramp, extracted |
@@ -254,11 +254,12 @@ has met every row but those listed in `signoff/pending`.
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
 OpenVAF, KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with
 the packages in `requirements.txt`. `.ci/run` installs what is missing and
-runs `make test`, which draws the core first. On a clean clone with an empty
-HOME it took 26 minutes 29 seconds on 8 cores (155 CPU minutes), on
-2026-12-25, with 211 pytest cases passed. Both configurations ended
-`SIGNOFF PASS` in that run. signoff/pending also holds one item of the
-project's own that no row judges (loop_resonance), which CI prints as open.
+runs `make test`, which draws every block first. On a clean clone with an
+empty HOME it took 26 minutes 7 seconds on 8 cores (167 CPU minutes), on
+2026-12-25, with 215 pytest cases passed. All four configurations ended
+`SIGNOFF PASS` in that run. signoff/pending also holds two items of the
+project's own that no row judges (loop_resonance and enable_ramp_crossings),
+which CI prints as open.
 
 ## 5. Verification
 
