@@ -329,8 +329,7 @@ def amp_alone_bench(runner):
                "ac dec 10 0.01 10", f"meas ac gain_db find vdb(out) at={AMP_ALONE_AT:g}"]
     log = runner.simulate("amp_alone", AMP_ALONE, control, NOMINAL_CODE, power_up=AMP_ALONE_START)
     out = echoed(log, "out_op")
-    if not WINDOW_V[0] <= out <= WINDOW_V[1]:
-        raise BenchError(f"out {out:.4f} V at the operating point lies outside {WINDOW_V[0]} to {WINDOW_V[1]} V")
+    check_alive(out, "the fixture's operating point")
     return {
         "out_v":           out,
         "input_offset_mv": echoed(log, "input_offset_mv"),

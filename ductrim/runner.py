@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 """Under signoff a run includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works
 in $SIGNOFF_DIR. Run by hand it takes a corner of the locked limits (typical
-unless named), mismatch only for a given seed, the extracted blocks of
-`make layout` and the schematics of the blocks not drawn.
+unless named), mismatch only for a given seed, and the extracted blocks of
+`make layout`.
 
 Settled DC values come from transient power-ups, because Newton does not find
 this self-biased loop from scratch, the transient operating point of ngspice
@@ -21,8 +21,7 @@ import numpy as np
 
 from . import extracted, measure, spice, trim
 
-DRAWN         = ("bgr_core", "bgr_amp", "bgr_startup")
-UNDRAWN       = ()
+DRAWN         = tuple(extracted.UNITS)
 WINDOW_V      = (1.10, 1.30)
 EDGE_WINDOW_V = (1.00, 1.40)
 NOMINAL_CODE  = 16
@@ -103,8 +102,7 @@ class Runner:
             if corner not in known:
                 raise BenchError(f"no corner {corner!r}; the corners are {', '.join(known)}")
             self.header  = spice.header(known[corner], seed)
-            self.netlist = ("".join(f".include {extracted.output_of(cell)}\n" for cell in DRAWN)
-                            + spice.cells_netlist(UNDRAWN))
+            self.netlist = "".join(f".include {extracted.output_of(cell)}\n" for cell in DRAWN)
             self.folder  = Path(folder) if folder else spice.ROOT / "build" / "work" / bench / corner
             self.corner  = corner
             self.vdd     = known[corner].vdd

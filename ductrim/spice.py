@@ -56,11 +56,6 @@ def header(corner, seed=None):
     return os.path.expandvars("\n".join(lines)) + "\n"
 
 
-def cells_netlist(names):
-    """The cell files that a run outside signoff includes, in order."""
-    return "".join(f".include {ROOT / 'cells' / (name + '.spice')}\n" for name in names)
-
-
 # ----------------------------------------------------------------------------
 # runs
 # ----------------------------------------------------------------------------
