@@ -11,7 +11,7 @@ BENCHES   := function psrr noise loop loop_loaded ramp hung release powerdown lo
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: characterise target test pytest signoff gds layout model gmid plots spread crossings trim-large startup-samples noise-record load-record clean
+.PHONY: characterise target test pytest signoff gds layout model gmid plots spread crossings loop-coupling trim-large startup-samples noise-record load-record clean
 
 # ---------------------------------------------------------------- main job
 # The target bench prints the production target beside the committed one.
@@ -89,6 +89,9 @@ plots: layout
 # ---------------------------------------------------------------- records outside CI
 crossings:
 	$(PYTHON) -m ductrim.crossings
+
+loop-coupling: $(EXTRACTED)
+	$(PYTHON) -m ductrim.loop_coupling
 
 trim-large:
 	$(PYTHON) -m ductrim.large $(SAMPLES)

@@ -85,32 +85,27 @@ LOADED_CURRENT = 10e-6
 LOADED_FROM    = 60e-6
 LOADED_RAMP    = 50e-6
 
-# Two copies of the reference, one for each injection of Tian's probe, which
-# sits in series between bgr_amp out and vref so the amplifier keeps its load.
+# Tian's probe sits in series between bgr_amp out and vref, so the amplifier
+# keeps its load. Its voltage and current injections run as two AC analyses of
+# one copy, because a second copy on the same supply, en and trim nodes feeds
+# its own injection back into the first (doc/failures.rst, note 50).
 TIAN = Circuit("""\
 Vsupply   supply   0      SUPPLY
 Rsupply   supply   vdd    10
-Ren       en       vdd     10k
-Cwen      en       0       30f
-Xcore_v   vdd 0 vref_v va_v vb_v sense_v trim0 trim1 trim2 trim3 trim4  bgr_core
-Xamp_v    vdd 0 va_v vb_v out_v en hold_v                              bgr_amp
-Xstart_v  vdd 0 vref_v sense_v va_v en hold_v                          bgr_startup
-Cwva_v    va_v     0       20f
-Cwhold_v  hold_v   0       20f
-Vprobe_v  out_v    vref_v  dc 0 ac 1
-Iprobe_v  0        vref_v  dc 0 ac 0
-Cwvref_v  vref_v   0       50f
-Cload_v   vref_v   0       5p
-Xcore_i   vdd 0 vref_i va_i vb_i sense_i trim0 trim1 trim2 trim3 trim4  bgr_core
-Xamp_i    vdd 0 va_i vb_i out_i en hold_i                              bgr_amp
-Xstart_i  vdd 0 vref_i sense_i va_i en hold_i                          bgr_startup
-Cwva_i    va_i     0       20f
-Cwhold_i  hold_i   0       20f
-Vprobe_i  out_i    vref_i  dc 0 ac 0
-Iprobe_i  0        vref_i  dc 0 ac 1
-Cwvref_i  vref_i   0       50f
-Cload_i   vref_i   0       5p
-""", ("vref_v", "vref_i"))
+Ren       en       vdd    10k
+Cwen      en       0      30f
+Xcore     vdd 0 vref va vb sense trim0 trim1 trim2 trim3 trim4  bgr_core
+Xamp      vdd 0 va vb out en hold                              bgr_amp
+Xstartup  vdd 0 vref sense va en hold                          bgr_startup
+Cwva      va       0      20f
+Cwhold    hold     0      20f
+Vprobe    out      vref   dc 0 ac 1
+Iprobe    0        vref   dc 0 ac 0
+Cwvref    vref     0      50f
+Cload     vref     0      5p
+""", ("vref",))
+LOOP_SWEEP   = "dec 40 0.1 100meg"
+SAME_POINT_V = 1e-6
 
 
 # ----------------------------------------------------------------------------
@@ -231,7 +226,7 @@ def loop_loaded_bench(runner):
 
 
 def loaded_tian(current, power_up):
-    """TIAN with a DC load on each copy's vref.
+    """TIAN with a DC load on vref.
 
     In the power-up the load ramps in after the supply. A load present from
     the start drives vref below vss, and a fast step can leave the reference in
@@ -241,26 +236,42 @@ def loaded_tian(current, power_up):
         value = f"pwl(0 0 {LOADED_FROM:g} 0 {LOADED_FROM + LOADED_RAMP:g} {current:g})"
     else:
         value = f"dc {current:g}"
-    return Circuit(TIAN.body + f"Iload_v   vref_v   0       {value}\n"
-                               f"Iload_i   vref_i   0       {value}\n", TIAN.probes)
+    return Circuit(TIAN.body + f"Iload     vref     0      {value}\n", TIAN.probes)
+
+
+def tian_response(runner, name, circuit, code, power_up=None):
+    """VREF at the operating point, the frequency axis and the loop gain at one code.
+
+    The voltage injection runs first and the current injection after it. Each
+    takes its operating point from the same nodeset, and both must give the
+    same VREF.
+    """
+    voltage_file, current_file = f"{name}_voltage.txt", f"{name}_current.txt"
+    control = ["op", 'echo "vref_op = $&v(vref)"', f"ac {LOOP_SWEEP}", f"wrdata {voltage_file} v(out) v(vref)",
+               "alter vprobe acmag=0", "alter iprobe acmag=1",
+               "op", 'echo "vref_op_current = $&v(vref)"', f"ac {LOOP_SWEEP}", f"wrdata {current_file} i(vprobe)"]
+    log = runner.simulate(name, circuit, control, code, outputs=[voltage_file, current_file], power_up=power_up)
+    vref, again = echoed(log, "vref_op"), echoed(log, "vref_op_current")
+    if abs(again - vref) > SAME_POINT_V:
+        raise BenchError(f"{name}: VREF {vref:.6f} V under voltage injection and {again:.6f} V under current "
+                         "injection, so the two runs do not share an operating point")
+    voltage = read_columns(runner.folder / voltage_file, 6)
+    current = read_columns(runner.folder / current_file, 3)
+    if voltage.shape[0] != current.shape[0] or np.any(voltage[:, 0] != current[:, 0]):
+        raise BenchError(f"{name}: the two injection runs have different frequency points")
+    loop_gain = measure.tian_loop_gain(voltage[:, 1] + 1j * voltage[:, 2], voltage[:, 4] + 1j * voltage[:, 5],
+                                       current[:, 1] + 1j * current[:, 2])
+    return vref, voltage[:, 0], loop_gain
 
 
 def loop_figures(runner, bench, circuit, power_up, ringing):
     margins, gains, rings, figures, vref = [], [], [], {}, {}
     for code in LOOP_CODES:
-        name = f"{bench}_{code}"
-        control = ["op", 'echo "vref_op = $&v(vref_v)"', "ac dec 40 0.1 100meg",
-                   f"wrdata {name}.txt v(out_v) v(vref_v) i(vprobe_i)"]
         try:
-            log = runner.simulate(name, circuit, control, code, outputs=[f"{name}.txt"], power_up=power_up)
+            vref[code], frequency, loop_gain = tian_response(runner, f"{bench}_{code}", circuit, code, power_up)
         except Oscillating as error:
             print(f"{bench}: {error}", file=sys.stderr)
             return {f"swing_mv_code{code}": error.swing_v * 1e3, "pm_deg": 0.0}
-        vref[code] = echoed(log, "vref_op")
-        table = read_columns(runner.folder / f"{name}.txt", 9)
-        frequency = table[:, 0]
-        loop_gain = measure.tian_loop_gain(table[:, 1] + 1j * table[:, 2], table[:, 4] + 1j * table[:, 5],
-                                           table[:, 7] + 1j * table[:, 8])
         crossover, margin = measure.phase_margin(frequency, loop_gain)
         figures[f"pm_deg_code{code}"] = margin
         figures[f"crossover_khz_code{code}"] = crossover / 1e3

@@ -31,21 +31,29 @@ def phase_margin(frequency, loop_gain):
 
     Every crossing of 0 dB is judged and the one with the least margin is
     returned, because a resonance past the first crossover (a compensation
-    capacitor too small, say) can lift the loop gain above 0 dB again. The
-    phase at a crossing is taken into -360 to 0 degrees, so a loop whose DC
-    sign is turned by an inner loop reads alike.
+    capacitor too small, say) can lift the loop gain above 0 dB again.
+    """
+    margin, crossover = min((margin, crossover) for crossover, margin in crossings(frequency, loop_gain))
+    return crossover, margin
+
+
+def crossings(frequency, loop_gain):
+    """Frequency and phase margin in degrees at each crossing of 0 dB, lowest first.
+
+    The phase at a crossing is taken into -360 to 0 degrees, so a loop whose
+    DC sign is turned by an inner loop reads alike.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if frequency.size < 2 or frequency.shape != loop_gain.shape or np.any(np.diff(frequency) <= 0):
         raise MeasureError("the frequency axis is short or not rising")
     magnitude = 20 * np.log10(np.abs(loop_gain))
-    crossings = np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]
-    if crossings.size == 0 or magnitude[0] < 0:
+    found = np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]
+    if found.size == 0 or magnitude[0] < 0:
         raise MeasureError("the loop gain never crosses 0 dB from above")
     phase = np.unwrap(np.angle(loop_gain))
-    found = []
-    for index in crossings:
+    result = []
+    for index in found:
         low, high = np.log10(frequency[index]), np.log10(frequency[index + 1])
         share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
         crossover = 10 ** (low + share * (high - low))
@@ -53,9 +61,8 @@ def phase_margin(frequency, loop_gain):
         degrees = np.degrees(at_crossover) % 360.0
         if degrees > 0:
             degrees -= 360.0
-        found.append((180.0 + degrees, crossover))
-    margin, crossover = min(found)
-    return crossover, margin
+        result.append((float(crossover), float(180.0 + degrees)))
+    return result
 
 
 def gain_db_at(frequency, response, at):

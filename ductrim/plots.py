@@ -275,15 +275,9 @@ def temperature_curves():
 def loop_response(corner):
     """Tian-probe loop gain at the nominal code, as the loop bench takes it."""
     runner = runner_at("loop", corner)
-    name = f"loop_{NOMINAL_CODE}"
-    control = ["op", 'echo "vref_op = $&v(vref_v)"', "ac dec 40 0.1 100meg",
-               f"wrdata {name}.txt v(out_v) v(vref_v) i(vprobe_i)"]
-    log = runner.simulate(name, bench.TIAN, control, NOMINAL_CODE, outputs=[f"{name}.txt"])
-    check_alive(echoed(log, "vref_op"), f"code {NOMINAL_CODE}, {corner}")
-    table = read_columns(runner.folder / f"{name}.txt", 9)
-    loop_gain = measure.tian_loop_gain(table[:, 1] + 1j * table[:, 2], table[:, 4] + 1j * table[:, 5],
-                                       table[:, 7] + 1j * table[:, 8])
-    return runner.source, table[:, 0], loop_gain
+    vref, frequency, loop_gain = bench.tian_response(runner, f"loop_{NOMINAL_CODE}", bench.TIAN, NOMINAL_CODE)
+    check_alive(vref, f"code {NOMINAL_CODE}, {corner}")
+    return runner.source, frequency, loop_gain
 
 
 def psrr_response(corner):

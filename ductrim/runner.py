@@ -82,11 +82,12 @@ def trim_drive(code):
 class Runner:
     """Header, netlist, folder and supply of one run, from signoff or by hand.
 
-    By hand it takes the named corner, a mismatch sample when seed is given,
-    and a folder of its own under build/work.
+    By hand it takes the named corner of the locked ones or of known, a
+    mismatch sample when seed is given, and a folder of its own under
+    build/work.
     """
 
-    def __init__(self, bench, corner="typical", seed=None, folder=None):
+    def __init__(self, bench, corner="typical", seed=None, folder=None, known=None):
         if "SIGNOFF_HEADER" in os.environ:
             self.header  = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -98,7 +99,7 @@ class Runner:
             missing = [str(extracted.output_of(cell)) for cell in DRAWN if not extracted.output_of(cell).is_file()]
             if missing:
                 raise BenchError(f"{', '.join(missing)} missing: run `make layout` first")
-            known = spice.corners()
+            known = known or spice.corners()
             if corner not in known:
                 raise BenchError(f"no corner {corner!r}; the corners are {', '.join(known)}")
             self.header  = spice.header(known[corner], seed)

@@ -8,10 +8,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT   = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "ductrim.limits.toml"
-MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI   = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
+ROOT      = Path(__file__).resolve().parent.parent
+LIMITS    = ROOT / "signoff" / "ductrim.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
+MODELS    = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+OSDI      = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
 
 
 class SimulationError(RuntimeError):
@@ -32,8 +33,9 @@ class Corner:
     hbt:     str = "typ"
 
 
-def corners():
-    with open(LIMITS, "rb") as handle:
+def corners(path=LIMITS):
+    """The corners of a configuration file, by name; the locked ones unless told."""
+    with open(path, "rb") as handle:
         table = tomllib.load(handle)
     return {entry["name"]: Corner(**entry) for entry in table["corner"]}
 

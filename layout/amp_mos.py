@@ -56,11 +56,10 @@ ROWS = [
 ]
 TIES = {"n": ("ptap", "vss"), "p": ("ntap", "vdd")}
 
-# Spine columns, left to right. The loop's resonance near 3 MHz grows with
-# the capacitance of spare and pboost and with any signal coupled into pbias:
-# spare and pboost take the columns next to the rows, and pbias runs between
-# vdd shields. The enable nets keep to the left, with the vss column between
-# them and the analog nets.
+# Spine columns, left to right. spare and pboost take the columns next to
+# the rows to keep their capacitance low, and pbias runs between vdd shields
+# so that no signal couples into it. The enable nets keep to the left, with
+# the vss column between them and the analog nets.
 SPINE = ["enabled", "enb", "upper", "lower", "enpull", "filtered", "vss",
          "out", "right", "tail", "rb11", "nbias", "vdd", "pbias", "pboost", "spare"]
 PORTS = ["vss", "vdd", "out", "right", "tail", "rb11", "filtered"]
@@ -83,9 +82,7 @@ EDGE  = "en"
 QUIET = {"vss", "vdd", "enpull", EDGE}
 
 # left rises from XLD, the last device of the top row, straight to the top
-# edge, so it passes no track of pbias, pboost or spare. Routed through the
-# spine next to spare, it lifted the loop's resonance near 4 MHz by 0.5 dB
-# (loop bench, extracted layout, typical).
+# edge, so it passes no track of pbias, pboost or spare.
 RISER = "left"
 
 # Tracks of these nets run between vdd shield tracks in every channel.

@@ -83,6 +83,20 @@ def test_phase_margin_takes_the_worst_crossing():
     assert crossover > 1.5e5
 
 
+def test_crossings_in_rising_frequency():
+    frequency = np.logspace(-1, 8, 20000)
+    s = 1j * frequency
+    resonance = 1 / (1 + s / (30 * 2e5) + (s / 2e5) ** 2)
+    loop_gain = two_pole_loop(frequency, 2e3, 10.0, 1e7) * resonance
+    found = measure.crossings(frequency, loop_gain)
+    assert len(found) == 3
+    assert [crossover for crossover, _ in found] == sorted(crossover for crossover, _ in found)
+    assert found[0][1] > 60
+    _, least = measure.phase_margin(frequency, loop_gain)
+    assert least == pytest.approx(min(margin for _, margin in found))
+    assert least != pytest.approx(found[0][1])
+
+
 def test_phase_margin_needs_a_crossing():
     frequency = np.logspace(0, 3, 50)
     with pytest.raises(measure.MeasureError, match="never crosses"):
