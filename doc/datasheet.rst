@@ -17,11 +17,11 @@ Ductrim: trimmed 1.2 V bandgap reference on IHP SG13G2
   4.1 to 5.3 mV
 - 34.7 uA supply current at typical
 - Sources and sinks 10 uA of DC load with VREF within 0.29 mV (sourced) and
-  0.36 mV (sunk), with at least 87.5 degrees of phase margin under load
+  0.36 mV (sunk), with at least 85.7 degrees of phase margin under load
 - 30.5 uV rms output noise from 0.1 to 10 Hz at typical, code 16, and at
   most 41.1 uV rms at any corner and code
 - DC PSRR at least 67.4 dB, 44.5 dB at 100 kHz
-- Stable into 5 pF with at least 84.9 degrees of phase margin
+- Stable into 5 pF with at least 86.6 degrees of phase margin
 - Level-sensitive start-up for supply ramps of 10 us to 1 ms without
   overshoot, within 2 mV in under 17 us after a 10 us ramp in every one of
   20 mismatch samples at slow_cold
@@ -193,6 +193,9 @@ The sources are:
   on 2026-12-25, 20 fixed-seed mismatch samples a corner for the trim rows,
   at typical for the amplifier offset and at slow_cold for the start-up and
   wake-up samples.
+- [R] `signoff sim signoff/ductrim.toml loop loop_loaded --corner
+  typical,slow_cold,fast_hot` on 2026-12-26, the loop benches at the three
+  locked corners.
 - [V] `signoff sim signoff/ductrim.toml model --corner CORNER`, the model
   bench at each corner on the extracted core.
 - [L] `make trim-large` (doc/runs/trim_large.md) on 2026-12-25, the trim
@@ -320,11 +323,11 @@ The sources are:
      - [S] extracted
    * - Phase margin
      - 5 pF, codes 0, 16, 31
-     - 84.4
-     - 84.6
-     - 85.3
+     - 86.6
+     - 87.0
+     - 87.7
      - deg
-     - [S] extracted
+     - [R] extracted
    * - Ringing after a 2 uA load step
      - 100 ns edges, 5 pF
      -
@@ -348,11 +351,11 @@ The sources are:
      - [S] load bench, extracted
    * - Phase margin, 10 uA sourced
      - 5 pF, codes 0, 16, 31
-     - 87.4
-     - 87.8
-     - 89.1
+     - 85.7
+     - 86.7
+     - 87.5
      - deg
-     - [S] loop_loaded bench, extracted
+     - [R] loop_loaded bench, extracted
    * - Output noise, 0.1 to 10 Hz
      - codes 0, 16, 31
      - 21.4
@@ -528,6 +531,12 @@ of the trimmed TC is the exception. It was drawn with
 `python3 -m ductrim.plots --only histogram` from the large-sample record of
 the three extracted blocks (2026-12-25). A caption line under each names its
 run and corners. The trimmed curves are CI's 20 mismatch samples a corner.
+
+The loop gain curve was taken with an earlier form of the loop bench, whose
+two probe copies coupled through their shared supply, en and trim nodes. Its
+gain at 0.1 Hz and its course above about 0.5 MHz show that coupling and not
+the loop (doc/failures.rst, note 50). Section 5 gives the phase margin of
+the present bench.
 
 The power-up curves show CI's 20 mismatch samples at slow_cold after a 10 us
 ramp, where the start-up is weakest, and section 7 gives their settling.
@@ -1078,29 +1087,24 @@ transistor trim bench, a ratio of about 50,000.
 doc/runs/crossings.md records each block's shortest bench at slow_cold with
 3.6 V, fast_hot with 2.7 V, and typical transistors with slow and with fast
 passives, and the enable bench beside them, on the three extracted blocks
-(`make crossings`, 2026-12-25). Every bench gave its figures at every
+(`make crossings`, 2026-12-26). Every bench gave its figures at every
 crossing, with VREF peaks equal to the final VREF. The slowest release from
-the degenerate state took 35 us (fast_hot with 2.7 V). Every figure met the
-limits of its rows but two, and both stand in signoff/pending.
+the degenerate state took 35 us (fast_hot with 2.7 V). The loop gain
+crosses 0 dB once at every crossing and code, between 106 and 147 kHz with
+86.8 to 88.3 degrees of margin, and stays at least 15 dB under 0 dB above
+1 MHz. A 2 uA load step did not ring at any crossing.
 
-- At slow_cold with 3.6 V the loop gain crosses 0 dB near 100 kHz with 85
-  degrees of margin, passes -180 degrees near 0.7 MHz with a gain margin of
-  about 15 dB, and rises above 0 dB again between 2.1 and 5 MHz, so the loop
-  bench reads a margin of -146 degrees there (-130 degrees before the
-  amplifier was drawn). The power-up settled and a 2 uA load step did not
-  ring at that crossing (doc/failures.rst, note 38).
-- The supply current during a 1 ms en ramp reads 73.4 uA at slow_cold with
-  3.6 V and 65.2 uA at typical transistors with fast passives, above the
-  60 uA that the locked corners hold. It read at most 48 uA before XLD
-  emptied the load gates in power-down (note 48).
+Every figure met the limits of its rows but one, which stands in
+signoff/pending. The supply current during a 1 ms en ramp reads 73.4 uA at
+slow_cold with 3.6 V and 65.2 uA at typical transistors with fast passives,
+above the 60 uA that the locked corners hold. It read at most 48 uA before
+XLD emptied the load gates in power-down (note 48).
 
 16. Not built
 -------------
 
 The items below are open or not built. Each stands in signoff/pending.
 
-- The loop gain at ss, -40 C and 3.6 V rises above 0 dB again between 2.1
-  and 5 MHz (section 15).
 - The supply current during a 1 ms en ramp exceeds 60 uA at two crossing
   corners (section 15).
 - No script of the project's own checks LU.b or the wide-line spacing of

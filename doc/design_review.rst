@@ -145,10 +145,11 @@ extracted core unless stated.
        sign at DC, and a margin read on such a loop proves little alone.
      - minor
      - The loop bench prints the phase at 0.1 Hz for codes 0, 16 and 31.
-       It stays within a degree of 0 at every corner and code, so the sign
-       never turns and note 8 is corrected. A 2 uA load step with 100 ns
-       edges, the 5 pF kept, prints its ringing beside pm_deg. It reads 0 %
-       at 85 degrees, and 49 % when Cc is a third of its value.
+       It stays within 7 degrees of 0 at every locked corner and code, so
+       the sign does not turn without load and note 8 is corrected. A 2 uA
+       load step with 100 ns edges, the 5 pF kept, prints its ringing beside
+       pm_deg. It reads 0 % at every corner and code, and 49 % when Cc is a
+       third of its value.
      - loop bench (pm_deg, dc_phase_deg_code*, overshoot_pct) at three
        corners; fault compensation_third
    * - RV-3
@@ -390,7 +391,7 @@ start-up). Both findings are covered by rows of signoff/ductrim.toml.
      - rows load_source, load_sink and load_phase_margin (every corner,
        codes 0, 16 and 31); fault output_boost_narrow; doc/runs/load.md
 
-Four limits were found in the runs of the new output stage and stated in
+Three limits were found in the runs of the new output stage and stated in
 the datasheet. At slow_cold a power-up with 10 uA drawn from
 vref from the start stays near 0.85 V, because every current of the
 amplifier scales with VREF (note 34). With vref shorted to vss the
@@ -398,9 +399,7 @@ start-up's injector passes several hundred microamperes into the short,
 since nothing limits it. After a 3 us low pulse on en at slow_cold and
 code 0, VREF peaked 33.7 mV above its final value (note 37, now judged by
 enable_partial_peak at codes 0, 16 and 31), which XLD later repaired
-(RV-23). At ss, -40 C and 3.6 V the loop
-gain rises above 0 dB again between 2.1 and 5 MHz (note 38), which stands
-in signoff/pending.
+(RV-23).
 
 6. Review of the drawn amplifier and start-up
 ---------------------------------------------
@@ -427,7 +426,7 @@ a failing figure recovered. Each finding below is covered by a row.
      - serious
      - The boost devices beside their own columns, short columns for inner
        nets, pbias between vdd shields (doc/failures.rst, note 43). The
-       resonance reads -1.25 dB at typical, code 31.
+       loop gain at 4 MHz now reads 36 to 53 dB under 0 dB at typical.
      - row phase_margin (every corner, codes 0, 16 and 31)
    * - RV-22
      - A 50 ns low glitch on en moved VREF by 2.35 mV, through 3.07 fF from
@@ -455,6 +454,13 @@ a failing figure recovered. Each finding below is covered by a row.
      - None. The extra load is on the conservative side, and every row
        holds with it.
      - every row of signoff/ductrim.toml
+   * - RV-25
+     - The loop bench's two probe copies shared supply, en and trim nodes
+       and read their coupling above 0.5 MHz (-125 degrees at ss, -40 C,
+       3.6 V).
+     - serious
+     - One copy, two AC runs (note 50).
+     - rows phase_margin, load_phase_margin
 
 XLD raised the supply current during a 1 ms en ramp from 44.2 to 58.6 uA at
 typical (fast_hot 56.9 uA, limit 60), because the first stage can no longer

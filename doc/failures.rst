@@ -497,7 +497,8 @@ XSENSE's gate at vss (a fixed boost), while there the boost idles with only
 nulling resistor at 12.5 kOhm instead of 25 kOhm read -148.8 degrees. A
 low-pass of 1 MOhm (rppd) and 2 pF (cap_cmim) ahead of XSENSE's gate read
 16.5 degrees with 21 % ringing after the 2 uA load step, and with 5 pF
-30.0 degrees and 12 % ringing. The item stands in signoff/pending.
+30.0 degrees and 12 % ringing. The rise came from the loop bench, not from
+the loop (note 50).
 
 39. Load figures from a ramp and from an operating point
 --------------------------------------------------------
@@ -655,3 +656,34 @@ The earlier full run in the working tree had passed by luck. `make gds` now
 gives KLayout a temporary folder inside the tree (TMPDIR) and removes the old
 device file first, so a failed KLayout run stops the build. Three parallel
 `make gds` in separate copies then ran without an error.
+
+50. Loop bench read the coupling of its two probe copies
+--------------------------------------------------------
+
+The loop benches held two copies of the reference, one for each injection of
+Tian's probe, on one supply through 10 Ohm, one en node through 10 kOhm and
+one set of trim nodes. One AC run drove the 1 V voltage injection of one copy
+and the 1 A current injection of the other. The second copy swung by
+kilovolts in that linear analysis, and part of it reached the first through
+the shared nodes. Above about 0.5 MHz, where the loop gain is small, the
+bench read that coupling and not the loop. At ss, -40 C and 3.6 V, code 16,
+the two-copy form read three crossings of 0 dB, +7.0 dB at 3 MHz and a least
+margin of -125.0 degrees. One copy with the two injections in two AC runs
+reads one crossing at 118.9 kHz with 86.9 degrees, -27.9 dB at 2 MHz and
+-43.4 dB at 5 MHz (doc/runs/loop_coupling.md). The coupling also lowered the
+loop gain at 0.1 Hz there from 89.8 to 70.7 dB.
+
+The loop and loop_loaded benches and the loop curve of `make plots` now take
+one copy and run the voltage injection and then the current injection as two
+AC analyses from the same nodeset. A run whose two operating points differ
+in VREF by more than 1 uV gives no figure. At the three locked corners every
+code gives one crossing, with 86.6 to 88.5 degrees unloaded and 85.7 to
+88.3 degrees with 10 uA sourced. The four crossings give one crossing with
+86.8 to 88.3 degrees unloaded (`make crossings`). Above 1 MHz the loop gain
+stays at least 15 dB under 0 dB in all of these runs. The margin of -146 degrees at
+slow_cold_high (note 38) is gone, and that item has left signoff/pending.
+
+Notes 33 and 43 and design review row RV-21 rest on readings of the
+two-copy bench above 0.5 MHz, and so does the loop gain curve of datasheet
+section 6, which was not made again. Only the case of note 38 was measured
+in both forms.

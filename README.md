@@ -138,7 +138,10 @@ HBT) and fast_hot (ff, 3.6 V, 125 C, bcs). Every run simulates the three
 extracted blocks, bgr_core, bgr_amp and bgr_startup, joined by the top
 cell's estimated route capacitance. Each figure is the worst over the corners and
 mismatch samples that the row asks for. The locked rows come first and the
-project's own rows after them.
+project's own rows after them. The figures of phase_margin and
+load_phase_margin come from `signoff sim signoff/ductrim.toml loop loop_loaded
+--corner typical,slow_cold,fast_hot` on 2026-12-26, with the loop benches'
+probe on one copy of the reference (section 5).
 
 | Row | Limit | Worst | Where | Bench, netlist |
 |---|---|---|---|---|
@@ -147,7 +150,7 @@ project's own rows after them.
 | supply_current | at most 60 uA | 34.7 uA | typical | function, extracted |
 | psrr_dc | at least 50 dB | 68.7 dB | fast_hot | psrr, extracted |
 | psrr_100k (stretch) | at least 30 dB | 43.4 dB | fast_hot | psrr, extracted |
-| phase_margin | at least 55 deg | 84.4 deg | slow_cold | loop, extracted |
+| phase_margin | at least 55 deg | 86.6 deg | slow_cold | loop, extracted |
 | settling | at most 2 mV | 0 mV | every corner, both ramps | ramp, extracted |
 | vref_monotonic | at least 0.001 mV | 4.82 mV | slow_cold | codes, extracted |
 | tc_monotonic | at least 0.001 ppm/C | 12.3 ppm/C | slow_cold | codes, extracted |
@@ -193,7 +196,7 @@ project's own rows after them.
 | enable_glitch | at most 2 mV | 0.398 mV | fast_hot | enable, extracted |
 | load_source | at most 1 mV | 0.264 mV | fast_hot, code 0 | load, extracted |
 | load_sink | at most 1 mV | 0.361 mV | fast_hot, code 0 | load, extracted |
-| load_phase_margin | at least 55 deg | 87.4 deg | fast_hot | loop_loaded, extracted |
+| load_phase_margin | at least 55 deg | 85.7 deg | slow_cold | loop_loaded, extracted |
 
 The output stage drives 10 uA of DC load in each direction (datasheet
 section 10). Its larger XP7 and source boost raised the supply current at
@@ -257,9 +260,9 @@ the packages in `requirements.txt`. `.ci/run` installs what is missing and
 runs `make test`, which draws every block first. On a clean clone with an
 empty HOME it took 26 minutes 7 seconds on 8 cores (167 CPU minutes), on
 2026-12-25, with 215 pytest cases passed. All four configurations ended
-`SIGNOFF PASS` in that run. signoff/pending also holds two items of the
-project's own that no row judges (loop_resonance and enable_ramp_crossings),
-which CI prints as open.
+`SIGNOFF PASS` in that run. signoff/pending also holds an item of the
+project's own that no row judges (enable_ramp_crossings), which CI prints as
+open.
 
 ## 5. Verification
 
@@ -325,17 +328,21 @@ solver, and the bench refuses a log that names another. It also refuses a
 band whose onoise_total differs by more than 1 % from the integral of
 ngspice's own spectrum in Python, taken as a power law between points.
 
-The loop bench judges every crossing of 0 dB and keeps the least margin. A
-power-up that ends in a sustained oscillation of VREF (a swing over 5 mV that
-crosses its mean four times or more in the last 10 us) has no operating point
-to analyse, so the bench prints a margin of 0 and the swing. It
-also prints the loop gain's phase at 0.1 Hz, which stays within 0.13 degrees
-of zero at codes 0 and 16 and lies near -180 degrees at code 31 (-165.6 to
--179.8), and the ringing of VREF after a 2 uA load step with 100 ns edges
-into the 5 pF load. The margin is therefore read at every crossing of 0 dB,
-with the phase taken into -360 to 0 degrees. A second-order loop of 55 degrees
-rings by about 13 %. The ringing reads 0 % at every corner and code, in line
-with margins of 84 degrees and more.
+The loop bench breaks the loop with Tian's probe in series between bgr_amp out
+and vref, so the amplifier keeps its load. It holds one copy of the reference
+and runs the voltage injection and then the current injection as two AC
+analyses from the same nodeset, and gives no figure when the two operating
+points differ in VREF by more than 1 uV. The bench judges every crossing of 0
+dB and keeps the least margin, with the phase taken into -360 to 0 degrees, so
+a loop whose DC sign is turned by an inner loop reads alike. A power-up that
+ends in a sustained oscillation of VREF (a swing over 5 mV that crosses its
+mean four times or more in the last 10 us) has no operating point to analyse,
+so the bench prints a margin of 0 and the swing. It also prints the loop
+gain's phase at 0.1 Hz, which lies within 7 degrees of zero at every locked
+corner and code (-0.85 to -6.63 degrees), and the ringing of VREF after a 2 uA
+load step with 100 ns edges into the 5 pF load. A second-order loop of 55
+degrees rings by about 13 %. The ringing reads 0 % at every corner and code,
+in line with margins of 86 degrees and more.
 
 The load bench draws a DC load of 10 uA from vref from 300 us to 400 us,
 after the power-up, and pushes the same load into vref from 500 us to 600 us.
@@ -350,14 +357,15 @@ same size does not reach (doc/runs/load.md). The sourced load that VREF holds
 rises with code from its least at code 0, so the rows run codes 0, 16 and 31
 as the loop bench does.
 
-The bench loop_loaded is the loop bench with 10 uA drawn from each copy's
-vref, without the load step. In its power-up the load ramps in from 60 us to
-110 us, since a load present from the start pulls vref below vss, and the AC
-analysis holds it as a DC source. A load present from the start also leaves
-the reference near 0.85 V at slow_cold (doc/failures.rst, note 34). The AC
-analysis takes its operating point from the loaded power-up. Under the load
-the loop gain's phase at 0.1 Hz lies near -180 degrees at code 31, as without
-it, and the margin is read at every crossing of 0 dB as in the loop bench.
+The bench loop_loaded is the loop bench with 10 uA drawn from vref, without
+the load step. In its power-up the load ramps in from 60 us to 110 us, since a
+load present from the start pulls vref below vss, and the AC analysis holds it
+as a DC source. A load present from the start also leaves the reference near
+0.85 V at slow_cold (doc/failures.rst, note 34). The AC analysis takes its
+operating point from the loaded power-up. Under the load the loop gain's phase
+at 0.1 Hz lies near -180 degrees at every locked corner and code (-178.1 to
+-179.8 degrees), and the margin is read at every crossing of 0 dB as in the
+loop bench.
 
 Seven planted faults, each a patch in `tests/cases/faults/` applied to a copy
 of the project, must turn a passing item into a failing one.
@@ -377,12 +385,13 @@ during design, are kept in `doc/design_review.rst` and `doc/failures.rst`.
 
 ## 6. Records outside CI
 
-Six make targets run longer sweeps and write their records under
+Seven make targets run longer sweeps and write their records under
 `doc/runs/`, failures included.
 
 | Target | Record | Contents |
 |---|---|---|
 | `make crossings` | doc/runs/crossings.md | function, ramp (10 us), loop, psrr, amp, hung, powerdown, enable and release at slow_cold with 3.6 V, fast_hot with 2.7 V, and typical transistors with the slow and with the fast passives |
+| `make loop-coupling` | doc/runs/loop_coupling.md | the loop gain at slow_cold_high, code 16, from the loop bench and from two copies of the reference on shared supply, en and trim nodes with one injection each in one AC run |
 | `make startup-samples` | doc/runs/startup_samples.md | the ramp bench over 20 mismatch samples at slow_cold with 2.7 V and 3.6 V, with a 1 ms ramp, at typical and at fast_hot with both supplies, and the power-down bench over 20 samples at slow_cold |
 | `make trim-large` | doc/runs/trim_large.md, trim_large_samples.csv | the trim bench on the three extracted blocks over many samples at fast_hot and slow_cold, seeds other than CI's |
 | `make noise-record` | doc/runs/noise.md | the output noise at typical, code 16, by device type and by device in each band, checked against ngspice's total, and one rppd strip alone |
@@ -391,13 +400,12 @@ Six make targets run longer sweeps and write their records under
 
 An earlier crossings run stopped on the 10 us ramp at slow_cold_high
 (doc/failures.rst, note 16), and that case is kept as the row settling_high.
-The record of 2026-12-25 is of the three extracted blocks, and every bench
-gave its figures at every crossing. Every figure met the limits of its rows
-but two, and both stand in signoff/pending. At slow_cold_high the loop gain
-rises above 0 dB again between 2.1 and 5 MHz after a gain margin of about
-15 dB near 0.7 MHz, so the loop bench reads -146 degrees (doc/failures.rst,
-note 38). The supply current during a 1 ms en ramp reads 73.4 uA at
-slow_cold_high and 65.2 uA at typical_fast_passives against 60 uA (note 48).
+The record of 2026-12-26 is of the three extracted blocks, and every bench
+gave its figures at every crossing. The loop gain crosses 0 dB once at every
+crossing and code, with 86.8 to 88.3 degrees of margin. Every figure met the
+limits of its rows but one, which stands in signoff/pending. The supply
+current during a 1 ms en ramp reads 73.4 uA at slow_cold_high and 65.2 uA at
+typical_fast_passives against 60 uA (doc/failures.rst, note 48).
 A run before the bleed of hold (note 30) left the hung bench's degenerate
 state at fast_hot_low 914 mV low 100 us after the release. It now starts in
 35 us.
@@ -457,8 +465,6 @@ lies closest to its limit. The trimmed code spans 10 to 22 at fast_hot and
 
 These items are open, and each stands in `signoff/pending`:
 
-- the loop gain at ss, -40 C and 3.6 V, which rises above 0 dB again
-  between 2 and 5 MHz (`make crossings`, doc/runs/crossings.md),
 - the supply current during a 1 ms en ramp at two crossing corners, 73.4 uA
   at ss, -40 C and 3.6 V and 65.2 uA at typical transistors with fast
   passives, above the 60 uA that the locked corners hold,

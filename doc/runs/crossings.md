@@ -1,6 +1,6 @@
 # Crossing corners
 
-Made by `make crossings` (python3 -m ductrim.crossings) on 2026-12-25. Each
+Made by `make crossings` (python3 -m ductrim.crossings) on 2026-12-26. Each
 bench ran once with `signoff sim benches/crossings.toml` (ramp at 10 us, release
 at the corner's own supply, powerdown at code 16) on the netlists that
 signoff/ductrim.toml names (the extracted bgr_core, bgr_amp and bgr_startup),
@@ -73,10 +73,10 @@ no figure holds what signoff printed for that run.
 
 | Corner | pm_deg | dc_gain_db | overshoot_pct |
 |---|---|---|---|
-| slow_cold_high | -146.21 | 64.463 | 0 |
-| fast_hot_low | 85.996 | 44.092 | 0 |
-| typical_slow_passives | 84.819 | 54.963 | 0 |
-| typical_fast_passives | 84.519 | 53.534 | 0 |
+| slow_cold_high | 86.839 | 89.68 | 0 |
+| fast_hot_low | 87.55 | 82.718 | 0 |
+| typical_slow_passives | 86.884 | 88.561 | 0 |
+| typical_fast_passives | 87.369 | 87.643 | 0 |
 
 ## psrr
 
