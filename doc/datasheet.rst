@@ -195,7 +195,8 @@ The sources are:
   wake-up samples.
 - [R] `signoff sim signoff/ductrim.toml loop loop_loaded --corner
   typical,slow_cold,fast_hot` on 2026-12-26, the loop benches at the three
-  locked corners.
+  locked corners. `.ci/run` on a clean clone on 2026-12-26 gave the same
+  values.
 - [V] `signoff sim signoff/ductrim.toml model --corner CORNER`, the model
   bench at each corner on the extracted core.
 - [L] `make trim-large` (doc/runs/trim_large.md) on 2026-12-25, the trim

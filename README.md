@@ -132,16 +132,13 @@ keep their estimated capacitance in cells/ductrim.spice (50 fF on vref,
 ## 3. Results
 
 The table below was made by `signoff run signoff/ductrim.toml` within
-`.ci/run` on a clean clone on 2026-12-25, at the three locked corners:
+`.ci/run` on a clean clone on 2026-12-26, at the three locked corners:
 typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives and
 HBT) and fast_hot (ff, 3.6 V, 125 C, bcs). Every run simulates the three
 extracted blocks, bgr_core, bgr_amp and bgr_startup, joined by the top
 cell's estimated route capacitance. Each figure is the worst over the corners and
 mismatch samples that the row asks for. The locked rows come first and the
-project's own rows after them. The figures of phase_margin and
-load_phase_margin come from `signoff sim signoff/ductrim.toml loop loop_loaded
---corner typical,slow_cold,fast_hot` on 2026-12-26, with the loop benches'
-probe on one copy of the reference (section 5).
+project's own rows after them.
 
 | Row | Limit | Worst | Where | Bench, netlist |
 |---|---|---|---|---|
@@ -258,8 +255,8 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
 OpenVAF, KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with
 the packages in `requirements.txt`. `.ci/run` installs what is missing and
 runs `make test`, which draws every block first. On a clean clone with an
-empty HOME it took 26 minutes 7 seconds on 8 cores (167 CPU minutes), on
-2026-12-25, with 215 pytest cases passed. All four configurations ended
+empty HOME it took 31 minutes 12 seconds on 8 cores (205 CPU minutes), on
+2026-12-26, with 221 pytest cases passed. All four configurations ended
 `SIGNOFF PASS` in that run. signoff/pending also holds an item of the
 project's own that no row judges (enable_ramp_crossings), which CI prints as
 open.
