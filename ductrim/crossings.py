@@ -8,12 +8,12 @@ and writes doc/runs/crossings.md, failures included.
 """
 import subprocess
 import sys
-import tomllib
 from datetime import date
 
+from . import spice
 from .spice import ROOT
 
-CONFIG  = "benches/crossings.toml"
+CONFIG  = str(spice.CROSSINGS.relative_to(ROOT))
 CORNERS = ("slow_cold_high", "fast_hot_low", "typical_slow_passives", "typical_fast_passives")
 CORES   = 4
 BENCHES = {
@@ -68,8 +68,7 @@ def runs():
 
     # The release row sweeps vdd, so release runs once for each supply of the
     # crossing corners and only at the corners with that supply.
-    with open(ROOT / CONFIG, "rb") as handle:
-        supplies = {corner["name"]: corner["vdd"] for corner in tomllib.load(handle)["corner"]}
+    supplies = {name: corner.vdd for name, corner in spice.corners(spice.CROSSINGS).items()}
     for vdd in sorted({supplies[corner] for corner in CORNERS}):
         corners = [corner for corner in CORNERS if supplies[corner] == vdd]
         calls.append((f"crossings_release_{vdd:g}", ["release"], corners, ["--at", f"vdd={vdd:g}"]))

@@ -77,6 +77,7 @@ def summary(frequency, loop_gain):
     return {
         "dc_db":     measure.gain_db_at(frequency, loop_gain, frequency[0]),
         "crossings": measure.crossings(frequency, loop_gain),
+        "least":     measure.phase_margin(frequency, loop_gain)[1],
         "spots":     [measure.gain_db_at(frequency, loop_gain, at) for at in SPOT_HZ],
         "peak":      (float(frequency[peak]), float(magnitude[peak])),
     }
@@ -114,7 +115,7 @@ def write(corner, code, source, forms):
                               for name in names) + " |")
     lines.append("| Crossings of 0 dB | " + " | ".join(str(len(forms[name]["crossings"])) for name in names) + " |")
     lines.append("| Least phase margin (deg) | "
-                 + " | ".join(f"{min(margin for _, margin in forms[name]['crossings']):.2f}" for name in names) + " |")
+                 + " | ".join(f"{forms[name]['least']:.2f}" for name in names) + " |")
     lines += ["", "Each crossing of 0 dB is listed below with its phase margin.", "",
               "| Form | Crossing | Margin (deg) |", "|---|---|---|"]
     for name in names:
