@@ -11,7 +11,7 @@ BENCHES   := function psrr noise loop loop_loaded ramp hung release powerdown lo
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: characterise target test pytest signoff gds layout model gmid plots spread crossings loop-coupling trim-large startup-samples noise-record load-record clean
+.PHONY: characterise target test pytest latchup signoff gds layout model gmid plots spread crossings loop-coupling trim-large startup-samples noise-record load-record clean
 
 # ---------------------------------------------------------------- main job
 # The target bench prints the production target beside the committed one.
@@ -63,10 +63,15 @@ build/ductrim.osdi: models/ductrim.va
 	$(OPENVAF) $< -o $@
 
 # ---------------------------------------------------------------- tests
-test: pytest signoff
+test: pytest latchup signoff
 
-pytest: model
+# The planted latch-up case draws a patched copy of bgr_amp from the kit's devices.
+pytest: model $(EXTRACTED)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# LU.b part by part, which the kit's deck checks only area by area
+latchup: $(EXTRACTED)
+	$(PYTHON) layout/latchup.py $(DRAWN)
 
 signoff: $(EXTRACTED) model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }

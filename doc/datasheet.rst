@@ -72,7 +72,9 @@ match and one row of the project's own on the block alone. bgr_core measures
 about 19,500 um², bgr_amp 241.2 x 158.3 um and bgr_startup 86.6 x 44.2 um.
 The amplifier's input pair is a common-centroid quad of 100 um halves with
 dummies, its load stacks are interdigitated in one row between dummies, and
-Cc sits beside Rz. The top cell that joins the blocks is not drawn, so its
+Cc sits beside Rz. Every part of N+ outside a well lies within 19.77 um of a
+substrate tie in bgr_amp, 11.23 um in bgr_core and 7.76 um in bgr_startup,
+against the 20 um of LU.b (`make latchup` on the drawn blocks). The top cell that joins the blocks is not drawn, so its
 routes keep their estimated capacitance (50 fF on vref, 20 fF on va and on
 hold, 30 fF on en).
 
@@ -1108,9 +1110,9 @@ The items below are open or not built. Each stands in signoff/pending.
 
 - The supply current during a 1 ms en ramp exceeds 60 uA at two crossing
   corners (section 15).
-- No script of the project's own checks LU.b or the wide-line spacing of
-  Metal1 to TopMetal2. signoff's drc runs the kit's full deck, which holds
-  both rules, and the project writes no copy of a check that signoff makes.
+- No script of the project's own checks the wide-line spacing of Metal1 to
+  TopMetal2. signoff's drc runs the kit's full deck, which holds these
+  rules, and the project writes no copy of a check that signoff makes.
 
 Second-order curvature correction with a two-temperature trim is not built.
 It is later work beyond the present specification.

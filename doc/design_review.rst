@@ -181,9 +181,12 @@ extracted core unless stated.
      - The specification asks for a script of the project's own for LU.b
        and the wide-line spacing of Metal1 to TopMetal2.
      - minor
-     - Not written. signoff's drc runs the kit's full deck, which holds
-       both, and the project writes no copy of a check that signoff makes.
-     - drc of signoff/bgr_core.toml; listed in signoff/pending
+     - LU.b is measured part by part by layout/latchup.py, since the kit's
+       deck flags an N+ area only where no part of it is within 20 um. The
+       wide-line script is not written, because the kit's full deck holds
+       those rules.
+     - `make latchup` in `make test`; the wide-line part listed in
+       signoff/pending
    * - RV-7
      - A model fitted to the curves it is compared with proves nothing.
      - serious

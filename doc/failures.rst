@@ -687,3 +687,17 @@ Notes 33 and 43 and design review row RV-21 rest on readings of the
 two-copy bench above 0.5 MHz, and so does the loop gain curve of datasheet
 section 6, which was not made again. Only the case of note 38 was measured
 in both forms.
+
+51. Amplifier load row out of reach of a substrate tie
+------------------------------------------------------
+
+The input part of bgr_amp tied the substrate in its ring and in a strip
+between the load row and the cascode row, and that strip spanned the cascode
+row only. The load devices are 36 um tall, so the middles of the slots 1B and
+1D lay 21.7 um from the nearest tie, beyond the 20 um of LU.b. signoff's drc
+showed no error, because the kit's deck flags an N+ area only where no part
+of it lies within 20 um of a tie, and each slot reaches the ring at its lower
+edge. The strip now runs from the left riser to the right ring, and the
+farthest point of N+ in the block lies 19.77 um from a tie. `make latchup`
+(layout/latchup.py) measures the rule part by part within `make test`, and
+the planted fault latchup_strip_short puts the short strip back.

@@ -35,6 +35,7 @@ THICK_OXIDE   = (44, 0)
 
 LOAD_BELOW    = 1.8            # ring to load active, dummy gate straps
 CASCODE_BELOW = 3.5            # load active to cascode active, tap strip
+STRIP_CLEAR   = 0.4            # tap strip ends to the riser and the ring
 WELL_BELOW    = 3.5            # cascode active to the lower ntap row
 TIE_TO_ROW    = 1.5            # ntap row to the quad row above it
 ROW_TO_TIE    = 3.5            # quad row to the ntap row above, gate lines
@@ -233,11 +234,13 @@ def build(devices):
         for x in device.strips:
             widen(cell, x, y0, y1)
 
-    # The cascode row lies too far from the ring for LU.b, so it has a
-    # substrate strip of its own, tied to vss through the dummies.
+    # The cascode row and the middle of the load row lie too far from the ring
+    # for LU.b, so a substrate strip runs between the two rows, from the left
+    # riser to the right ring. The dummies and the ring tie it to vss.
     y_ptap = y0 - 2.0
-    ptap_x0, ptap_x1 = tap_row(cell, devices["ptap"], d_left.x0, d_right.x1, y_ptap, 0.78)
-    rect(cell, METAL1, ptap_x0 + 0.14, y_ptap + 0.09, ptap_x1 - 0.14, y_ptap + 0.69)
+    ptap_x0, _ = tap_row(cell, devices["ptap"], left_x + RISER / 2 + STRIP_CLEAR,
+                         width - RING - STRIP_CLEAR, y_ptap, 0.78)
+    rect(cell, METAL1, ptap_x0 + 0.14, y_ptap + 0.09, width - RING, y_ptap + 0.69)
     for dummy in (d_left, d_right):
         for x in dummy.strips:
             widen(cell, x, y_ptap + 0.3, y1)

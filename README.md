@@ -75,7 +75,7 @@ The parts of each block are listed below.
 | bgr_core | bipolar array | layout/bipolar.py | 8 x 8 npn13G2 units at 7.2 x 7.6 um: Q1 as a 2 x 2 block at the centre, Q2 as the 32 units around it, 28 dummies in a ring with every terminal at vss, identical stubs on every active unit, a ptap ring |
 | bgr_core | resistor array | layout/resistors.py | 205 rppd strips at 1.9 um pitch: RT and R2 in the bottom rows, R1a and R1b interdigitated and common-centroid in five rows, Ra's unit strips, then Rb and Ra's long strips, a dummy at both ends of every row, a ptap column through every row |
 | bgr_core | trim gates | layout/gates.py | the five bypass gates, one column a bit with the NMOS above its PMOS and the two drive inverters below, one n-well tied to vdd, the bit pins on the bottom edge |
-| bgr_amp | input part | layout/amp_input.py | the input pair as a common-centroid quad of 100 um halves (A B over B A) with dummies at both row ends in an n-well of its own on tail, the cascodes side by side between dummies, the two load stacks interdigitated in one row (1B 2B 1A 2A 2D 1D) between dummies, a ptap ring |
+| bgr_amp | input part | layout/amp_input.py | the input pair as a common-centroid quad of 100 um halves (A B over B A) with dummies at both row ends in an n-well of its own on tail, the cascodes side by side between dummies, the two load stacks interdigitated in one row (1B 2B 1A 2A 2D 1D) between dummies, a ptap strip across the part between the load row and the cascodes, a ptap ring |
 | bgr_amp | transistor rows | layout/amp_mos.py | the second stage (XN6 in 4 fingers, XP7 in 10), the bias mirror, the source boost, the power-down devices, the enable filter and the Schmitt trigger in four rows, the two PMOS rows in one n-well on vdd |
 | bgr_amp | passives | layout/amp_passives.py | Cc (2.5 pF) with Rz beside it, the bias string's eleven rppd units side by side between two dummies, the enable filter's capacitor |
 | bgr_startup | rows | layout/bgr_startup.py, layout/startup_parts.py | the enable filter and Schmitt trigger in the lower NMOS and PMOS rows, the cut switch, the ten-device pull-up stack and XBLEED1 (in an n-well of its own on hold) in the upper PMOS row, the detector, clamp, injector and bleed in the upper NMOS row, the 0.86 pF filter capacitor at the right, a ptap ring |
@@ -89,6 +89,20 @@ and bgr_startup 86.6 x 44.2 um (3,823 um²). Their layouts are shown below
 ![bgr_amp layout](doc/bgr_amp_layout.png)
 
 ![bgr_startup layout](doc/bgr_startup_layout.png)
+
+LU.b asks that every part of an N+ area outside a well lie within 20 um of a
+substrate tie. The kit's deck flags an N+ area only where no part of it lies
+that close, so `make latchup` (`layout/latchup.py`, run by `make test`)
+measures the rule part by part. It takes the deck's own derivations of N+ and
+of the ties and finds the point of N+ farthest from a tie, as an upper bound
+within 0.02 um. The table below gives its figures on the drawn blocks of this
+tree.
+
+| Block | Farthest N+ point from a tie | Where | Limit |
+|---|---|---|---|
+| bgr_core | 11.23 um | the trim gates | at most 20 um |
+| bgr_amp | 19.77 um | the middle of the load row, halfway between the ring and the strip above | at most 20 um |
+| bgr_startup | 7.76 um | the upper NMOS row | at most 20 um |
 
 Each block signs off on its own with `signoff run signoff/BLOCK.toml`. Each
 shows zero DRC errors on the kit's full deck and an LVS match, and holds one
@@ -231,8 +245,9 @@ with the extracted bgr_core, without mismatch. The datasheet
 Two commands cover the work. The first runs the main job, the
 typical-corner characterisation of every bench, which prints the production
 target found beside the committed one. The second passes the tests (pytest on
-the trim procedure, the model's fits, the measurements and the extraction
-fix-up, and `signoff run` on every configuration in `signoff/`):
+the trim procedure, the model's fits, the measurements, the extraction
+fix-up and the latch-up measure, `make latchup` on the drawn blocks, and
+`signoff run` on every configuration in `signoff/`):
 
     make characterise
     make test
@@ -364,8 +379,10 @@ at 0.1 Hz lies near -180 degrees at every locked corner and code (-178.1 to
 -179.8 degrees), and the margin is read at every crossing of 0 dB as in the
 loop bench.
 
-Seven planted faults, each a patch in `tests/cases/faults/` applied to a copy
-of the project, must turn a passing item into a failing one.
+Eight planted faults, each a patch in `tests/cases/faults/` applied to a copy
+of the project, must turn a passing item into a failing one. signoff runs the
+first seven, and pytest runs latchup_strip_short on a copy of the layout
+scripts.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -376,6 +393,7 @@ of the project, must turn a passing item into a failing one.
 | startup_pullup_uncut | the gate of the start-up's cut switch wired to vss in schematic and layout script alike, so the pull-up stack stays connected in power-down | powerdown_current_typical |
 | enable_filter_fast | the weak pull-up of the amplifier's enable filter drawn at minimum length in schematic and device list alike, so the filter no longer holds off a 50 ns glitch on en | enable_glitch |
 | output_boost_narrow | the boost's output device in the amplifier drawn at a tenth of its width in schematic and device list alike, so the stage sources little beyond XP7 | load_source |
+| latchup_strip_short | the substrate strip of bgr_amp's input part drawn across the cascode row only, so the middle of the inner load slots lies 21.7 um from a tie | layout/latchup.py, in tests/test_latchup.py |
 
 The design review of the plan and of the first circuit, and the failures met
 during design, are kept in `doc/design_review.rst` and `doc/failures.rst`.
@@ -465,10 +483,10 @@ These items are open, and each stands in `signoff/pending`:
 - the supply current during a 1 ms en ramp at two crossing corners, 73.4 uA
   at ss, -40 C and 3.6 V and 65.2 uA at typical transistors with fast
   passives, above the 60 uA that the locked corners hold,
-- the specification's script of the project's own for LU.b and the wide-line
-  spacing of Metal1 to TopMetal2. signoff's drc runs the kit's full deck,
-  which holds both rules, and the project writes no copy of a check that
-  signoff makes.
+- the specification's script of the project's own for the wide-line spacing
+  of Metal1 to TopMetal2. signoff's drc runs the kit's full deck, which holds
+  these rules, and the project writes no copy of a check that signoff makes.
+  The script for LU.b is built (section 2).
 
 Ductrim has no logic. Its trim bits are pins driven from outside, so no logic
 bench or flow is built.
