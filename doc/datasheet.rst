@@ -74,9 +74,10 @@ The amplifier's input pair is a common-centroid quad of 100 um halves with
 dummies, its load stacks are interdigitated in one row between dummies, and
 Cc sits beside Rz. Every part of N+ outside a well lies within 19.77 um of a
 substrate tie in bgr_amp, 11.23 um in bgr_core and 7.76 um in bgr_startup,
-against the 20 um of LU.b (`make latchup` on the drawn blocks). The top cell that joins the blocks is not drawn, so its
-routes keep their estimated capacitance (50 fF on vref, 20 fF on va and on
-hold, 30 fF on en).
+against the 20 um of LU.b (`make latchup` on the drawn blocks, within
+`.ci/run` on 2026-12-26). The top cell that joins the blocks is not drawn,
+so its routes keep their estimated capacitance (50 fF on vref, 20 fF on va
+and on hold, 30 fF on en).
 
 .. image:: bgr_core_layout.png
 
@@ -194,7 +195,11 @@ The sources are:
 - [S] `signoff run signoff/ductrim.toml` within `.ci/run` on a clean clone
   on 2026-12-25, 20 fixed-seed mismatch samples a corner for the trim rows,
   at typical for the amplifier offset and at slow_cold for the start-up and
-  wake-up samples.
+  wake-up samples. `.ci/run` on a clean clone of the present layouts on
+  2026-12-26 gave the same figures in every [S] row that its values.csv
+  holds, except the shortest settling time, 14.1 us against 13.6 us. The
+  noise minimum and typical, the TC of codes 0 and 31 and the VREF peak above
+  final VREF are not in values.csv and were not compared.
 - [R] `signoff sim signoff/ductrim.toml loop loop_loaded --corner
   typical,slow_cold,fast_hot` on 2026-12-26, the loop benches at the three
   locked corners. `.ci/run` on a clean clone on 2026-12-26 gave the same
@@ -206,6 +211,7 @@ The sources are:
   slow_cold, seed 7, trimmed to the production target of 1.200934 V.
 - [C] `signoff run signoff/BLOCK.toml` on 2026-12-25, each extracted block
   alone (bgr_core, bgr_amp in the fixture of README section 2, bgr_startup).
+  `.ci/run` on 2026-12-26 gave the same figures on the present layouts.
 - [M] `make spread` (doc/runs/spread.md), the Verilog-A model.
 
 .. list-table::

@@ -95,8 +95,8 @@ substrate tie. The kit's deck flags an N+ area only where no part of it lies
 that close, so `make latchup` (`layout/latchup.py`, run by `make test`)
 measures the rule part by part. It takes the deck's own derivations of N+ and
 of the ties and finds the point of N+ farthest from a tie, as an upper bound
-within 0.02 um. The table below gives its figures on the drawn blocks of this
-tree.
+within 0.02 um. The table below gives its figures on the drawn blocks, from
+`.ci/run` on a clean clone on 2026-12-26.
 
 | Block | Farthest N+ point from a tie | Where | Limit |
 |---|---|---|---|
@@ -108,7 +108,8 @@ Each block signs off on its own with `signoff run signoff/BLOCK.toml`. Each
 shows zero DRC errors on the kit's full deck and an LVS match, and holds one
 bench of the project's own on the block alone. The table below lists them
 from the runs of `signoff run` on 2026-12-25, at typical, slow_cold and
-fast_hot, on the extracted blocks.
+fast_hot, on the extracted blocks. `.ci/run` on a clean clone on 2026-12-26
+gave the same figures on the present layouts.
 
 | Block | Row | Limit | Typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -191,7 +192,7 @@ project's own rows after them.
 | hung_start_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | hung, extracted |
 | powerdown_current_typical | at most 10 nA | 0.113 nA | typical, code 31 | powerdown, extracted |
 | powerdown_current | at most 1000 nA | 12.2 nA | fast_hot, code 31 | powerdown, extracted |
-| powerdown_pulldown | at most 10 mV | -0.0061 mV | fast_hot | powerdown, extracted |
+| powerdown_pulldown | at most 10 mV | -0.0058 mV | fast_hot | powerdown, extracted |
 | wake | at most 2 mV | 0 mV | every corner | powerdown, extracted |
 | wake_samples | at most 2 mV | 0 mV | slow_cold, 20 samples | powerdown, extracted |
 | wake_peak | at most 1.32 V | 1.2910 V | fast_hot, code 31 | powerdown, extracted |
@@ -270,8 +271,8 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
 OpenVAF, KLayout, Magic, netgen, `signoff`, GNU make and Python 3.11 with
 the packages in `requirements.txt`. `.ci/run` installs what is missing and
 runs `make test`, which draws every block first. On a clean clone with an
-empty HOME it took 31 minutes 12 seconds on 8 cores (205 CPU minutes), on
-2026-12-26, with 221 pytest cases passed. All four configurations ended
+empty HOME it took 31 minutes 23 seconds on 8 cores (209 CPU minutes), on
+2026-12-26, with 229 pytest cases passed. All four configurations ended
 `SIGNOFF PASS` in that run. signoff/pending also holds an item of the
 project's own that no row judges (enable_ramp_crossings), which CI prints as
 open.
