@@ -17,8 +17,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parent.parent
-GDS  = ROOT / "build" / "gds"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from common import ACTIV, NWELL, PSD, ROOT
+
+GDS = ROOT / "build" / "gds"
 
 # ----------------------------------------------------------------------------
 # rule and layers
@@ -27,10 +29,7 @@ LIMIT      = 20.0       # um, LU.b
 RESOLUTION = 0.01       # um, bisection step of the reported reach
 SIDES      = 128        # circle polygon, 0.006 um short of round at 20 um
 
-ACTIV       = (1, 0)
-PSD         = (14, 0)
 NSD_BLOCK   = (7, 21)
-NWELL       = (31, 0)
 PWELL_BLOCK = (46, 21)
 
 

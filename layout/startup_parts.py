@@ -3,10 +3,7 @@
 # ----------------------------------------------------------------------------
 import gdstk
 
-from common import CONT, GATPOLY, METAL1, rect
-
-ACTIV    = (1, 0)
-PSD      = (14, 0)
+from common import ACTIV, CONT, GATPOLY, METAL1, PSD, rect
 
 PIN_Y      = 0.6             # element metal ends this far into the channel
 STUB       = 0.21            # Metal1 stub, one Via1 wide with its enclosure
